@@ -1,0 +1,23 @@
+* supply, reference and clocks of one lane
+vin vin 0 {vdd}
+vref_source vref_ideal 0 0.9
+rref_source vref_ideal vref 100
+vfast_source clk_fast_ideal 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
+rfast_source clk_fast_ideal clk_fast 50
+vfine_source clk_fine_ideal 0 pulse(0 {vdd} 1n 50p 50p 3.95n 8n)
+rfine_source clk_fine_ideal clk_fine 50
+ren_source en_ideal en 50
+vrange1 range1 0 {vdd}
+vrange0 range0 0 {vdd}
+
+* ready and burst drive a flop input and a wire each
+cready ready 0 15f
+cburst burst 0 15f
+
+xdut vin 0 vout vref clk_fast clk_fine en range0 range1 ready burst weirlane
+.include ../cells/window.spice
+.include ../cells/weirlane.spice
+
+* load of the lane: a current source above 0.3 V, folding back to zero at 0 V so that a discharged output stays at 0 V
+vload_meter vout load_in 0
+bload load_in 0 i = v(load_set) * min(1, max(0, v(load_in)) / 0.3)

@@ -1,0 +1,17 @@
+weirlane wake-up from power-down at 1 mA
+.option num_threads=1
+.include lane.spice
+
+ven_source en_ideal 0 pwl(0 0 10n 0 10.1n {vdd})
+vload_set load_set 0 1m
+
+.tran 50p 3u 0 100p
+.save v(vout) v(vref) v(ready) v(vin) i(vin) i(vload_meter)
+
+.control
+run
+let t_enable = 10n
+let t_end = 3u
+source $ROOT/benches/measure/wake.ctl
+.endc
+.end

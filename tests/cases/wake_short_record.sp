@@ -1,0 +1,18 @@
+wake measurement on a record that stops before the window ends: no figure may be printed
+* expect-missing final_error_mv
+* expect-missing iq_analog_ua
+vin vin 0 1.2
+iin vin 0 1.1m
+vref vref 0 0.9
+vout vout 0 pwl(0 0 10n 0 500n 0.9 600n 0.95 1u 0.905 2.5u 0.905 2.75u 0.913 3u 0.905)
+vload_meter vout load_in 0
+iload load_in 0 1m
+vready ready 0 pwl(0 0 1.2u 0 1.21u 1.2)
+.tran 1n 2.9u
+.control
+run
+let t_enable = 10n
+let t_end = 3u
+source $ROOT/benches/measure/wake.ctl
+.endc
+.end
