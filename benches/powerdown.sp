@@ -11,6 +11,7 @@ vload_set load_set 0 pwl(0 1m 1.6u 1m 1.7u 0 3.0u 0 3.1u 1m)
 
 .control
 run
+rusage totalcputime
 let t_wake = 3.0u
 let t_end = 4.5u
 source $ROOT/benches/measure/powerdown.ctl

@@ -11,6 +11,7 @@ vload_set load_set 0 pwl(0 0.5m 2.0u 0.5m 2.1u 4m 3.4u 4m 3.5u 8m)
 
 .control
 run
+rusage totalcputime
 let window_start = vector(3)
 let window_end = vector(3)
 let window_start[0] = 1.6u

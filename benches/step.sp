@@ -10,6 +10,7 @@ vload_set load_set 0 pwl(0 1m 1.7u 1m 1.8u 6m 2.7u 6m 2.8u 1m)
 
 .control
 run
+rusage totalcputime
 let t_rise = 1.7u
 let t_fall = 2.7u
 let t_end = 3.5u

@@ -10,6 +10,7 @@ vload_set load_set 0 1m
 
 .control
 run
+rusage totalcputime
 let t_enable = 10n
 let t_end = 3u
 source $ROOT/benches/measure/wake.ctl

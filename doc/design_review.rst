@@ -1,0 +1,134 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the
+requirements and the plan, working concrete cases by hand. A second reading of
+the plan and the specification added DR-13 to DR-15. Each finding is kept
+below with the fix that was taken and the test or run that covers it. A run
+marked as waiting is listed in ``signoff/pending`` until it exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-1
+     - ff_hot wake at 1 mA: VOUT crosses the whole window between two 4 ns
+       samples, so waiting for an in-window sample leaves the ramp on.
+     - serious
+     - The wake ramp ends on the first sample with LOW released, whatever
+       HIGH reads, and rolls COARSE back by half the units added. Burst
+       starts at once when VOUT is not below the window at enable.
+     - Controller testbench cases ``wake_low_then_high``,
+       ``wake_inside_window`` and ``wake_above_window``. Wake bench at every
+       corner.
+   * - DR-2
+     - ff_hot 6 to 1 mA: burst drives COARSE to 0 while FINE holds 2.2 mA.
+     - serious
+     - The combined code moves by 16 in burst, and FINE takes the step when
+       COARSE is at an end.
+     - Controller testbench case ``burst_down_through_fine``. Step bench at
+       every corner.
+   * - DR-3
+     - ff_hot 4 mA: the fine loop is a double integrator and limit-cycles
+       at 30 to 45 mV.
+     - serious
+     - Proportional term of two fine units in the direction of the latest
+       decision, and one CLK_FAST period from decision to units.
+     - Controller testbench case ``proportional_term``. Regulation bench
+       (ripple and bursts) at every corner.
+   * - DR-4
+     - A burst that stops at an arbitrary point of its limit cycle leaves up
+       to 2.7 coarse units of error.
+     - serious
+     - The burst ends on the time average of the combined code over its last
+       64 cycles (see DR-14).
+     - Controller testbench case ``burst_end_average``. Step and wake
+       benches at every corner.
+   * - DR-5
+     - READY at the start of the guard exposes the first load step to the
+       fine loop alone.
+     - serious
+     - READY rises when the first guard ends. A step within 256 ns of a
+       burst is met by the fine loop alone, as the datasheet states.
+     - Controller testbench case ``ready_after_guard``. Wake bench prints
+       the READY time. The model record of a step on the READY edge waits
+       for the model.
+   * - DR-6
+     - A carry across two separately gated clocks double-steps or loses the
+       carry.
+     - serious
+     - One clock domain on gated CLK_FAST. CLK_FINE is sampled on the
+       falling edge as a fine-step enable, and a carry moves both codes in
+       one edge.
+     - Controller testbench case ``carry_both_ways``.
+   * - DR-7
+     - The comparator latch settles after the edge on which the registers
+       sample it.
+     - serious
+     - One capture flop per comparator on the falling edge of CLK_FAST.
+     - Comparator bench prints the decision delay at every corner. Flow
+       timing of the capture flops waits for the flow.
+   * - DR-8
+     - Kickback from the window comparators moves both thresholds by 20 to
+       45 mV.
+     - moderate
+     - Matched rppd and cap_cmim filters on every comparator input.
+     - Window bench measures both thresholds through the ladder at every
+       corner.
+   * - DR-9
+     - An ungated 32-flop fine register costs about 100 uA at 125 MHz.
+     - serious
+     - Fine register gated in groups of eight, main comparator at 125 MHz
+       in fine tuning.
+     - The quiescent row needs the flow's power report and waits for it.
+   * - DR-10
+     - Clock gates toggle and the controller leaks in power-down.
+     - serious
+     - NAND2 first stage held by EN, plain fill, array leakage budget 4 uA.
+     - Powerdown bench at every corner. The controller's leakage from its
+       synthesised netlist waits for the flow.
+   * - DR-11
+     - The CI run exceeds its time on two cores.
+     - serious
+     - Regulation in one run, short benches for planted faults, CPU time of
+       each bench printed by CI.
+     - CI log of CPU time for each bench.
+   * - DR-12
+     - With a 4 mV offset sigma the main-to-window offset difference leaves
+       3 mV of window for the limit cycle.
+     - moderate
+     - Design target of 3 mV sigma.
+     - Comparator mismatch run. The limit-cycle statistics at plus and minus
+       three sigma wait for the model.
+   * - DR-13
+     - At VREF 0.7 V a fixed tap ratio gives a window of 15.6 mV, which the
+       offset difference and half the limit cycle use up, so fine tuning can
+       burst for ever.
+     - serious
+     - The ladder taps are chosen by a static two-bit range code, so the
+       window is 20 to 21.4 mV at every VREF from 0.70 to 0.90 V.
+     - Window bench measures both thresholds at 0.7 V with range code 00.
+       Bursts at 0.7 V with main and window offsets together wait for the
+       model.
+   * - DR-14
+     - ff_hot, 1 mA: the burst limit cycle clamps at code 0, so the mean of
+       its last two reversals lies two coarse units above the load and the
+       loop bursts again after the guard.
+     - serious
+     - The burst ends on the time average of the combined code over its last
+       64 cycles, which equals the load within about two fine units.
+     - Controller testbench case ``burst_end_light_load``.
+   * - DR-15
+     - No run powers down from regulation, so a dead discharge switch passes
+       every row and the second wake-up is never simulated.
+     - serious
+     - The powerdown bench starts in regulation, removes the load, lowers EN
+       until VOUT is discharged through a switch of about 200 Ohm, then
+       raises EN again.
+     - Powerdown bench rows for the parked VOUT and the second wake-up at
+       every corner.
