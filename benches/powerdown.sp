@@ -6,7 +6,7 @@ weirlane power-down from regulation, then a second wake-up
 ven_source en_ideal 0 pwl(0 0 10n 0 10.1n {vdd} 1.7u {vdd} 1.7001u 0 3.0u 0 3.0001u {vdd})
 vload_set load_set 0 pwl(0 1m 1.6u 1m 1.7u 0 3.0u 0 3.1u 1m)
 
-.tran 50p 4.5u 0 100p
+.tran 50p 4.5u 0 200p
 .save v(vout) v(vref) v(ready) v(vin) i(vin)
 
 .control

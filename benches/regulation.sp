@@ -6,7 +6,7 @@ weirlane regulation at 0.5, 4 and 8 mA in fine tuning
 ven_source en_ideal 0 pwl(0 0 10n 0 10.1n {vdd})
 vload_set load_set 0 pwl(0 0.5m 2.0u 0.5m 2.1u 4m 3.4u 4m 3.5u 8m)
 
-.tran 50p 4.9u 0 100p
+.tran 50p 4.9u 0 200p
 .save v(vout) v(vref) v(burst) v(vin)
 
 .control

@@ -5,7 +5,7 @@ weirlane load steps between 1 and 6 mA in fine tuning
 ven_source en_ideal 0 pwl(0 0 10n 0 10.1n {vdd})
 vload_set load_set 0 pwl(0 1m 1.7u 1m 1.8u 6m 2.7u 6m 2.8u 1m)
 
-.tran 50p 3.5u 0 100p
+.tran 50p 3.5u 0 200p
 .save v(vout) v(vref) v(ready) v(burst) v(vin)
 
 .control

@@ -5,7 +5,7 @@ weirlane wake-up from power-down at 1 mA
 ven_source en_ideal 0 pwl(0 0 10n 0 10.1n {vdd})
 vload_set load_set 0 1m
 
-.tran 50p 3u 0 100p
+.tran 50p 3u 0 200p
 .save v(vout) v(vref) v(ready) v(vin) i(vin) i(vload_meter)
 
 .control

@@ -27,7 +27,7 @@ acode_out [c0_d c1_d c2_d c3_d c4_d c5_d c6_d c7_d c8_d c9_d c10_d c11_d c12_d c
 + ready burst main_en] bridge_out
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=60p fall_delay=60p
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=80p t_fall=80p
-.model controller d_cosim simulation="$ROOT/build/weirlane_ctrl.so"
+.model controller d_cosim simulation="$ROOT/build/weirlane_ctrl.so" delay=150p
 
 * power array
 xarray c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30 c31 c32 c33 c34 c35 c36 c37 c38 c39 c40 c41 c42 c43 c44 c45 c46 c47 c48 c49 c50 c51 c52 c53 c54 c55 c56 c57 c58 c59 c60 c61 c62 c63

@@ -12,15 +12,15 @@ meas tran t_settled when error_size=0.03 cross=last from=$&t_wake to=$&t_end
 
 * meas clips a window to the record, so a record that ends early is refused here
 let usable = 1
-if time[length(time) - 1] < t_end - 1p
+if time[length(time) - 1] lt t_end - 1p
   echo "error: the record ends before the second wake-up"
   let usable = 0
 end
-if ready_parked > supply_threshold
+if ready_parked gt supply_threshold
   echo "error: READY stays high with EN low"
   let usable = 0
 end
-if ready_final < supply_threshold
+if ready_final lt supply_threshold
   echo "error: READY is low at the end of the second wake-up"
   let usable = 0
 end

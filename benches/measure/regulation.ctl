@@ -6,14 +6,14 @@ let error = v(vout) - v(vref)
 let burst_high = v(burst) gt (v(vin)[0] / 2)
 
 * meas clips a window to the record, so a record that ends early is refused here
-if time[count - 1] < window_end[length(window_end) - 1] - 1p
+if time[count - 1] lt window_end[length(window_end) - 1] - 1p
   echo "error: the record ends before the last regulation window"
 else
   let rise_time = time[1,count - 1]
   let burst_rise = burst_high[1,count - 1] gt burst_high[0,count - 2]
   let bursts = 0
   let window = 0
-  while window < length(window_start)
+  while window lt length(window_start)
     let start = window_start[window]
     let stop = window_end[window]
     meas tran mean_error avg error from=$&start to=$&stop

@@ -12,11 +12,11 @@ meas tran vout_highest max v(vout) from=$&t_fall to=$&t_end
 
 * meas clips a window to the record, so a record that ends early is refused here
 let usable = 1
-if time[length(time) - 1] < t_end - 1p
+if time[length(time) - 1] lt t_end - 1p
   echo "error: the record ends before the step window"
   let usable = 0
 end
-if ready_at_rise < supply_threshold
+if ready_at_rise lt supply_threshold
   echo "error: READY is low at the rising load edge, which must land in fine tuning"
   let usable = 0
 end

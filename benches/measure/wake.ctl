@@ -21,18 +21,18 @@ meas tran vout_end find v(vout) at=$&t_end
 
 * meas clips a window to the record, so a record that ends early is refused here
 let usable = 1
-if time[length(time) - 1] < t_end - 1p
+if time[length(time) - 1] lt t_end - 1p
   echo "error: the record ends before the wake window"
   let usable = 0
 end
-if ready_low < ready_threshold
+if ready_low lt ready_threshold
   echo "error: READY is not high through the last 500 ns, so the wake run did not regulate"
   let usable = 0
 end
 
 if usable
   let final_error_mv = 1000 * error_high
-  if -error_low > error_high
+  if -error_low gt error_high
     let final_error_mv = -1000 * error_low
   end
   let wakeup_us = 1e6 * (t_settled - t_enable)

@@ -1,0 +1,53 @@
+NGSPICE ?= ngspice
+IVERILOG ?= iverilog
+VVP ?= vvp
+VERILATOR ?= verilator
+YOSYS ?= yosys
+
+CONTROLLER_RTL := rtl/weirlane_ctrl.sv rtl/weirlane_clock_gate.sv
+COSIM_RTL := rtl/weirlane_cosim.sv $(CONTROLLER_RTL)
+CONTROLLER_BENCH := tests/controller/weirlane_ctrl_tb.sv
+CONTROLLER_BUILD := build/controller
+
+.PHONY: all test-controller clean
+
+all: build/weirlane_ctrl.so
+
+# d_cosim library
+# vlnggen names its output after the first source ending in .v, so with
+# SystemVerilog sources it writes a bare .so, which is renamed here.
+build/weirlane_ctrl.so: $(COSIM_RTL)
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cd build/cosim && $(NGSPICE) -n vlnggen -- --top-module weirlane_cosim \
+		$(abspath $(COSIM_RTL)) > vlnggen.log 2>&1 \
+		|| { tail -n 30 vlnggen.log; exit 1; }
+	test -f build/cosim/.so || { tail -n 30 build/cosim/vlnggen.log; exit 1; }
+	mv build/cosim/.so $@
+
+# controller lint, bench in Icarus and in Verilator, then the library in ngspice
+test-controller: build/weirlane_ctrl.so
+	mkdir -p $(CONTROLLER_BUILD)
+	$(YOSYS) -q -l $(CONTROLLER_BUILD)/yosys.log \
+		-p "read_slang --top weirlane_ctrl $(CONTROLLER_RTL); synth -top weirlane_ctrl" \
+		> /dev/null || { tail -n 30 $(CONTROLLER_BUILD)/yosys.log; exit 1; }
+	$(IVERILOG) -g2012 -s weirlane_ctrl_tb -o $(CONTROLLER_BUILD)/weirlane_ctrl_tb.vvp \
+		$(CONTROLLER_RTL) $(CONTROLLER_BENCH)
+	$(VVP) -n -N $(CONTROLLER_BUILD)/weirlane_ctrl_tb.vvp > $(CONTROLLER_BUILD)/icarus.log 2>&1; \
+		status=$$?; cat $(CONTROLLER_BUILD)/icarus.log; test $$status -eq 0 \
+		&& tail -n 1 $(CONTROLLER_BUILD)/icarus.log | grep -qx '[0-9]* passed, 0 failed'
+	rm -rf $(CONTROLLER_BUILD)/verilator
+	$(VERILATOR) --binary --timing --timescale 1ns/1ps -j 2 --Mdir $(CONTROLLER_BUILD)/verilator \
+		--top-module weirlane_ctrl_tb $(CONTROLLER_RTL) $(CONTROLLER_BENCH) \
+		> $(CONTROLLER_BUILD)/verilator_build.log 2>&1 \
+		|| { tail -n 30 $(CONTROLLER_BUILD)/verilator_build.log; exit 1; }
+	$(CONTROLLER_BUILD)/verilator/Vweirlane_ctrl_tb +verilator+quiet \
+		> $(CONTROLLER_BUILD)/verilator.log 2>&1; \
+		status=$$?; grep -E '^(FAIL|[0-9]+ passed)' $(CONTROLLER_BUILD)/verilator.log; \
+		test $$status -eq 0 && grep -qx '[0-9]* passed, 0 failed' $(CONTROLLER_BUILD)/verilator.log
+	$(NGSPICE) -b -n tests/controller/cosim_smoke.sp > $(CONTROLLER_BUILD)/cosim_smoke.log 2>&1; \
+		grep -E '^(wrong|cosim_smoke)' $(CONTROLLER_BUILD)/cosim_smoke.log; \
+		grep -qx 'cosim_smoke_failures = 0' $(CONTROLLER_BUILD)/cosim_smoke.log
+
+clean:
+	rm -rf build
