@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 NGSPICE ?= ngspice
 IVERILOG ?= iverilog
 VVP ?= vvp
@@ -9,7 +10,7 @@ COSIM_RTL := rtl/weirlane_cosim.sv $(CONTROLLER_RTL)
 CONTROLLER_BENCH := tests/controller/weirlane_ctrl_tb.sv
 CONTROLLER_BUILD := build/controller
 
-.PHONY: all test-controller clean
+.PHONY: all test test-controller test-measure wake check clean
 
 all: build/weirlane_ctrl.so
 
@@ -48,6 +49,25 @@ test-controller: build/weirlane_ctrl.so
 	$(NGSPICE) -b -n tests/controller/cosim_smoke.sp > $(CONTROLLER_BUILD)/cosim_smoke.log 2>&1; \
 		grep -E '^(wrong|cosim_smoke)' $(CONTROLLER_BUILD)/cosim_smoke.log; \
 		grep -qx 'cosim_smoke_failures = 0' $(CONTROLLER_BUILD)/cosim_smoke.log
+
+# measurement scripts against records with known answers
+test-measure:
+	tclsh tests/run_measure.tcl
+
+test: test-controller test-measure
+
+# main job: wake-up at the typical corner
+wake: all
+	signoff sim signoff/weirlane.toml wake --corner tt
+
+# whole sign-off, then the open items and the cpu time of each bench
+check: all test
+	mkdir -p build
+	set -o pipefail; signoff run signoff/weirlane.toml 2>&1 | tee build/signoff.log; \
+		status=$$?; \
+		echo; echo "open items (signoff/pending):"; cat signoff/pending; echo; \
+		tclsh scripts/bench_cpu.tcl build/signoff/weirlane || status=1; \
+		exit $$status
 
 clean:
 	rm -rf build

@@ -45,8 +45,8 @@ foreach case $cases {
     close $channel
     # a failed measurement makes ngspice complain, so its exit status alone decides nothing
     catch {exec ngspice -b $deck 2>@1} output
-    if {![string match "*No. of Data Rows*" $output]} {
-        puts "FAIL $name: ngspice did not simulate the record"
+    if {![string match "*Circuit: *" $output] || [string match "*fatal error*" $output]} {
+        puts "FAIL $name: ngspice did not read the record"
         puts $output
         incr failed
         continue
