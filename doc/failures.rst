@@ -4,3 +4,64 @@ Design failures
 Each failure met while building the circuit is kept here with its cause and
 the fix that was taken.
 
+Clock gate edges too slow at ss
+-------------------------------
+
+The first sizing of the CLK_FAST gate (NAND2 of 1 and 1.5 um, inverter of
+6 and 3 um) gave edges of 120 to 136 ps at ss_cold. The inverter's own drain
+capacitance and the 20 fF route had not been counted, and the NAND2 gave the
+inverter a slow input edge. The NAND2 was raised to 3 and 4 um and the
+inverter to 14 and 7 um, which gives 71 to 84 ps. The clk_main and clk_fine_g
+drivers were doubled in the same way.
+
+Wide d_cosim output port
+------------------------
+
+A 99-bit output port on the d_cosim wrapper failed to compile, because the
+Verilator shim of ngspice cannot parse the wide-port form and shifts an int
+by more than 31 bits. The wrapper now has four output ports of 24 and 25
+bits, which Verilator keeps in their declared order.
+
+vlnggen output name
+-------------------
+
+vlnggen names its library after the first source ending in ``.v``, so with
+SystemVerilog sources it wrote a bare ``.so``. The Makefile renames it.
+
+Controller timing at the slow library
+-------------------------------------
+
+A quick flow run of the first controller structure missed setup by 1.99 ns,
+through a 55-level path from the burst sum to the clock-gate enables and
+16-cell half-cycle paths from the falling-edge capture flops. The sum was
+moved one cycle earlier, the gate enables were taken from at most two gates
+after the captured bits, and the next state is computed for all eight values
+of the captured bits and selected last. The worst slack is now -1.03 ns,
+which the flow still has to close.
+
+Burst average at the slow corner
+--------------------------------
+
+With the low loop gain of ss_hot the burst limit cycle lasts about 50 cycles,
+so the 64-cycle average covers little more than one period. Against a pure
+integrator plant the burst then ends up to 8 fine units from a load of 18 to
+286 fine units. This is not fixed. The guard's fine loop removes such an
+error in 64 ns.
+
+Silent window clipping in ngspice measurements
+----------------------------------------------
+
+``meas`` clips a ``from``/``to`` window to the record, so a run that stopped
+early would have measured a shorter window and printed a number. Every
+measurement script now refuses a record that ends before its last window.
+
+Simulation time of the whole circuit
+------------------------------------
+
+The first wake run advanced 40 ns in 70 s. ngspice cuts ``trtol`` to 1 as
+soon as XSPICE devices are present, which doubled the time points, and the
+tighter ``reltol`` of 1e-4 with Gear integration added a third. With
+``xtrtol`` set to 7, trapezoidal integration, the default ``reltol`` and a
+200 ps largest step, the whole circuit runs at about 6 CPU minutes per
+simulated microsecond, so the benches were cut to the shortest windows that
+still hold their measurements.
