@@ -22,5 +22,7 @@ let window_start[2] = 4.1u
 let window_end[2] = 4.5u
 let ripple_window = 1
 source $ROOT/benches/measure/regulation.ctl
+set wr_singlescale
+wrdata regulation.txt v(vout) v(vref) v(burst)
 .endc
 .end

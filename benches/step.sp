@@ -6,7 +6,7 @@ ven_source en_ideal 0 pwl(0 0 10n 0 10.1n {vdd})
 vload_set load_set 0 pwl(0 1m 1.4u 1m 1.5u 6m 2.3u 6m 2.4u 1m)
 
 .tran 50p 2.9u 0 200p
-.save v(vout) v(vref) v(ready) v(burst) v(vin)
+.save v(vout) v(vref) v(ready) v(burst) v(vin) i(vload_meter)
 
 .control
 run
@@ -15,5 +15,7 @@ let t_rise = 1.4u
 let t_fall = 2.3u
 let t_end = 2.9u
 source $ROOT/benches/measure/step.ctl
+set wr_singlescale
+wrdata step.txt v(vout) v(vref) v(burst) i(vload_meter)
 .endc
 .end

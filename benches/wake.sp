@@ -6,7 +6,7 @@ ven_source en_ideal 0 pwl(0 0 10n 0 10.1n {vdd})
 vload_set load_set 0 1m
 
 .tran 50p 2u 0 200p
-.save v(vout) v(vref) v(ready) v(vin) i(vin) i(vload_meter)
+.save v(vout) v(vref) v(ready) v(burst) v(vin) i(vin) i(vload_meter)
 
 .control
 run
@@ -14,5 +14,7 @@ rusage totalcputime
 let t_enable = 10n
 let t_end = 2u
 source $ROOT/benches/measure/wake.ctl
+set wr_singlescale
+wrdata wake.txt v(vout) v(vref) v(ready) v(burst)
 .endc
 .end

@@ -23,40 +23,43 @@ marked as waiting is listed in ``signoff/pending`` until it exists.
      - The wake ramp ends on the first sample with LOW released, whatever
        HIGH reads, and rolls COARSE back by half the units added. Burst
        starts at once when VOUT is not below the window at enable.
-     - Controller testbench cases ``wake_low_then_high``,
-       ``wake_inside_window`` and ``wake_above_window``. Wake bench at every
+     - Controller testbench cases "DR-1 LOW then HIGH ends the ramp" and
+       "release with VOUT inside (above) the window". Wake bench at every
        corner.
    * - DR-2
      - ff_hot 6 to 1 mA: burst drives COARSE to 0 while FINE holds 2.2 mA.
      - serious
      - The combined code moves by 16 in burst, and FINE takes the step when
        COARSE is at an end.
-     - Controller testbench case ``burst_down_through_fine``. Step bench at
-       every corner.
+     - Controller testbench case "DR-2 FINE takes the burst step while
+       COARSE is at 0". Step bench at every corner.
    * - DR-3
      - ff_hot 4 mA: the fine loop is a double integrator and limit-cycles
        at 30 to 45 mV.
      - serious
      - Proportional term of two fine units in the direction of the latest
        decision, and one CLK_FAST period from decision to units.
-     - Controller testbench case ``proportional_term``. Regulation bench
-       (ripple and bursts) at every corner.
+     - Controller testbench case "DR-3 the array sees FINE plus the
+       proportional term". Regulation bench (ripple and bursts) at every
+       corner.
    * - DR-4
      - A burst that stops at an arbitrary point of its limit cycle leaves up
        to 2.7 coarse units of error.
      - serious
      - The burst ends on the time average of the combined code over its last
        64 cycles (see DR-14).
-     - Controller testbench case ``burst_end_average``. Step and wake
-       benches at every corner.
+     - Controller testbench cases "burst ends on its average code" and "DR-4
+       burst settles within two fine units of a load" against an integrator
+       plant. Step and wake benches at every corner.
    * - DR-5
      - READY at the start of the guard exposes the first load step to the
        fine loop alone.
      - serious
      - READY rises when the first guard ends. A step within 256 ns of a
        burst is met by the fine loop alone, as the datasheet states.
-     - Controller testbench case ``ready_after_guard``. Wake bench prints
-       the READY time. The model record of a step on the READY edge waits
+     - Controller testbench cases "DR-5 READY rises on the 32nd fine step",
+       "holds through a later burst" and "reset clears READY". Wake bench
+       prints the READY time. The model record of a step on the READY edge waits
        for the model.
    * - DR-6
      - A carry across two separately gated clocks double-steps or loses the
@@ -65,7 +68,9 @@ marked as waiting is listed in ``signoff/pending`` until it exists.
      - One clock domain on gated CLK_FAST. CLK_FINE is sampled on the
        falling edge as a fine-step enable, and a carry moves both codes in
        one edge.
-     - Controller testbench case ``carry_both_ways``.
+     - Controller testbench case "DR-6 16 COARSE + FINE moves by one per fine
+       step through both carries" and "fine steps come on every second
+       cycle only".
    * - DR-7
      - The comparator latch settles after the edge on which the registers
        sample it.
@@ -85,7 +90,8 @@ marked as waiting is listed in ``signoff/pending`` until it exists.
      - serious
      - Fine register gated in groups of eight, main comparator at 125 MHz
        in fine tuning.
-     - The quiescent row needs the flow's power report and waits for it.
+     - Controller testbench case "DR-9 fine steps clock only the edge group".
+       The quiescent row needs the flow's power report and waits for it.
    * - DR-10
      - Clock gates toggle and the controller leaks in power-down.
      - serious
@@ -122,7 +128,8 @@ marked as waiting is listed in ``signoff/pending`` until it exists.
      - serious
      - The burst ends on the time average of the combined code over its last
        64 cycles, which equals the load within about two fine units.
-     - Controller testbench case ``burst_end_light_load``.
+     - Controller testbench case "DR-4 burst settles within two fine units of
+       a load of 8" at the ff_hot gain.
    * - DR-15
      - No run powers down from regulation, so a dead discharge switch passes
        every row and the second wake-up is never simulated.

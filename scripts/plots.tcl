@@ -1,0 +1,57 @@
+#!/usr/bin/env tclsh
+# draws the datasheet figures from the waveform files of a sign-off run, through gnuplot
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set runs [expr {$argc > 0 ? [lindex $argv 0] : [file join $root build signoff weirlane spec]}]
+set corner [expr {$argc > 1 ? [lindex $argv 1] : "tt"}]
+set out [file join $root doc figures]
+file mkdir $out
+
+proc record {runs bench corner} {
+    set path [file join $runs $bench $corner $bench.txt]
+    if {![file exists $path]} {
+        puts stderr "error: no waveform file $path; run the $bench bench at $corner first"
+        exit 1
+    }
+    return $path
+}
+
+# columns of every file: time, then the vectors in the order the deck writes them
+set figures [list \
+    wake [subst {
+        set title "Wake-up at 1 mA, $corner"
+        plot "[record $runs wake $corner]" using (\$1*1e6):2 with lines title "VOUT", \
+             "" using (\$1*1e6):3 with lines title "VREF", \
+             "" using (\$1*1e6):(\$4*0.1) with lines title "READY (scaled)", \
+             "" using (\$1*1e6):(\$5*0.1+0.2) with lines title "BURST (scaled)"
+    }] \
+    step [subst {
+        set title "Load steps 1 to 6 to 1 mA, $corner"
+        set y2label "load (mA)"
+        set y2tics
+        plot "[record $runs step $corner]" using (\$1*1e6):2 with lines title "VOUT", \
+             "" using (\$1*1e6):3 with lines title "VREF", \
+             "" using (\$1*1e6):(\$5*1e3) axes x1y2 with lines title "load"
+    }] \
+    regulation [subst {
+        set title "Regulation at 0.5, 4 and 8 mA, $corner"
+        plot "[record $runs regulation $corner]" using (\$1*1e6):2 with lines title "VOUT", \
+             "" using (\$1*1e6):3 with lines title "VREF", \
+             "" using (\$1*1e6):(\$4*0.1+0.6) with lines title "BURST (scaled)"
+    }]]
+
+foreach {name body} $figures {
+    set script [join [list \
+        "set terminal pngcairo size 800,450 font 'sans,10'" \
+        "set output '[file join $out $name.png]'" \
+        "set xlabel 'time (us)'" \
+        "set ylabel 'V'" \
+        "set grid" \
+        "set key bottom right" \
+        $body] \n]
+    if {[catch {exec gnuplot << $script} message]} {
+        puts stderr "error: gnuplot failed on $name: $message"
+        exit 1
+    }
+    puts "wrote [file join $out $name.png]"
+}
