@@ -10,7 +10,7 @@ COSIM_RTL := rtl/weirlane_cosim.sv $(CONTROLLER_RTL)
 CONTROLLER_BENCH := tests/controller/weirlane_ctrl_tb.sv
 CONTROLLER_BUILD := build/controller
 
-.PHONY: all test test-controller test-measure wake check clean
+.PHONY: all test test-controller test-measure wake check plots clean
 
 all: build/weirlane_ctrl.so
 
@@ -68,6 +68,10 @@ check: all test
 		echo; echo "open items (signoff/pending):"; cat signoff/pending; echo; \
 		tclsh scripts/bench_cpu.tcl build/signoff/weirlane || status=1; \
 		exit $$status
+
+# datasheet figures from the last sign-off run, through gnuplot
+plots:
+	tclsh scripts/plots.tcl
 
 clean:
 	rm -rf build

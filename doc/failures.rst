@@ -65,3 +65,12 @@ tighter ``reltol`` of 1e-4 with Gear integration added a third. With
 200 ps largest step, the whole circuit runs at about 6 CPU minutes per
 simulated microsecond, so the benches were cut to the shortest windows that
 still hold their measurements.
+
+Timestep too small at ss_cold
+-----------------------------
+
+The first wake run at ss_cold stopped at 1.31 us with "timestep too small"
+under trapezoidal integration. Gear integration passed the same point at 30%
+more CPU time. A shunt of 1 TOhm on every node (``rshunt``), which draws 1 pA
+at 1 V, passed it with trapezoidal integration at the same speed as before, so
+the benches run with that option.

@@ -4,6 +4,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 set runs [expr {$argc > 0 ? [lindex $argv 0] : [file join $root build signoff weirlane spec]}]
 set corner [expr {$argc > 1 ? [lindex $argv 1] : "tt"}]
+set wanted [expr {$argc > 2 ? [lrange $argv 2 end] : {wake step regulation}}]
 set out [file join $root doc figures]
 file mkdir $out
 
@@ -17,36 +18,42 @@ proc record {runs bench corner} {
 }
 
 # columns of every file: time, then the vectors in the order the deck writes them
-set figures [list \
-    wake [subst {
+set figures [dict create \
+    wake {
         set title "Wake-up at 1 mA, $corner"
         plot "[record $runs wake $corner]" using (\$1*1e6):2 with lines title "VOUT", \
              "" using (\$1*1e6):3 with lines title "VREF", \
              "" using (\$1*1e6):(\$4*0.1) with lines title "READY (scaled)", \
              "" using (\$1*1e6):(\$5*0.1+0.2) with lines title "BURST (scaled)"
-    }] \
-    step [subst {
+    } \
+    step {
         set title "Load steps 1 to 6 to 1 mA, $corner"
         set y2label "load (mA)"
         set y2tics
         plot "[record $runs step $corner]" using (\$1*1e6):2 with lines title "VOUT", \
              "" using (\$1*1e6):3 with lines title "VREF", \
              "" using (\$1*1e6):(\$5*1e3) axes x1y2 with lines title "load"
-    }] \
-    regulation [subst {
+    } \
+    regulation {
         set title "Regulation at 0.5, 4 and 8 mA, $corner"
         plot "[record $runs regulation $corner]" using (\$1*1e6):2 with lines title "VOUT", \
              "" using (\$1*1e6):3 with lines title "VREF", \
              "" using (\$1*1e6):(\$4*0.1+0.6) with lines title "BURST (scaled)"
-    }]]
+    }]
 
-foreach {name body} $figures {
+foreach name $wanted {
+    if {![dict exists $figures $name]} {
+        puts stderr "error: no figure named $name"
+        exit 1
+    }
+    set body [subst [dict get $figures $name]]
     set script [join [list \
         "set terminal pngcairo size 800,450 font 'sans,10'" \
         "set output '[file join $out $name.png]'" \
         "set xlabel 'time (us)'" \
         "set ylabel 'V'" \
         "set grid" \
+        "set termoption noenhanced" \
         "set key bottom right" \
         $body] \n]
     if {[catch {exec gnuplot << $script} message]} {
