@@ -74,3 +74,14 @@ under trapezoidal integration. Gear integration passed the same point at 30%
 more CPU time. A shunt of 1 TOhm on every node (``rshunt``), which draws 1 pA
 at 1 V, passed it with trapezoidal integration at the same speed as before, so
 the benches run with that option.
+
+Event chatter at the comparator bridges
+---------------------------------------
+
+Step runs at ss_cold and ss_hot and the power-down run at ff_hot stopped with
+"timestep too small" at 2.58, 2.80 and 3.07 us, in trapezoidal and Gear
+integration alike and with a larger iteration limit too. The input bridges of
+the controller had one threshold at mid-supply, so a comparator output that
+resolved slowly crossed it many times within picoseconds, and each crossing
+was an event that the transient had to land on. The bridges now switch at 40
+and 60% of VIN, and both failing runs pass the same point.

@@ -1,0 +1,124 @@
+Weirlane datasheet
+==================
+
+Weirlane is a digital LDO hard macro for IHP SG13G2 that supplies one SerDes
+lane's digital domain. It regulates VOUT at 0.7 to 0.9 V from VIN at 1.08 to
+1.32 V over -20 to 85 C, sources up to 8 mA in regulation and at least 24 mA
+of array drive, and wakes from power-down to regulation in under 2 us. The
+output capacitor is a 1 nF cap_cmim placed outside the power array.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VIN
+     - supply
+     - 1.08 to 1.32 V
+     - input supply of the array, the comparators, the drivers and the controller
+   * - VSS
+     - ground
+     - 0 V
+     -
+   * - VOUT
+     - output
+     - 0.7 to 0.9 V
+     - regulated output
+   * - VREF
+     - input
+     - 0.7 to 0.9 V
+     - reference, loaded by one rppd string of about 200 kOhm
+   * - RANGE1, RANGE0
+     - input
+     - VIN logic
+     - static code of the VREF band: 00 for 0.70 to 0.75 V, 01 for 0.75 to
+       0.80 V, 10 for 0.80 to 0.85 V, 11 for 0.85 to 0.90 V
+   * - CLK_FAST
+     - input
+     - 250 MHz
+     - window detector and coarse clock
+   * - CLK_FINE
+     - input
+     - 125 MHz
+     - fine clock, CLK_FAST divided by two with rising edges aligned
+   * - EN
+     - input
+     - VIN logic
+     - high to regulate, low for power-down
+   * - READY
+     - output
+     - VIN logic
+     - asserted when the first guard after EN ends
+   * - BURST
+     - output
+     - VIN logic
+     - asserted during coarse tuning
+
+Operation
+---------
+
+The controller holds a coarse code of 64 units and a fine code of 32 units in
+thermometer shift registers. A coarse unit is exactly 16 fine units. Three
+StrongARM comparators decide on the rising edge of CLK_FAST: the main
+comparator compares VOUT with VREF (UP), and the window comparators flag VOUT
+more than about 20 mV above (HIGH) or below (LOW) VREF. Each comparator output
+is captured on the falling edge, and the codes move on the next rising edge.
+
+In fine tuning the fine code moves one unit on every CLK_FINE cycle toward UP,
+and the array sees the fine code plus two fine units in the direction of the
+latest decision. A fine code at its end carries into the coarse code in the
+same clock edge, so the combined code 16 COARSE + FINE moves by exactly one.
+The main comparator runs at 125 MHz in this mode.
+
+When VOUT leaves the window, a burst of 128 CLK_FAST cycles starts. The
+combined code moves by one coarse unit each cycle, and on each re-entry into
+the window it rolls back by half the steps taken since it left. The burst ends
+on the average combined code of its last 64 cycles, which equals the load
+current within a few fine units. A guard of 32 CLK_FINE cycles follows, in
+which only the fine loop acts. A load step within 256 ns of the end of a burst
+is therefore met by the fine loop alone.
+
+When EN rises, the controller leaves reset after a two-flop synchronizer and
+adds one coarse unit every 32 ns until LOW is released. It then rolls back
+half the units added and starts a burst. If VOUT is already inside or above
+the window, the burst starts at once. READY rises when the first guard ends
+and falls with EN.
+
+While EN is low, every unit driver is held off, the clocks are gated at their
+first NAND2, both resistor strings are open and VOUT is discharged through an
+nmos and rppd switch of about 200 Ohm, so that a parked output is below 10 mV
+within about 0.9 us.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Contents
+   * - power_array
+     - 32 fine units of one sg13_lv_pmos finger (W 0.62 um, L 0.15 um) and 64
+       coarse units of 16 such fingers, each with its own NAND2 driver on VIN
+       fed by its code bit and ENA. L is above the minimum to hold the off
+       leakage at ff_hot.
+   * - strongarm
+     - StrongARM latch with an NMOS input pair, NAND SR latch and output
+       inverters.
+   * - window_ladder
+     - two matched rppd strings of about 200 kOhm on VREF and VOUT with four
+       taps each, chosen by RANGE, and matched rppd and cap_cmim filters of
+       about 4.4 kOhm and 0.2 pF on every comparator input, so that kickback
+       is common mode.
+   * - powerdown
+     - NAND2 clock gates held by EN, the main comparator's clock gate on
+       MAIN_EN, ENA, RST_N and ladder enable buffers, and the VOUT discharge
+       switch.
+   * - controller
+     - SystemVerilog, one clock domain on gated CLK_FAST, with the fine
+       register clock-gated in groups of eight.
