@@ -29,6 +29,7 @@ xarray
 
 .control
 source $ROOT/benches/measure/array.ctl
+rusage time
 .endc
 
 .end

@@ -33,13 +33,13 @@ rclk clks clk 100
 xladder vref vout len range range vref_main vout_main vout_dn vref_hi vref_lo vout_lo 0 window_ladder
 xdut vref_main vout_main clk outp outn vin 0 strongarm
 
-* capture stage and wire estimate
+* capture stage on its own supply, wire estimate
 cwirep outp 0 10f
 cwiren outn 0 10f
-xcapp capp outp vcap vcap sg13_lv_pmos w=2u l=0.13u
-xcapn capp outp 0 0 sg13_lv_nmos w=1u l=0.13u
-xcanp capn outn vcap vcap sg13_lv_pmos w=2u l=0.13u
-xcann capn outn 0 0 sg13_lv_nmos w=1u l=0.13u
+xcapp capp outp vcap vcap sg13_lv_pmos w=2u l=0.13u $ with its nmos, about 5 fF like a flop input
+xcapn capp outp 0 0 sg13_lv_nmos w=1u l=0.13u $ same
+xcanp capn outn vcap vcap sg13_lv_pmos w=2u l=0.13u $ same
+xcann capn outn 0 0 sg13_lv_nmos w=1u l=0.13u $ same
 
 .control
 save v(outp) v(clk) v(vref) v(vout) i(vvin) v(vin)
@@ -164,5 +164,6 @@ echo "offset_mv = $offset_text"
 echo "delay_ns = $&delay_ns"
 echo "supply_ua = $supply_text"
 echo "outp rise and fall delays: $&rise_ns and $&fall_ns ns"
+rusage time
 .endc
 .end

@@ -11,7 +11,7 @@ vload_set load_set 0 pwl(0 1m 1.1u 1m 1.2u 0 2.3u 0 2.4u 1m)
 
 .control
 run
-rusage totalcputime
+rusage time
 let t_wake = 2.3u
 let t_end = 3.5u
 source $ROOT/benches/measure/powerdown.ctl

@@ -11,7 +11,7 @@ vload_set load_set 0 pwl(0 0.5m 1.7u 0.5m 1.8u 4m 3.1u 4m 3.2u 8m)
 
 .control
 run
-rusage totalcputime
+rusage time
 let window_start = vector(3)
 let window_end = vector(3)
 let window_start[0] = 1.3u

@@ -10,7 +10,7 @@ vload_set load_set 0 pwl(0 1m 1.4u 1m 1.5u 6m 2.3u 6m 2.4u 1m)
 
 .control
 run
-rusage totalcputime
+rusage time
 let t_rise = 1.4u
 let t_fall = 2.3u
 let t_end = 2.9u

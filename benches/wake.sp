@@ -10,7 +10,7 @@ vload_set load_set 0 1m
 
 .control
 run
-rusage totalcputime
+rusage time
 let t_enable = 10n
 let t_end = 2u
 source $ROOT/benches/measure/wake.ctl

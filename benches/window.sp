@@ -1,8 +1,8 @@
 * weirlane window detector: both thresholds through the ladder, filters and kickback
 .option num_threads=1
 
-* Gear and a tight reltol, because the default tolerances moved the trip point by up to 0.9 mV
-* and stopped one ramp with a timestep failure at vref.
+* Gear and a tight reltol, as in the comparator bench, because the default tolerances move a
+* comparator trip point by up to 0.9 mV.
 .option method=gear reltol=1e-4
 .include ../cells/window.spice
 
@@ -33,12 +33,12 @@ cwireup up 0 10f
 cwireupn up_n 0 15f
 
 * capture stages
-xcaphp caph high vcap vcap sg13_lv_pmos w=2u l=0.13u
-xcaphn caph high 0 0 sg13_lv_nmos w=1u l=0.13u
-xcaplp capl low vcap vcap sg13_lv_pmos w=2u l=0.13u
-xcapln capl low 0 0 sg13_lv_nmos w=1u l=0.13u
-xcapup capu up vcap vcap sg13_lv_pmos w=2u l=0.13u
-xcapun capu up 0 0 sg13_lv_nmos w=1u l=0.13u
+xcaphp caph high vcap vcap sg13_lv_pmos w=2u l=0.13u $ with its nmos, about 5 fF like a flop input
+xcaphn caph high 0 0 sg13_lv_nmos w=1u l=0.13u $ same
+xcaplp capl low vcap vcap sg13_lv_pmos w=2u l=0.13u $ same
+xcapln capl low 0 0 sg13_lv_nmos w=1u l=0.13u $ same
+xcapup capu up vcap vcap sg13_lv_pmos w=2u l=0.13u $ same
+xcapun capu up 0 0 sg13_lv_nmos w=1u l=0.13u $ same
 
 .control
 save v(high) v(low) v(vref) v(vout) v(vin) i(vsref) i(vsout)
@@ -141,5 +141,6 @@ echo "thr_lo_mv = $lo_text"
 echo "thr_hi_07_mv = $&thr_hi_07_mv"
 echo "thr_lo_07_mv = $&thr_lo_07_mv"
 echo "ladder_ua = $ladder_text"
+rusage time
 .endc
 .end

@@ -79,9 +79,11 @@ Event chatter at the comparator bridges
 ---------------------------------------
 
 Step runs at ss_cold and ss_hot and the power-down run at ff_hot stopped with
-"timestep too small" at 2.58, 2.80 and 3.07 us, in trapezoidal and Gear
-integration alike and with a larger iteration limit too. The input bridges of
+"timestep too small" at 2.58, 2.80 and 3.07 us. The 1 TOhm shunt did not
+help there, and with ten times the iteration limit the step run stopped at the
+same time point. The input bridges of
 the controller had one threshold at mid-supply, so a comparator output that
 resolved slowly crossed it many times within picoseconds, and each crossing
 was an event that the transient had to land on. The bridges now switch at 40
-and 60% of VIN, and both failing runs pass the same point.
+and 60% of VIN. The power-down run at ff_hot then completes, and the step run
+at ss_cold completes.
