@@ -122,3 +122,29 @@ Blocks
    * - controller
      - SystemVerilog, one clock domain on gated CLK_FAST, with the fine
        register clock-gated in groups of eight.
+
+Measured performance
+--------------------
+
+The figures of the specification's rows, with the corner of each worst case,
+are tabled in the README from the sign-off run of commit 4f26a24 on the
+schematic netlists. The waveforms below come from the typical corner of the
+same run and are drawn by ``make plots`` (``scripts/plots.tcl``) from the
+waveform files that the benches write.
+
+.. figure:: figures/wake.png
+
+   Wake-up at 1 mA: the coarse ramp, the 512 ns burst, the guard and READY.
+
+.. figure:: figures/step.png
+
+   Load steps from 1 to 6 mA and back in 100 ns, each met by a burst.
+
+.. figure:: figures/regulation.png
+
+   Fine tuning at 0.5, 4 and 8 mA, with a burst after each load change.
+
+Each comparator draws 33 to 48 uA at 250 MHz, against the 11 uA planned, so
+the analog blocks alone draw 129 to 183 uA of quiescent current at 1 mA. The
+quiescent row, which adds the controller's power from the flow, is therefore
+not expected to be met before the comparators are resized.

@@ -87,3 +87,14 @@ resolved slowly crossed it many times within picoseconds, and each crossing
 was an event that the transient had to land on. The bridges now switch at 40
 and 60% of VIN. The power-down run at ff_hot then completes, and the step run
 at ss_cold completes.
+
+Timestep failures left after the bridge fix
+-------------------------------------------
+
+In the sign-off run of commit 4f26a24, with the bridge hysteresis, the shunt
+and the resized comparator, four of the sixteen whole-circuit runs still stop
+with "timestep too small": the step run at ss_hot at 2.34 us, the regulation
+runs at ss_cold, ss_hot and ff_hot at 3.05, 0.79 and 1.77 us, and the
+power-down run at ss_hot at 3.11 us. The earlier comparator without the bridge
+hysteresis completed the regulation runs at every corner. The cause is not
+found yet, and the rows that these runs feed are listed as open until it is.

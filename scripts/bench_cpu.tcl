@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# sums the cpu and elapsed time that ngspice reports for every run of each bench under a sign-off folder
+# sums the analysis (cpu) time that ngspice reports for every run of each bench under a sign-off folder
 
 proc run_logs {folder} {
     set found {}
@@ -28,7 +28,6 @@ set failed 0
 foreach bench_folder [lsort [glob -nocomplain -type d -directory $spec *]] {
     set bench [file tail $bench_folder]
     set analysis 0.0
-    set elapsed 0.0
     set runs 0
     foreach log [run_logs $bench_folder] {
         set channel [open $log]
@@ -39,25 +38,22 @@ foreach bench_folder [lsort [glob -nocomplain -type d -directory $spec *]] {
             set analysis [expr {$analysis + $seconds}]
             set seen 1
         }
-        foreach {- seconds} [regexp -all -inline {Total elapsed time \(seconds\) = ([0-9.eE+-]+)} $text] {
-            set elapsed [expr {$elapsed + $seconds}]
-        }
         if {!$seen} {
             puts "$bench: no time figure in $log"
             set failed 1
         }
         incr runs
     }
-    lappend benches [list $bench $runs $analysis $elapsed]
+    lappend benches [list $bench $runs $analysis]
 }
 if {[llength $benches] == 0} {
     puts stderr "error: no bench was run under $spec"
     exit 1
 }
 
-puts [format "%-12s %5s %14s %14s" bench runs "cpu min" "elapsed min"]
+puts [format "%-12s %5s %10s" bench runs "cpu min"]
 foreach row $benches {
-    lassign $row bench runs analysis elapsed
-    puts [format "%-12s %5d %14.1f %14.1f" $bench $runs [expr {$analysis / 60.0}] [expr {$elapsed / 60.0}]]
+    lassign $row bench runs analysis
+    puts [format "%-12s %5d %10.1f" $bench $runs [expr {$analysis / 60.0}]]
 }
 exit $failed
