@@ -92,7 +92,7 @@ Timestep failures left after the bridge fix
 -------------------------------------------
 
 In the sign-off run of commit 4f26a24, with the bridge hysteresis, the shunt
-and the resized comparator, four of the sixteen whole-circuit runs still stop
+and the resized comparator, five of the sixteen whole-circuit runs still stop
 with "timestep too small": the step run at ss_hot at 2.34 us, the regulation
 runs at ss_cold, ss_hot and ff_hot at 3.05, 0.79 and 1.77 us, and the
 power-down run at ss_hot at 3.11 us. The earlier comparator without the bridge

@@ -58,7 +58,7 @@ the row names, and the corner is where it lies.
 | window thresholds at VREF 0.7 V (`window.thr_hi_07_mv`, `thr_lo_07_mv`) | 19.5 to 24 mV | 19.6 to 20.7 mV | all | schematic |
 
 Rows that are not met, and parts of the specification that are not built, are
-listed with their reasons in `signoff/pending` and marked open here. Four of
+listed with their reasons in `signoff/pending` and marked open here. Five of
 the sixteen whole-circuit runs (step at ss_hot, regulation at ss_cold, ss_hot
 and ff_hot, power-down at ss_hot) stop with "timestep too small" in ngspice
 before their windows, so those rows have no value at those corners yet. The quiescent and power-down
