@@ -1,3 +1,7 @@
+* Gear integration, because trapezoidal integration stopped five runs with "timestep too small"
+* at burst edges, where many code bits switch at once.
+.option method=gear
+
 * supply, reference and clocks of one lane
 vin vin 0 {vdd}
 vref_source vref_ideal 0 0.9
