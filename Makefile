@@ -10,7 +10,7 @@ COSIM_RTL := rtl/weirlane_cosim.sv $(CONTROLLER_RTL)
 CONTROLLER_BENCH := tests/controller/weirlane_ctrl_tb.sv
 CONTROLLER_BUILD := build/controller
 
-.PHONY: all test test-controller test-measure wake check plots clean
+.PHONY: all test test-controller test-measure wake check crossings plots clean
 
 all: build/weirlane_ctrl.so
 
@@ -68,6 +68,14 @@ check: all test
 		echo; echo "open items (signoff/pending):"; cat signoff/pending; echo; \
 		tclsh scripts/bench_cpu.tcl build/signoff/weirlane || status=1; \
 		exit $$status
+
+# each block's shortest bench at the crossings of the specification's ranges, outside sign-off
+CROSSING_CORNERS := ss_cold_high_vin,ff_hot_low_vin,ss_fast_passives,ff_slow_passives,ss_hot_high_mim
+
+crossings: all
+	mkdir -p build
+	set -o pipefail; signoff sim benches/crossings.toml comparator window array wake \
+		--corner $(CROSSING_CORNERS) --out build/crossings 2>&1 | tee build/crossings.log
 
 # datasheet figures from the last sign-off run, through gnuplot
 plots:

@@ -5,14 +5,14 @@ weirlane wake-up from power-down at 1 mA
 ven_source en_ideal 0 pwl(0 0 10n 0 10.1n {vdd})
 vload_set load_set 0 1m
 
-.tran 50p 2u 0 200p
+.tran 50p 1.7u 0 200p
 .save v(vout) v(vref) v(ready) v(burst) v(vin) i(vin) i(vload_meter)
 
 .control
 run
 rusage time
 let t_enable = 10n
-let t_end = 2u
+let t_end = 1.7u
 source $ROOT/benches/measure/wake.ctl
 set wr_singlescale
 wrdata wake.txt v(vout) v(vref) v(ready) v(burst)

@@ -1,5 +1,5 @@
 *ng_script
-* regulation figures: dc_error_mv for each window, ripple_mv in one window, bursts over all windows
+* regulation figures: dc_error_mv for each window, ripple_mv and vref_pp_mv in one window, bursts over all windows
 
 let count = length(time)
 let error = v(vout) - v(vref)
@@ -24,6 +24,12 @@ else
       meas tran vout_low min v(vout) from=$&start to=$&stop
       let ripple_mv = 1000 * (vout_high - vout_low)
       print ripple_mv
+
+      * comparator kickback at the reference pin, behind the bench's source resistance
+      meas tran vref_high max v(vref) from=$&start to=$&stop
+      meas tran vref_low min v(vref) from=$&start to=$&stop
+      let vref_pp_mv = 1000 * (vref_high - vref_low)
+      print vref_pp_mv
     end
 
     * a burst already running when the window opens counts as one entry

@@ -1,6 +1,7 @@
 regulation measurement on a known waveform with bursts outside the windows only
 * expect dc_error_mv 5.0,-2.0,15.0 0.05
 * expect ripple_mv 12.0 0.05
+* expect vref_pp_mv 0 0.01
 * expect bursts 0 0
 vin vin 0 1.2
 vref vref 0 0.9

@@ -1,6 +1,7 @@
 regulation measurement on a record that stops inside the last window: no figure may be printed
 * expect-missing dc_error_mv
 * expect-missing bursts
+* expect-missing vref_pp_mv
 vin vin 0 1.2
 vref vref 0 0.9
 vout vout 0 pwl(0 0 1.5u 0.905 2.0u 0.905 2.2u 0.85 3.0u 0.898 3.05u 0.904 3.15u 0.892 3.25u 0.904 3.35u 0.892 3.4u 0.898 3.6u 0.87 4.5u 0.915 4.9u 0.915)
