@@ -10,7 +10,7 @@ COSIM_RTL := rtl/weirlane_cosim.sv $(CONTROLLER_RTL)
 CONTROLLER_BENCH := tests/controller/weirlane_ctrl_tb.sv
 CONTROLLER_BUILD := build/controller
 
-.PHONY: all test test-controller test-measure wake check crossings plots clean
+.PHONY: all test test-controller test-measure wake check crossings plots layout layout-plot clean
 
 all: build/weirlane_ctrl.so
 
@@ -60,19 +60,22 @@ test: test-controller test-measure
 wake: all
 	signoff sim signoff/weirlane.toml wake --corner tt
 
-# whole sign-off, then the open items and the cpu time of each bench
-check: all test
+# both sign-offs (the drawn array alone, then the macro), the open items and the cpu time of each bench
+check: all test layout
 	mkdir -p build
-	set -o pipefail; signoff run signoff/weirlane.toml 2>&1 | tee build/signoff.log; \
-		status=$$?; \
-		echo; echo "open items (signoff/pending):"; cat signoff/pending; echo; \
-		tclsh scripts/bench_cpu.tcl build/signoff/weirlane || status=1; \
-		exit $$status
+	status=0; \
+	set -o pipefail; \
+	signoff run signoff/power_array.toml 2>&1 | tee build/signoff_power_array.log || status=1; \
+	signoff run signoff/weirlane.toml 2>&1 | tee build/signoff.log || status=1; \
+	echo; echo "open items (signoff/pending):"; cat signoff/pending; echo; \
+	tclsh scripts/bench_cpu.tcl build/signoff/power_array || status=1; \
+	tclsh scripts/bench_cpu.tcl build/signoff/weirlane || status=1; \
+	exit $$status
 
 # each block's shortest bench at the crossings of the specification's ranges, outside sign-off
 CROSSING_CORNERS := ss_cold_high_vin,ff_hot_low_vin,ss_fast_passives,ff_slow_passives,ss_hot_high_mim
 
-crossings: all
+crossings: all layout
 	mkdir -p build
 	set -o pipefail; signoff sim benches/crossings.toml comparator window array wake \
 		--corner $(CROSSING_CORNERS) --out build/crossings 2>&1 | tee build/crossings.log
@@ -80,6 +83,20 @@ crossings: all
 # datasheet figures from the last sign-off run, through gnuplot
 plots:
 	tclsh scripts/plots.tcl
+
+# drawn power array, from the kit's device generators
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/power_array.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		layout/power_array.tcl < /dev/null > build/layout/magic.log 2>&1 \
+		|| { tail -n 30 build/layout/magic.log; exit 1; }
+	test -s build/layout/power_array.gds
+
+# generated datasheet figure of the drawn array, committed as a PNG
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/power_array.gds \
+		$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp doc/figures/power_array_layout.png
 
 clean:
 	rm -rf build

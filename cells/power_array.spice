@@ -5,7 +5,6 @@ xpcode gate code vin vin sg13_lv_pmos w=2u l=0.13u ng=1 ; turns the unit off in 
 xpena gate ena vin vin sg13_lv_pmos w=0.3u l=0.13u ng=1 ; power-down only, small to keep the ena load down
 xncode gate code stack vss sg13_lv_nmos w=2u l=0.13u ng=1 ; code on top because it is the late input
 xnena stack ena vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; same as the top device of the stack
-cwire_gate gate vss 3f ; estimated gate route
 
 * power device
 xpower vout gate vin vin sg13_lv_pmos w=9.92u l=0.15u ng=16 ; sixteen fingers of the fine unit
@@ -18,7 +17,6 @@ xpcode gate code vin vin sg13_lv_pmos w=0.3u l=0.13u ng=1 ; edges within 15 ps o
 xpena gate ena vin vin sg13_lv_pmos w=0.3u l=0.13u ng=1 ; minimum, power-down only
 xncode gate code stack vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; edges within 15 ps of the coarse unit
 xnena stack ena vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; same as the top device of the stack
-cwire_gate gate vss 1f ; estimated gate route
 
 * power device
 xpower vout gate vin vin sg13_lv_pmos w=0.62u l=0.15u ng=1 ; about 30 uA at ss_hot, l above minimum to cut off leakage
@@ -32,8 +30,6 @@ xpower vout gate vin vin sg13_lv_pmos w=0.62u l=0.15u ng=1 ; about 30 uA at ss_h
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
 + f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
 + ena vin vout vss
-
-cwire_ena ena vss 50f ; estimated ena tree across the array
 
 * coarse units
 xc0 c0 ena vin vout vss power_array_coarse_unit

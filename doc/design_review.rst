@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who saw only the
 requirements and the plan, working concrete cases by hand. A second reading of
-the plan and the specification added DR-13 to DR-15. Each finding is kept
+the plan and the specification added DR-13 to DR-15. The first whole
+circuit was reviewed in the same way against its sign-off run, which added
+R-1 to R-6. Each finding is kept
 below with the fix that was taken and the test or run that covers it. A run
 marked as waiting is listed in ``signoff/pending`` until it exists.
 
@@ -139,3 +141,52 @@ marked as waiting is listed in ``signoff/pending`` until it exists.
        raises EN again.
      - Powerdown bench rows for the parked VOUT and the second wake-up at
        every corner.
+   * - R-1
+     - Five of the sixteen whole-circuit runs stop with "timestep too small"
+       at burst edges, where many code bits switch at once (regulation at
+       ss_hot at 0.794 us).
+     - serious
+     - Gear integration in every whole-circuit deck, at about a third more
+       analysis time. See the design failures.
+     - Every whole-circuit run at every corner of the sign-off run.
+   * - R-2
+     - Every burst rings at about 100 mV peak to peak for its whole 128
+       cycles, so the undershoot figure measured the coarse loop and not the
+       load step.
+     - serious
+     - The coarse code holds inside the window, a boost term dithers the
+       array between adjacent coarse codes, and the rollback of half the
+       steps on each re-entry stays.
+     - Step bench figure ``step.ringing_mv`` (project row ``ringing``, at
+       most 40 mV). Controller testbench cases for the burst hold and the
+       rollback.
+   * - R-3
+     - The analog part alone draws 152 uA at tt against the 150 uA row,
+       because each comparator draws 33 to 48 uA against its 11 uA budget.
+     - serious
+     - Narrower and longer comparator input pair and a lighter latch.
+     - Wake bench figure ``wake.iq_analog_ua`` (project row ``iq_analog``,
+       at most 100 uA at tt).
+   * - R-4
+     - Offset sigma is 4.04 mV over 30 samples against 4 mV.
+     - serious
+     - Input pair area sized for about 3.3 mV, with the length raised
+       rather than the width.
+     - Comparator bench with 30 fixed-seed mismatch samples (rows
+       ``offset_sigma`` and ``offset_3sigma``).
+   * - R-5
+     - VREF at the pin carries 6.7 mV peak to peak of comparator kickback
+       with a 100 Ohm source, so VOUT - VREF shows 11.4 mV where VOUT alone
+       moves 5.4 mV.
+     - moderate
+     - The disturbance is printed and limited, and the datasheet states the
+       source impedance that VREF needs.
+     - Regulation bench figure ``regulation.vref_pp_mv`` (project row
+       ``vref_disturbance``, at most 2 mV).
+   * - R-6
+     - CI takes 48 to 56 minutes on 8 cores, set by sixteen whole-circuit
+       runs of 20 to 30 minutes each, before gear and the extracted array.
+     - serious
+     - Each whole-circuit bench holds one wake-up before its measurement
+       and ends after its last window.
+     - CI prints the CPU time of every bench, and the CI log its wall time.

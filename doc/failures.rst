@@ -98,3 +98,18 @@ runs at ss_cold, ss_hot and ff_hot at 3.05, 0.79 and 1.77 us, and the
 power-down run at ss_hot at 3.11 us. The earlier comparator without the bridge
 hysteresis completed the regulation runs at every corner. The cause is not
 found yet, and the rows that these runs feed are listed as open until it is.
+
+Timestep too small at burst edges
+---------------------------------
+
+The five stopped runs all stopped at a burst edge, where many code bits
+switch in the same picosecond and the trapezoidal step could not follow the
+gate charges of the array. A regulation run at ss_hot with ``.option klu``
+stopped at the same time point and ran no faster, so the matrix solver was
+not the cause. Gear integration was taken in every whole-circuit deck
+(``benches/lane.spice``). With it the regulation run at ss_hot, which had
+stopped at 0.794 us, completes its 4.1 us in 23.9 CPU minutes, and the step
+run at ss_hot, which had stopped at 2.34 us, completes in 20.6 CPU minutes
+(``signoff sim`` at ss_hot on the schematic array, before the comparator
+was resized). Gear costs about a third more analysis time, which the shorter
+benches pay for.
