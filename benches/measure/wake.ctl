@@ -17,7 +17,9 @@ meas tran t_ready when v(ready)=$&ready_threshold rise=1
 meas tran input_current avg i(vin) from=$&t_window to=$&t_end
 meas tran load_current avg i(vload_meter) from=$&t_window to=$&t_end
 meas tran vout_start find v(vout) at=$&t_window
-meas tran vout_end find v(vout) at=$&t_end
+* the last time point can fall a fraction of a picosecond short of the stop time
+let t_last = t_end - 1p
+meas tran vout_end find v(vout) at=$&t_last
 
 * meas clips a window to the record, so a record that ends early is refused here
 let usable = 1
