@@ -75,9 +75,12 @@ latest decision. A fine code at its end carries into the coarse code in the
 same clock edge, so the combined code 16 COARSE + FINE moves by exactly one.
 The main comparator runs at 125 MHz in this mode.
 
-When VOUT leaves the window, a burst of 128 CLK_FAST cycles starts. The
-combined code moves by one coarse unit each cycle, and on each re-entry into
-the window it rolls back by half the steps taken since it left. The burst ends
+When VOUT leaves the window, a burst of 128 CLK_FAST cycles starts. Outside
+the window the combined code moves by one coarse unit each cycle, and on each
+re-entry it rolls back by half the steps taken since it left, rounded away
+from zero. Inside the window the code holds, and the array sees one coarse
+unit more while UP is high, so it dithers between adjacent coarse codes
+instead of ringing across the window. The burst ends
 on the average combined code of its last 64 cycles, which equals the load
 current within a few fine units. A guard of 32 CLK_FINE cycles follows, in
 which only the fine loop acts. A load step within 256 ns of the end of a burst

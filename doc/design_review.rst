@@ -50,7 +50,8 @@ marked as waiting is listed in ``signoff/pending`` until it exists.
      - serious
      - The burst ends on the time average of the combined code over its last
        64 cycles (see DR-14).
-     - Controller testbench cases "burst ends on its average code" and "DR-4
+     - Controller testbench cases "burst ends on its average array code
+       with FINE mid-range" and "DR-4
        burst settles within two fine units of a load" against an integrator
        plant. Step and wake benches at every corner.
    * - DR-5
@@ -154,12 +155,15 @@ marked as waiting is listed in ``signoff/pending`` until it exists.
        cycles, so the undershoot figure measured the coarse loop and not the
        load step.
      - serious
-     - The coarse code holds inside the window, a boost term dithers the
-       array between adjacent coarse codes, and the rollback of half the
-       steps on each re-entry stays.
+     - The coarse code holds inside the window, and one extra coarse unit
+       while UP is high dithers the array between adjacent codes. The
+       rollback of half the steps on each re-entry stays, rounded away from
+       zero.
      - Step bench figure ``step.ringing_mv`` (project row ``ringing``, at
-       most 40 mV). Controller testbench cases for the burst hold and the
-       rollback.
+       most 40 mV). Controller testbench cases "inside the window the burst
+       holds its code and adds one unit while UP", "burst rolls back by half
+       the signed steps, rounded away from zero" and "burst after a load
+       step rings under 20 mV and settles".
    * - R-3
      - The analog part alone draws 152 uA at tt against the 150 uA row,
        because each comparator draws 33 to 48 uA against its 11 uA budget.

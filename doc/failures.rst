@@ -113,3 +113,26 @@ run at ss_hot, which had stopped at 2.34 us, completes in 20.6 CPU minutes
 (``signoff sim`` at ss_hot on the schematic array, before the comparator
 was resized). Gear costs about a third more analysis time, which the shorter
 benches pay for.
+
+Burst ringing across the window
+-------------------------------
+
+Every burst rang at about 100 mV peak to peak for its whole 128 cycles. In
+the step run at tt the load edge alone took VOUT to 0.865 V, and the burst
+that followed swung it between 0.84 and 0.95 V until 1.95 us, so the
+undershoot figure measured the coarse loop and not the step. The burst moved
+the coarse code one unit toward UP on every cycle inside the window as well
+as outside, and the rollback acted only at re-entry. A discrete model of that
+rule (1.1 mA coarse unit, 1 nF, one cycle of delay) keeps a 60 to 130 mV
+cycle for all 128 cycles at fine units of 30 to 125 uA.
+
+The code now holds inside the window, and the array sees one coarse unit more
+while the latest UP is high, which dithers it between adjacent coarse codes.
+The 64-cycle average includes that unit. The rollback of half the steps on
+each re-entry stays, rounded away from zero, because a decision reaches the
+units one cycle late. With the schematic array the step bench gives a
+``step.ringing_mv`` of 8.3 mV at tt and 12.4 mV at ff_hot (``signoff sim``
+of the step bench at each corner). At ss_hot and ss_cold it gives 0.04 mV,
+because there the held code and the extra unit balance the load through the
+array's output conductance, and VOUT rests 7 to 9 mV below VREF inside the
+window without a cycle until the guard's fine loop removes the error.

@@ -53,6 +53,7 @@ module weirlane_ctrl #(
   logic [4:0]        guard_count;
   logic              direction;
   logic              prop_on;
+  logic [63:0]       coarse_bits;
   logic [6:0]        coarse_count;
   logic [31:0]       fine;
   logic [6:0]        burst_timer;
@@ -60,7 +61,7 @@ module weirlane_ctrl #(
   logic              excursion;
   logic [16:0]       code_sum;
 
-  logic up_q, high_q, low_q, fine_q, main_idle;
+  logic up_q, high_q, low_q, fine_q, main_idle, boost;
 
   // comparator capture, falling edge
   // Every flop resets to zero, so main_en is stored inverted. Verilator
@@ -112,21 +113,23 @@ module weirlane_ctrl #(
   logic coarse_full, coarse_empty, fine_full, fine_empty;
   logic can_rise, can_fall;
 
-  assign coarse_full  = coarse[63];
-  assign coarse_empty = !coarse[0];
+  assign coarse_full  = coarse_bits[63];
+  assign coarse_empty = !coarse_bits[0];
   assign fine_full    = fine[31];
   assign fine_empty   = !fine[0];
   assign can_rise     = !(coarse_full && fine_full);
   assign can_fall     = !(coarse_empty && fine_empty);
 
-  // average of 64 codes, split so FINE sits near mid-range
+  // average of 64 array codes, split so FINE sits near mid-range
   // The sum covers the 64 cycles before the last one, so the last edge
-  // loads from registers and not through the adder.
-  logic [10:0] code, average, average_less;
+  // loads from registers and not through the adder. It includes the boost,
+  // so the duty of the dither gives the load between two coarse codes.
+  logic [10:0] code, array_code, average, average_less;
   logic [6:0]  average_units, settled_coarse;
   logic [5:0]  average_rest, settled_fine;
 
   assign code = {coarse_count, 4'b0} + 11'(fine_count);
+  assign array_code = code + {6'b0, boost, 4'b0};
   assign average = 11'(code_sum >> 6);
   assign average_less = average - 11'd8;
   assign average_units = 7'(average_less >> 4);
@@ -144,14 +147,17 @@ module weirlane_ctrl #(
       settled_fine   = average_rest;
     end
 
-  // rollback by minus half the signed steps, truncated toward zero
+  // rollback by minus half the signed steps, rounded away from zero
+  // A decision reaches the units one cycle late, so at least one counted step
+  // is taken after VOUT has already turned. Rounding away from zero takes
+  // that step back as well.
   logic signed [8:0] rollback_units, spill;
   logic signed [9:0] coarse_sum;
   logic [6:0]        rolled_coarse;
   logic [5:0]        rolled_fine;
 
   always_comb begin
-    rollback_units = -(step_count / 9'sd2);
+    rollback_units = -((step_count + (step_count < 0 ? -9'sd1 : 9'sd1)) / 9'sd2);
     coarse_sum = $signed({3'b0, coarse_count}) + 10'(rollback_units);
     if (coarse_sum < 0)
       rolled_coarse = '0;
@@ -241,33 +247,38 @@ module weirlane_ctrl #(
             entry.state     = BURST;
             entry.count     = COUNT_CLEAR;
             entry.excursion = 1'b0;
+            entry.direction = rise;
           end else begin
             entry.wake_tick = 1'b1;
             if (wake_timer == '0 && !coarse_full)
               entry.coarse = COARSE_RAISE;
           end
 
+        // Inside the window the code holds and the boost alone dithers the
+        // array between two adjacent coarse codes. A code that kept stepping
+        // there made a double integrator that rang across the whole window.
         BURST:
           if (burst_final) begin
             entry.coarse = COARSE_LOAD;
             entry.fine   = FINE_LOAD;
             entry.state  = GUARD;
             entry.guard  = GUARD_CLEAR;
-          end else if (outside) begin
-            take_step       = 1'b1;
-            entry.excursion = 1'b1;
-            if (moves && rise)
-              entry.count = COUNT_UP;
-            else if (moves)
-              entry.count = COUNT_DOWN;
-          end else if (excursion) begin
-            // first cycle back inside: roll back in place of a step
-            entry.coarse    = COARSE_LOAD;
-            entry.fine      = FINE_LOAD;
-            entry.count     = COUNT_CLEAR;
-            entry.excursion = 1'b0;
           end else begin
-            take_step = 1'b1;
+            entry.direction = rise;
+            if (outside) begin
+              take_step       = 1'b1;
+              entry.excursion = 1'b1;
+              if (moves && rise)
+                entry.count = COUNT_UP;
+              else if (moves)
+                entry.count = COUNT_DOWN;
+            end else if (excursion) begin
+              // first cycle back inside: roll back in place of a step
+              entry.coarse    = COARSE_LOAD;
+              entry.fine      = FINE_LOAD;
+              entry.count     = COUNT_CLEAR;
+              entry.excursion = 1'b0;
+            end
           end
 
         GUARD, TUNE:
@@ -275,6 +286,7 @@ module weirlane_ctrl #(
             take_step       = 1'b1;
             entry.state     = BURST;
             entry.excursion = 1'b1;
+            entry.direction = rise;
             if (!moves)
               entry.count = COUNT_CLEAR;
             else if (rise)
@@ -389,7 +401,7 @@ module weirlane_ctrl #(
       if (burst_final)
         code_sum_next = '0;
       else if (burst_timer >= 7'(BURST_CYCLES - AVERAGE_CYCLES - 1))
-        code_sum_next = code_sum + 17'(code);
+        code_sum_next = code_sum + 17'(array_code);
     end
   end
 
@@ -401,11 +413,11 @@ module weirlane_ctrl #(
   always_comb begin
     case (coarse_move)
       COARSE_RAISE: begin
-        coarse_next       = (coarse << 1) | 64'd1;
+        coarse_next       = (coarse_bits << 1) | 64'd1;
         coarse_count_next = coarse_count + 7'd1;
       end
       COARSE_LOWER: begin
-        coarse_next       = coarse >> 1;
+        coarse_next       = coarse_bits >> 1;
         coarse_count_next = coarse_count - 7'd1;
       end
       COARSE_LOAD: begin
@@ -413,7 +425,7 @@ module weirlane_ctrl #(
         coarse_count_next = coarse_load_count;
       end
       default: begin
-        coarse_next       = coarse;
+        coarse_next       = coarse_bits;
         coarse_count_next = coarse_count;
       end
     endcase
@@ -450,7 +462,7 @@ module weirlane_ctrl #(
   assign carry_group = {{2{fine_full && !coarse_full}}, {2{fine_empty && !coarse_empty}}};
 
   assign mode_enable      = state != TUNE || window_out;
-  assign direction_enable = fine_phase && fine_due || state == BURST;
+  assign direction_enable = fine_phase && fine_due || state == BURST || state == WAKE || tune_exit;
   assign coarse_enable    = state == WAKE || state == BURST || tune_exit
                             || fine_phase && fine_due && (fine_full || fine_empty);
   assign burst_enable     = state == BURST;
@@ -513,10 +525,10 @@ module weirlane_ctrl #(
   // coarse
   always_ff @(posedge coarse_clk or negedge rst_sync_n)
     if (!rst_sync_n) begin
-      coarse       <= '0;
+      coarse_bits  <= '0;
       coarse_count <= '0;
     end else begin
-      coarse       <= coarse_next;
+      coarse_bits  <= coarse_next;
       coarse_count <= coarse_count_next;
     end
 
@@ -529,6 +541,12 @@ module weirlane_ctrl #(
       burst_timer <= burst_timer_next;
       code_sum    <= code_sum_next;
     end
+
+  // array view of the coarse code
+  // In burst the array sees one more coarse unit while the latest UP is
+  // high, which damps the burst around the held code.
+  assign boost  = burst && direction && !coarse_full;
+  assign coarse = boost ? (coarse_bits << 1) | 64'd1 : coarse_bits;
 
   // array view of the fine code
   // prop_on clears during a burst, and BURST hides it from the first edge

@@ -1,6 +1,7 @@
 load step measurement on a record whose burst still runs at the falling edge: no figure may be printed
 * expect-missing undershoot_mv
 * expect-missing overshoot_mv
+* expect-missing ringing_mv
 vin vin 0 1.2
 vref vref 0 0.9
 vout vout 0 pwl(0 0 1u 0.9 1.7u 0.9 1.8u 0.85 2.0u 0.9 2.7u 0.9 2.8u 0.97 3.0u 0.9 3.5u 0.9)

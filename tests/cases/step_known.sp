@@ -1,9 +1,11 @@
 load step measurement on a known waveform with a deeper overshoot than undershoot
 * expect undershoot_mv 50.0 0.05
 * expect overshoot_mv 70.0 0.05
+* expect ringing_mv 30.0 0.05
 vin vin 0 1.2
 vref vref 0 0.9
-vout vout 0 pwl(0 0 1u 0.9 1.7u 0.9 1.8u 0.85 2.0u 0.9 2.7u 0.9 2.8u 0.97 3.0u 0.9 3.5u 0.9)
+vout vout 0 pwl(0 0 1u 0.9 1.7u 0.9 1.8u 0.85 2.0u 0.9 2.1u 0.9 2.14u 0.95 2.16u 0.88 2.172u 0.9
++ 2.19u 0.915 2.21u 0.9 2.25u 0.885 2.27u 0.9 2.7u 0.9 2.8u 0.97 3.0u 0.9 3.5u 0.9)
 vready ready 0 pwl(0 0 1.2u 0 1.21u 1.2)
 vburst burst 0 pwl(0 0 1.75u 0 1.76u 1.2 2.3u 1.2 2.31u 0)
 .tran 1n 3.5u

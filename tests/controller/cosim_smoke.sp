@@ -8,9 +8,9 @@ Weirlane controller through d_cosim, port order smoke test
 vclk clk 0 pulse(0 {vdd} 0.5n 50p 50p 1.95n 4n)
 vfine clk_fine 0 pulse(0 {vdd} 0.5n 50p 50p 3.95n 8n)
 vrst rst_n 0 pwl(0 0 21.5n 0 21.55n {vdd})
-vup up 0 pwl(0 {vdd} 402n {vdd} 402.05n 0)
+vup up 0 pwl(0 {vdd} 440n {vdd} 440.05n 0)
 vhigh high 0 0
-vlow low 0 pwl(0 {vdd} 140n {vdd} 140.05n 0)
+vlow low 0 pwl(0 {vdd} 140n {vdd} 140.05n 0 160n 0 160.05n {vdd} 440n {vdd} 440.05n 0)
 
 abridge [clk clk_fine rst_n up high low] [clk_d clk_fine_d rst_n_d up_d high_d low_d] to_digital
 .model to_digital adc_bridge in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p
@@ -47,10 +47,11 @@ tran 20p 1010n
 let failures = 0
 let checks = 0
 
-* every output at three times: wake with three units, burst after the
-* rollback to two units, and burst with COARSE full and FINE at 16
+* every output at four times: wake with three units, burst inside the window
+* with two units and the boost, burst outside with COARSE full and FINE at 16,
+* and burst after the rollback of 32 of its 64 steps
 let point = 0
-repeat 3
+repeat 4
   if point = 0
     let instant = 110e-9
     let coarse = 3
@@ -58,15 +59,21 @@ repeat 3
     let state = 1
   end
   if point = 1
-    let instant = 146e-9
-    let coarse = 2
+    let instant = 150e-9
+    let coarse = 3
     let fine = 0
     let state = 3
   end
   if point = 2
-    let instant = 398e-9
+    let instant = 415.6e-9
     let coarse = 64
     let fine = 16
+    let state = 3
+  end
+  if point = 3
+    let instant = 550e-9
+    let coarse = 32
+    let fine = 32
     let state = 3
   end
   let bit = 0
@@ -133,7 +140,7 @@ if abs(probe) gt 0.1
 end
 let checks = checks + 4
 
-if checks ne 301
+if checks ne 400
   let failures = failures + 1
 end
 echo "cosim_smoke_checks = $&checks"

@@ -7,6 +7,7 @@ module weirlane_ctrl_tb;
   localparam int  TOP_CODE = 16 * 64 + 32;
   localparam int  RISING_STEPS = 60;
   localparam int  FALLING_STEPS = 70;
+  localparam real RINGING = 20.0;
 
   logic clk = 1'b0;
   logic clk_fine = 1'b0;
@@ -52,8 +53,9 @@ module weirlane_ctrl_tb;
     return $countones(dut.fine);
   endfunction
 
+  // the registers, without the proportional terms of either loop
   function automatic int combined_code();
-    return 16 * $countones(coarse) + fine_code();
+    return 16 * $countones(dut.coarse_bits) + fine_code();
   endfunction
 
   function automatic int array_code();
@@ -110,7 +112,7 @@ module weirlane_ctrl_tb;
 
   mode_t m_mode;
   int    m_release, m_coarse, m_fine, m_wake, m_timer, m_count, m_sum, m_guard;
-  bit    m_excursion, m_ready, m_dir, m_prop, m_main_en;
+  bit    m_excursion, m_ready, m_dir, m_prop, m_main_en, m_up;
   bit    cap_up, cap_high, cap_low, cap_fine;
 
   task automatic model_reset();
@@ -128,6 +130,7 @@ module weirlane_ctrl_tb;
     m_dir       = 0;
     m_prop      = 0;
     m_main_en   = 1;
+    m_up        = 0;
     cap_up      = 0;
     cap_high    = 0;
     cap_low     = 0;
@@ -157,17 +160,23 @@ module weirlane_ctrl_tb;
     return 0;
   endfunction
 
+  // array view of COARSE, one unit more in burst while the latest UP is high
+  function automatic int model_coarse();
+    return m_coarse + (m_mode == M_BURST && m_up && m_coarse < 64 ? 1 : 0);
+  endfunction
+
   task automatic model_step();
     int code, average, units;
     bit outside;
 
-    code = 16 * m_coarse + m_fine;
+    code = 16 * model_coarse() + m_fine;
     outside = cap_high || cap_low;
 
     case (m_mode)
       M_WAKE:
         if (!cap_low) begin
           m_coarse    = m_coarse - m_coarse / 2;
+          m_up        = cap_up;
           m_mode      = M_BURST;
           m_timer     = 0;
           m_sum       = 0;
@@ -190,18 +199,17 @@ module weirlane_ctrl_tb;
           if (m_timer >= 63)
             m_sum += code;
           m_timer++;
+          m_up = cap_up;
           if (outside) begin
             if (unit_step(cap_up))
               m_count += cap_up ? 1 : -1;
             m_excursion = 1;
           end else if (m_excursion) begin
-            units = m_count / 2;
+            units = (m_count + (m_count < 0 ? -1 : 1)) / 2;
             repeat (units < 0 ? -units : units)
               void'(unit_step(units < 0));
             m_count     = 0;
             m_excursion = 0;
-          end else begin
-            void'(unit_step(cap_up));
           end
         end
 
@@ -211,6 +219,7 @@ module weirlane_ctrl_tb;
           m_timer     = 0;
           m_sum       = 0;
           m_prop      = 0;
+          m_up        = cap_up;
           m_excursion = 1;
           m_count     = !unit_step(cap_up) ? 0 : cap_up ? 1 : -1;
         end else if (cap_fine) begin
@@ -292,7 +301,7 @@ module weirlane_ctrl_tb;
         || dut.fine != 32'(thermometer($countones(dut.fine))))
       bubbles++;
 
-    coarse_expected    = thermometer(m_coarse);
+    coarse_expected    = thermometer(model_coarse());
     fine_expected      = 32'(thermometer(model_view(PROP)));
     fine_weak_expected = 32'(thermometer(model_view(1)));
     same = coarse == coarse_expected && fine_array == fine_expected && ready == m_ready
@@ -304,7 +313,7 @@ module weirlane_ctrl_tb;
       if (mismatches == 0)
         $sformat(first_mismatch,
                  "%0t ps: coarse %0d/%0d fine %0d/%0d ready %b/%b burst %b/%b main_en %b/%b",
-                 $time, $countones(coarse), m_coarse, $countones(fine_array), model_view(PROP),
+                 $time, $countones(coarse), model_coarse(), $countones(fine_array), model_view(PROP),
                  ready, m_ready, burst, m_mode == M_BURST, main_en, m_main_en);
       mismatches++;
     end
@@ -532,7 +541,7 @@ module weirlane_ctrl_tb;
   initial begin : cases
     int    code, code_before, rises[$], expect_delta[$], delta_errors, settled;
     bit    pattern[4];
-    real   loads[3], gains[3];
+    real   loads[3], gains[3], step_gains[2], step_loads[4], lowest, highest;
     bit    ok;
     string detail;
 
@@ -590,36 +599,49 @@ module weirlane_ctrl_tb;
     ok &= burst && coarse == '0 && fine_array == '0;
     report("release with VOUT above the window starts a burst at once", ok);
 
-    // rollback by half the signed steps
+    // the code holds inside the window and the array sees one coarse unit
+    // more while UP is high
     decide(1, 0, 0);
     tick(2);
-    repeat (3) expect_delta.push_back(16);
-    repeat (5) expect_delta.push_back(16);
-    expect_delta.push_back(-32);
-    expect_delta.push_back(16);
-    repeat (3) expect_delta.push_back(-16);
-    expect_delta.push_back(16);
+    ok = burst && $countones(coarse) == 1 && combined_code() == 0;
+    decide(0, 0, 0);
+    tick(3);
+    ok &= burst && $countones(coarse) == 0 && combined_code() == 0;
+    decide(1, 0, 0);
+    tick();
+    ok &= burst && $countones(coarse) == 1 && combined_code() == 0;
+    report("inside the window the burst holds its code and adds one unit while UP", ok);
+
+    // rollback by half the signed steps, seven up and three down
+    repeat (7) expect_delta.push_back(16);
+    expect_delta.push_back(-64);
+    expect_delta.push_back(0);
     expect_delta.push_back(-16);
+    repeat (3) expect_delta.push_back(-16);
+    expect_delta.push_back(32);
+    expect_delta.push_back(0);
+    expect_delta.push_back(16);
     delta_errors = 0;
     for (int k = 0; k < expect_delta.size(); k++) begin
-      if (k < 3 || k == 8 || k == 9)
-        decide(1, 0, 0);
-      else if (k < 8)
+      if (k < 7)
         decide(1, 0, 1);
-      else if (k < 13)
-        decide(0, 1, 0);
-      else
+      else if (k < 9 || k == 15)
+        decide(1, 0, 0);
+      else if (k == 9 || k > 12)
         decide(0, 0, 0);
+      else
+        decide(0, 1, 0);
       code_before = array_code();
       tick();
       if (array_code() - code_before != expect_delta[k])
         delta_errors++;
     end
     $sformat(detail, "%0d of %0d steps wrong", delta_errors, expect_delta.size());
-    report("burst rolls back by half the signed steps, truncated toward zero",
+    report("burst rolls back by half the signed steps, rounded away from zero",
            delta_errors == 0 && burst, detail);
 
-    // end of burst: a four-cycle pattern averages to a multiple of 16
+    // end of burst: UP high on two cycles of four averages to half a unit
+    code = combined_code();
     pattern = '{1, 0, 0, 1};
     for (int k = 0; burst && k < 200; k++) begin
       decide(pattern[k % 4], 0, 0);
@@ -627,11 +649,10 @@ module weirlane_ctrl_tb;
     end
     ok = last_burst_length == 128;
     report("a second window exit does not restart the 128-cycle burst", ok);
-    ok = last_average >= 16 && last_average % 16 == 0 && fine_code() == 16
-         && 16 * $countones(coarse) + fine_code() == last_average;
-    $sformat(detail, "average %0d, coarse %0d, fine %0d", last_average, $countones(coarse),
-             fine_code());
-    report("burst ends on its average code with FINE mid-range", ok, detail);
+    ok = last_average == code + 8 && fine_code() == 8 && combined_code() == last_average;
+    $sformat(detail, "held %0d, average %0d, coarse %0d, fine %0d", code, last_average,
+             $countones(coarse), fine_code());
+    report("burst ends on its average array code with FINE mid-range", ok, detail);
 
     // guard ignores window exits
     decide(0, 1, 0);
@@ -705,7 +726,7 @@ module weirlane_ctrl_tb;
     report("DR-5 reset clears READY at once", ok);
     tick(2);
 
-    // DR-4: the burst average against a plant
+    // DR-4 and ringing: the burst against a plant
     for (int k = 0; k < 3; k++) begin
       restart();
       source = PLANT;
@@ -714,14 +735,62 @@ module weirlane_ctrl_tb;
       vout = -900.0;
       for (int cycle = 0; !burst && cycle < 3000; cycle++)
         tick();
-      for (int cycle = 0; burst && cycle < 200; cycle++)
+      lowest = 1.0e9;
+      highest = -1.0e9;
+      for (int cycle = 0; burst && cycle < 200; cycle++) begin
         tick();
+        if (cycle >= 96) begin
+          lowest = vout < lowest ? vout : lowest;
+          highest = vout > highest ? vout : highest;
+        end
+      end
       settled = 16 * $countones(coarse) + $countones(fine_array);
       $sformat(detail, "settled at %0d", settled);
       report($sformatf("DR-4 burst settles within two fine units of a load of %0.0f at %0.3f mV/ns",
                        loads[k], gains[k]),
              !burst && last_burst_length == 128 && settled >= loads[k] - 2
              && settled <= loads[k] + 2, detail);
+      $sformat(detail, "%0.1f mV", highest - lowest);
+      report($sformatf("burst rings under %0.0f mV in its last 32 cycles at a load of %0.0f at %0.3f mV/ns",
+                       RINGING, loads[k], gains[k]),
+             highest - lowest < RINGING, detail);
+    end
+
+    // 1 to 6 mA in 100 ns from fine tuning, at the typical and the fast unit
+    step_gains = '{0.069, 0.12};
+    step_loads = '{14.5, 87.0, 8.3, 50.0};
+    for (int k = 0; k < 2; k++) begin
+      restart();
+      source = PLANT;
+      gain = step_gains[k];
+      load = step_loads[2 * k];
+      vout = -900.0;
+      for (int cycle = 0; !ready && cycle < 3000; cycle++)
+        tick();
+      tick(100);
+      ok = ready && !burst;
+      for (int cycle = 0; cycle < 25; cycle++) begin
+        load = step_loads[2 * k] + (step_loads[2 * k + 1] - step_loads[2 * k]) * (cycle + 1) / 25.0;
+        tick();
+      end
+      for (int cycle = 0; !burst && cycle < 50; cycle++)
+        tick();
+      ok &= burst;
+      lowest = 1.0e9;
+      highest = -1.0e9;
+      for (int cycle = 0; burst && cycle < 200; cycle++) begin
+        tick();
+        if (cycle >= 96) begin
+          lowest = vout < lowest ? vout : lowest;
+          highest = vout > highest ? vout : highest;
+        end
+      end
+      settled = 16 * $countones(coarse) + $countones(fine_array);
+      ok &= !burst && last_burst_length == 128 && highest - lowest < RINGING
+            && settled >= load - 2 && settled <= load + 2;
+      $sformat(detail, "%0.1f mV, settled at %0d", highest - lowest, settled);
+      report($sformatf("burst after a load step from %0.1f to %0.0f at %0.3f mV/ns rings under %0.0f mV and settles",
+                       step_loads[2 * k], step_loads[2 * k + 1], gain, RINGING), ok, detail);
     end
     source = FORCED;
 
