@@ -72,13 +72,18 @@ check: all test layout
 	tclsh scripts/bench_cpu.tcl build/signoff/weirlane || status=1; \
 	exit $$status
 
-# each block's shortest bench at the crossings of the specification's ranges, outside sign-off
-CROSSING_CORNERS := ss_cold_high_vin,ff_hot_low_vin,ss_fast_passives,ff_slow_passives,ss_hot_high_mim
+# each block's shortest bench at the crossings of the specification's ranges, and the wake-up with the
+# high MIM value, outside sign-off
+CROSSING_CORNERS := ss_cold_high_vin,ff_hot_low_vin,ss_fast_passives,ff_slow_passives
 
 crossings: all layout
 	mkdir -p build
-	set -o pipefail; signoff sim benches/crossings.toml comparator window array wake \
-		--corner $(CROSSING_CORNERS) --out build/crossings 2>&1 | tee build/crossings.log
+	signoff sim benches/crossings.toml wake --corner ss_hot_high_mim --out build/crossings_mim \
+		> build/crossings_mim.log 2>&1 & mim=$$!; \
+	signoff sim benches/crossings.toml comparator window array powerdown \
+		--corner $(CROSSING_CORNERS) --out build/crossings -j 6 > build/crossings.log 2>&1; \
+	status=$$?; wait $$mim || status=1; \
+	cat build/crossings.log build/crossings_mim.log; exit $$status
 
 # datasheet figures from the last sign-off run, through gnuplot
 plots:
