@@ -10,7 +10,7 @@ COSIM_RTL := rtl/weirlane_cosim.sv $(CONTROLLER_RTL)
 CONTROLLER_BENCH := tests/controller/weirlane_ctrl_tb.sv
 CONTROLLER_BUILD := build/controller
 
-.PHONY: all test test-controller test-measure wake check crossings plots layout layout-plot clean
+.PHONY: all test test-controller test-measure wake check crossings plots layout extract layout-plot clean
 
 all: build/weirlane_ctrl.so
 
@@ -61,7 +61,7 @@ wake: all
 	signoff sim signoff/weirlane.toml wake --corner tt
 
 # both sign-offs (the drawn array alone, then the macro), the open items and the cpu time of each bench
-check: all test layout
+check: all test layout extract
 	mkdir -p build
 	status=0; \
 	set -o pipefail; \
@@ -76,7 +76,7 @@ check: all test layout
 # high MIM value, outside sign-off
 CROSSING_CORNERS := ss_cold_high_vin,ff_hot_low_vin,ss_fast_passives,ff_slow_passives
 
-crossings: all layout
+crossings: all layout extract
 	mkdir -p build
 	signoff sim benches/crossings.toml wake --corner ss_hot_high_mim --out build/crossings_mim \
 		> build/crossings_mim.log 2>&1 & mim=$$!; \
@@ -97,6 +97,14 @@ layout:
 		layout/power_array.tcl < /dev/null > build/layout/magic.log 2>&1 \
 		|| { tail -n 30 build/layout/magic.log; exit 1; }
 	test -s build/layout/power_array.gds
+
+# the drawn array with its fingers merged, for the whole-circuit runs
+extract: layout
+	rm -f build/layout/power_array.extracted.spice
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		layout/extract.tcl < /dev/null > build/layout/extract.log 2>&1 \
+		|| { tail -n 30 build/layout/extract.log; exit 1; }
+	test -s build/layout/power_array.extracted.spice
 
 # generated datasheet figure of the drawn array, committed as a PNG
 layout-plot: layout

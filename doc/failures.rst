@@ -136,3 +136,18 @@ of the step bench at each corner). At ss_hot and ss_cold it gives 0.04 mV,
 because there the held code and the extra unit balance the load through the
 array's output conductance, and VOUT rests 7 to 9 mV below VREF inside the
 window without a cycle until the guard's fine loop removes the error.
+
+Extracted array too slow for the whole circuit
+----------------------------------------------
+
+Magic's extraction of the drawn array writes every finger of a coarse unit as
+a device of its own, 1472 transistors against 480 in the schematic, and a
+wake run at tt took 2265 s of analysis against 595 s on the schematic array
+(that run shared its core for part of the time). The project's own extraction
+(``layout/extract.tcl``, ``make extract``) runs Magic on the same GDS with
+capacitance only, merges the fingers of each unit into one device with the
+summed width, ng and junction areas, and drops the 32 edge dummies, whose
+every terminal is on VIN. It holds the same 982.2 fF in 1723 capacitors as
+signoff's extraction, and the array bench gives the same drive currents to
+every printed digit at ss_hot, tt and ff_hot, with leakage within 0.07% at
+ff_hot. The wake run at tt then took 696 s.

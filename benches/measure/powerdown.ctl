@@ -7,8 +7,8 @@ let error_size = abs(v(vout) - v(vref))
 meas tran input_current avg i(vin) from=$&t_quiet to=$&t_wake
 meas tran vout_parked find v(vout) at=$&t_wake
 meas tran ready_parked max v(ready) from=$&t_quiet to=$&t_wake
-* the last time point can fall a fraction of a picosecond short of the stop time
-let t_last = t_end - 1p
+* the last time point can fall short of the stop time, and $& prints only six digits, so 1 ns back
+let t_last = t_end - 1n
 meas tran ready_final find v(ready) at=$&t_last
 meas tran t_settled when error_size=0.03 cross=last from=$&t_wake to=$&t_end
 

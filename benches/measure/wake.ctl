@@ -17,8 +17,8 @@ meas tran t_ready when v(ready)=$&ready_threshold rise=1
 meas tran input_current avg i(vin) from=$&t_window to=$&t_end
 meas tran load_current avg i(vload_meter) from=$&t_window to=$&t_end
 meas tran vout_start find v(vout) at=$&t_window
-* the last time point can fall a fraction of a picosecond short of the stop time
-let t_last = t_end - 1p
+* the last time point can fall short of the stop time, and $& prints only six digits, so 1 ns back
+let t_last = t_end - 1n
 meas tran vout_end find v(vout) at=$&t_last
 
 * meas clips a window to the record, so a record that ends early is refused here
