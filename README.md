@@ -69,9 +69,13 @@ so the benches print the analog part alone (`iq_analog_ua`, `ipd_analog_ua`).
 
 On a fresh machine with the tools below, the first command builds the
 controller library and runs the wake-up bench at the typical corner, printing
-its figures. The second is the test command: it builds everything, runs the
-controller testbench and the measurement tests, then the whole sign-off, and
-prints the open items and the CPU time of each bench.
+its figures. The second is the test command: it builds everything, draws and
+extracts the power array, runs the controller testbench and the measurement
+tests, then both sign-offs (`signoff/power_array.toml` on the drawn array
+alone and `signoff/weirlane.toml` on the macro), and prints the open items and
+the CPU time of each bench. `make crossings` runs the block benches at the
+crossings of the specification's ranges, outside sign-off (see
+`doc/crossings.rst`).
 
     make wake
     make check
@@ -80,7 +84,9 @@ The project needs `signoff`, the machine's sign-off command, which judges every
 row of the specification. Only its last line `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 It also needs ngspice 45 with d_cosim and vlnggen, Verilator 5, Icarus Verilog,
-Tcl and the ihp-sg13g2 kit under `PDK_ROOT`. `make plots` redraws the
+Magic 8.3, Tcl with tcllib and the ihp-sg13g2 kit under `PDK_ROOT`.
+`make layout-plot` redraws the layout figure with KLayout's Python module
+(`PYTHON_EXE`). `make plots` redraws the
 datasheet's figures from the last runs and needs gnuplot.
 
 ## Layout of the sources
@@ -89,6 +95,7 @@ datasheet's figures from the last runs and needs gnuplot.
 |---|---|
 | cells | one SPICE subcircuit file for each block, and the top level |
 | rtl | the controller, its clock gate and its d_cosim wrapper |
+| layout | the power array drawn from the kit's device generators in Magic, its extraction and its plot |
 | benches | ngspice decks run by signoff, and their measurement scripts in benches/measure |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | tests | the controller testbench, the d_cosim smoke deck and the measurement cases |
