@@ -36,6 +36,15 @@ xarray c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
 + ena vin vout vss power_array
 
+* reference decoupling
+* The comparators pull about 40 fC from VREF at each clock edge through the filters and the
+* string. Five 8.3 pF squares on the pin keep that near 1 mV behind a 100 Ohm source.
+xvref_cap0 vref vss cap_cmim w=74.5u l=74.5u
+xvref_cap1 vref vss cap_cmim w=74.5u l=74.5u
+xvref_cap2 vref vss cap_cmim w=74.5u l=74.5u
+xvref_cap3 vref vss cap_cmim w=74.5u l=74.5u
+xvref_cap4 vref vss cap_cmim w=74.5u l=74.5u
+
 * output capacitor, 1 nF of cap_cmim in ten banks
 xcap0 vout vss output_cap_bank
 xcap1 vout vss output_cap_bank
