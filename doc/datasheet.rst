@@ -32,7 +32,7 @@ Pins
    * - VREF
      - input
      - 0.7 to 0.9 V
-     - reference, loaded by one rppd string of about 200 kOhm
+     - reference, loaded by one rppd string of about 200 kOhm and 41.6 pF
    * - RANGE1, RANGE0
      - input
      - VIN logic
@@ -125,6 +125,33 @@ Blocks
    * - controller
      - SystemVerilog, one clock domain on gated CLK_FAST, with the fine
        register clock-gated in groups of eight.
+
+Power array layout
+------------------
+
+The power array is drawn by ``layout/power_array.tcl`` in Magic from the
+kit's own device generators. Its 96 units stand in 8 rows of 12, in the
+order coarse, coarse, fine along a row and reversed on every second row, so
+that coarse and fine units share one centroid against gradients. Each row
+has a dummy power device at both ends with every terminal on VIN. VIN and
+VOUT run on four and three Metal4 straps of 6.4 um, sized for 30 mA from the
+current densities of the SG13G2 process specification (Section 2.15, Maximum
+Current Densities). The array measures 8803 um2 and carries 982 fF of wiring
+capacitance (``signoff run signoff/power_array.toml``, extracted layout).
+
+.. figure:: figures/power_array_layout.png
+
+   The drawn power array (Metal1 to Metal4, wells, active and poly).
+
+VREF source
+-----------
+
+The three comparators pull charge from VREF at every clock edge. The macro
+holds VREF with 41.6 pF of cap_cmim at the pin, so that the source sees a
+small, fast pulse of current rather than the comparators' kickback. The
+source must present at most 100 Ohm up to about 1 GHz and supply the string's
+4.5 uA. With such a source the peak-to-peak disturbance at the pin is the
+``regulation.vref_pp_mv`` figure of the results table.
 
 Measured performance
 --------------------
