@@ -7,6 +7,8 @@
 .include ../cells/window.spice
 
 .param vrefv=0.9 code0=1 code1=1
+.param lead=40n ramp=64n
+.param hi0=6m hi1=38m lo0=6m lo1=38m main0=-16m main1=16m
 
 * supplies and static controls
 vvin vin 0 {vdd}
@@ -15,11 +17,13 @@ vlen len 0 {vdd}
 vrange0 range0 0 {code0*vdd}
 vrange1 range1 0 {code1*vdd}
 
-* vout steps into the window edges and ramps through them at 0.2 mV a cycle
+* vout ramps through the high threshold, the low threshold and the main trip in turn
 vsref refs 0 {vrefv}
 rref refs vref 200
-vsout outs 0 pwl(0 {vrefv} 40n {vrefv} 40.1n {vrefv+17m} 60n {vrefv+17m} 260n {vrefv+27m}
-+ 260.1n {vrefv} 300n {vrefv} 300.1n {vrefv-16m} 320n {vrefv-16m} 520n {vrefv-26m})
+vsout outs 0 pwl(0 {vrefv} {lead} {vrefv} {lead+0.1n} {vrefv+hi0} {lead+ramp} {vrefv+hi1}
++ {lead+0.1n+ramp} {vrefv} {lead+8n+ramp} {vrefv} {lead+8.1n+ramp} {vrefv-lo0} {lead+8n+2*ramp} {vrefv-lo1}
++ {lead+8.1n+2*ramp} {vrefv} {lead+16n+2*ramp} {vrefv} {lead+16.1n+2*ramp} {vrefv-main0}
++ {lead+16n+3*ramp} {vrefv-main1} {lead+20n+3*ramp} {vrefv-main1})
 rout outs vout 200
 
 * clock
@@ -41,106 +45,80 @@ xcapup capu up vcap vcap sg13_lv_pmos w=2u l=0.13u $ same
 xcapun capu up 0 0 sg13_lv_nmos w=1u l=0.13u $ same
 
 .control
-save v(high) v(low) v(vref) v(vout) v(vin) i(vsref) i(vsout)
+save v(high) v(low) v(up) v(clk) v(vref) v(vout) v(vin) i(vsref) i(vsout)
 
-* vref 0.9 V, range code 11
-tran 50p 524n 0 250p
-if time[length(time)-1] < 524n - 1p
-  echo "error: the run at 0.9 V stopped early"
-  quit 1
-end
-let half = v(vin)[0]/2
-let strings = i(vsref) + i(vsout)
-let ladder = 1
-meas tran ladder avg strings from=8n to=40n
-if ladder > 0
-  echo "error: no ladder current"
-  quit 1
-end
-let ladder_ua = 0 - 1e6*ladder
-set ladder_text = $&ladder_ua
+* vref 0.9 V with range code 11, then 0.7 V with range code 00
+foreach reference 0.9 0.7
+  set window_suffix = ""
+  let code = 1
+  if $reference < 0.8
+    set window_suffix = "_07"
+    let code = 0
+  end
+  alterparam vrefv=$reference
+  alterparam code0=$&code
+  alterparam code1=$&code
 
-* each threshold is the pin difference at the edge that first asserts, less half a step
-let above = v(vout) - v(vref)
-let below = v(vref) - v(vout)
-let before = 1
-meas tran before find v(high) at=59n
-let thi = -1
-meas tran thi when v(high)=$&half rise=1 from=60n
-if before > half or thi < 60n or thi > 260n
-  echo "error: high did not assert inside its ramp at 0.9 V"
-  quit 1
-end
-let tedge = 2n + 4n*floor((thi - 2n)/4n)
-let dhi = 1
-meas tran dhi find above at=$&tedge
-let before = 1
-meas tran before find v(low) at=319n
-let tlo = -1
-meas tran tlo when v(low)=$&half rise=1 from=320n
-if before > half or tlo < 320n
-  echo "error: low did not assert inside its ramp at 0.9 V"
-  quit 1
-end
-let tedge = 2n + 4n*floor((tlo - 2n)/4n)
-let dlo = 1
-meas tran dlo find below at=$&tedge
-if dhi > 0.5 or dlo > 0.5
-  echo "error: no threshold value at 0.9 V"
-  quit 1
-end
-let thr_hi_mv = 1e3*(dhi - 0.1m)
-let thr_lo_mv = 1e3*(dlo - 0.1m)
-set hi_text = $&thr_hi_mv
-set lo_text = $&thr_lo_mv
+  * coarse ramps of 2 mV a cycle, after 40 ns in which the ladder current is taken
+  alterparam lead=40n
+  alterparam ramp=64n
+  alterparam hi0=6m
+  alterparam hi1=38m
+  alterparam lo0=6m
+  alterparam lo1=38m
+  alterparam main0=-16m
+  alterparam main1=16m
+  reset
+  tran 50p 252n 0 250p
+  let record_kind = 1
+  let ramp_step = 2m
+  let ladder_from = 8n
+  let ladder_to = 40n
+  let ramp_start = vector(3)
+  let ramp_end = vector(3)
+  let ramp_start[0] = 40n
+  let ramp_end[0] = 104n
+  let ramp_start[1] = 112n
+  let ramp_end[1] = 176n
+  let ramp_start[2] = 184n
+  let ramp_end[2] = 248n
+  source $ROOT/benches/measure/window.ctl
+  if $window_ok = 0
+    quit 1
+  end
 
-* vref 0.7 V, range code 00
-alterparam vrefv=0.7
-alterparam code0=0
-alterparam code1=0
-reset
-tran 50p 524n 0 250p
-if time[length(time)-1] < 524n - 1p
-  echo "error: the run at 0.7 V stopped early"
-  quit 1
+  * fine ramps of 0.2 mV a cycle from 3 mV below each coarse trip
+  let hi0 = $window_trip_hi - 3m
+  let lo0 = $window_trip_lo - 3m
+  let main0 = $window_trip_main - 3m
+  let hi1 = hi0 + 4m
+  let lo1 = lo0 + 4m
+  let main1 = main0 + 4m
+  alterparam lead=8n
+  alterparam ramp=80n
+  alterparam hi0=$&hi0
+  alterparam hi1=$&hi1
+  alterparam lo0=$&lo0
+  alterparam lo1=$&lo1
+  alterparam main0=$&main0
+  alterparam main1=$&main1
+  reset
+  tran 50p 268n 0 250p
+  let record_kind = 2
+  let ramp_step = 0.2m
+  let ramp_start = vector(3)
+  let ramp_end = vector(3)
+  let ramp_start[0] = 8n
+  let ramp_end[0] = 88n
+  let ramp_start[1] = 96n
+  let ramp_end[1] = 176n
+  let ramp_start[2] = 184n
+  let ramp_end[2] = 264n
+  source $ROOT/benches/measure/window.ctl
+  if $window_ok = 0
+    quit 1
+  end
 end
-let half = v(vin)[0]/2
-let above = v(vout) - v(vref)
-let below = v(vref) - v(vout)
-let before = 1
-meas tran before find v(high) at=59n
-let thi = -1
-meas tran thi when v(high)=$&half rise=1 from=60n
-if before > half or thi < 60n or thi > 260n
-  echo "error: high did not assert inside its ramp at 0.7 V"
-  quit 1
-end
-let tedge = 2n + 4n*floor((thi - 2n)/4n)
-let dhi = 1
-meas tran dhi find above at=$&tedge
-let before = 1
-meas tran before find v(low) at=319n
-let tlo = -1
-meas tran tlo when v(low)=$&half rise=1 from=320n
-if before > half or tlo < 320n
-  echo "error: low did not assert inside its ramp at 0.7 V"
-  quit 1
-end
-let tedge = 2n + 4n*floor((tlo - 2n)/4n)
-let dlo = 1
-meas tran dlo find below at=$&tedge
-if dhi > 0.5 or dlo > 0.5
-  echo "error: no threshold value at 0.7 V"
-  quit 1
-end
-let thr_hi_07_mv = 1e3*(dhi - 0.1m)
-let thr_lo_07_mv = 1e3*(dlo - 0.1m)
-
-echo "thr_hi_mv = $hi_text"
-echo "thr_lo_mv = $lo_text"
-echo "thr_hi_07_mv = $&thr_hi_07_mv"
-echo "thr_lo_07_mv = $&thr_lo_07_mv"
-echo "ladder_ua = $ladder_text"
 rusage time
 .endc
 .end

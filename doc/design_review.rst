@@ -168,14 +168,18 @@ marked as waiting is listed in ``signoff/pending`` until it exists.
      - The analog part alone draws 152 uA at tt against the 150 uA row,
        because each comparator draws 33 to 48 uA against its 11 uA budget.
      - serious
-     - Narrower and longer comparator input pair and a lighter latch.
+     - Not fixed. A narrower and longer pair, a lighter latch and no drain
+       precharge each saved 3 uA at most, because the current is the pair's
+       channel charge, which the offset sets (see the design failures).
+       A capacitor-tail preamplifier is the next design.
      - Wake bench figure ``wake.iq_analog_ua`` (project row ``iq_analog``,
-       at most 100 uA at tt).
+       at most 100 uA at tt), open in ``signoff/pending``.
    * - R-4
      - Offset sigma is 4.04 mV over 30 samples against 4 mV.
      - serious
-     - Input pair area sized for about 3.3 mV, with the length raised
-       rather than the width.
+     - Input pair lengthened to 0.4 um at the same width, with equalizers
+       across the latch and drain nodes in reset. The stronger tail that
+       holds the delay leaves 3.60 mV rather than 3.3 mV.
      - Comparator bench with 30 fixed-seed mismatch samples (rows
        ``offset_sigma`` and ``offset_3sigma``).
    * - R-5
@@ -183,8 +187,9 @@ marked as waiting is listed in ``signoff/pending`` until it exists.
        with a 100 Ohm source, so VOUT - VREF shows 11.4 mV where VOUT alone
        moves 5.4 mV.
      - moderate
-     - The disturbance is printed and limited, and the datasheet states the
-       source impedance that VREF needs.
+     - 41.6 pF of cap_cmim on VREF inside the macro. The disturbance is
+       printed and limited, and the datasheet states the source impedance
+       that VREF needs.
      - Regulation bench figure ``regulation.vref_pp_mv`` (project row
        ``vref_disturbance``, at most 2 mV).
    * - R-6

@@ -151,3 +151,59 @@ every terminal is on VIN. It holds the same 982.2 fF in 1723 capacitors as
 signoff's extraction, and the array bench gives the same drive currents to
 every printed digit at ss_hot, tt and ff_hot, with leakage within 0.07% at
 ff_hot. The wake run at tt then took 696 s.
+
+Comparator decision delay at the slow corners
+---------------------------------------------
+
+With the input pair lengthened to 0.4 um for offset, a 1 mV decision at
+250 MHz took 1.14 ns at ss_cold. At 1.08 V the latch nodes stalled near
+0.5 V, where both latch devices are barely on, and a falling output also
+waited for the SR latch to flip. The tail was widened to 1.6 um, the latch
+pmos shortened to 0.15 um and the isolation pmos widened to 1 um, and each
+output is now a NOR of the latch and the opposite isolated input. The
+comparator bench gives 0.93 ns at ss_cold and 0.95 ns at ss_hot. The weaker
+pre-gain raised the offset sigma from 3.31 to 3.60 mV over the 30 fixed-seed
+samples.
+
+Window thresholds after the pair change
+---------------------------------------
+
+The kickback of the 0.4 um pair narrowed the window at 0.7 V, and the LOW
+threshold at VREF 0.7 V fell to 19.22 mV at ff_hot. The filter resistor is
+now 2% below the tap path instead of 4% (5436 Ohm), which moves every
+threshold by about 0.6 mV. The window bench gives 19.83 to 22.62 mV over the
+four corners.
+
+Comparator supply current
+-------------------------
+
+Each comparator draws 40 to 59 uA over the corners (48.1 uA at tt) against
+the 11 uA planned, and the analog part of the macro draws 173 uA at tt. The
+current is set by the input pair's channel charge. In each reset the tail
+node rises to about VREF less a threshold, and in each decision it falls to
+ground, so a charge in proportion to the gate area is drawn every cycle. At
+tt the drain precharge carries 26 of the 46.5 uA, the latch nodes 9, the
+latch pmos 8, the second tail 2.4 and the isolation inverters 1.2. Three
+attempts within this topology failed. A pair of the same area, narrower and
+longer, saved 2.8 uA and slowed the decision at tt from 0.70 to 0.96 ns. A
+lighter latch pmos saved nothing measurable. Removing the drain precharge
+saved 2 uA. The offset needs the area, because the pair gives about 2.2 mV
+of the sigma and the latch nmos about 2.5 mV, so a StrongARM sized for the
+offset cannot reach 11 uA at 250 MHz. A preamplifier with a capacitor as its
+tail ahead of a pmos-input latch drew 18 to 22 uA at tt in a hand run with
+an ideal capacitor and no mismatch, but took 1.3 to 1.9 ns at ss_cold, so it
+is not yet a design. The row stays open.
+
+VREF kickback
+-------------
+
+With a 100 Ohm source VREF carried 6.7 mV peak to peak of comparator
+kickback at the 4 mA plateau, so VOUT - VREF showed 11.4 mV where VOUT alone
+moved 5.4 mV. The kickback reaches the pin through the matched filters and
+the reference string. Larger filter capacitors would have absorbed it but add
+their delay to the loop on the VOUT side as well, so the pin is held instead
+by 41.6 pF of cap_cmim inside the macro. A short deck with the window and the
+main comparator clocked at 250 MHz gave 6.5, 4.5, 3.3, 2.1 and 1.1 mV for 0,
+5, 10, 20 and 40 pF at tt. The regulation bench at tt then gives a
+``regulation.vref_pp_mv`` of 1.16 mV and a DC error of at most 0.28 mV (with
+the earlier comparator).
