@@ -111,8 +111,9 @@ Blocks
        fed by its code bit and ENA. L is above the minimum to hold the off
        leakage at ff_hot.
    * - strongarm
-     - StrongARM latch with an NMOS input pair, NAND SR latch and output
-       inverters.
+     - StrongARM latch with an NMOS input pair of 16 um by 0.4 um a side, a
+       second tail that turns on once a drain falls, equalizers in reset, an
+       SR latch and NOR output gates.
    * - window_ladder
      - two matched rppd strings of about 200 kOhm on VREF and VOUT with four
        taps each, chosen by RANGE, and matched rppd and cap_cmim filters of
@@ -174,7 +175,7 @@ waveform files that the benches write.
 
    Fine tuning at 0.5, 4 and 8 mA, with a burst after each load change.
 
-Each comparator draws 33 to 48 uA at 250 MHz, against the 11 uA planned, so
-the analog blocks alone draw 129 to 183 uA of quiescent current at 1 mA. The
-quiescent row, which adds the controller's power from the flow, is therefore
-not expected to be met before the comparators are resized.
+Each comparator draws 40 to 59 uA at 250 MHz, against the 11 uA planned, so
+the analog blocks alone draw 173 uA of quiescent current at 1 mA at tt. The
+quiescent row, which adds the controller's power from the flow, cannot be met
+with this comparator (see the design failures).
