@@ -148,8 +148,11 @@ marked as waiting is listed in ``signoff/pending`` until it exists.
        ss_hot at 0.794 us).
      - serious
      - Gear integration in every whole-circuit deck, at about a third more
-       analysis time. See the design failures.
-     - Every whole-circuit run at every corner of the sign-off run.
+       analysis time, which completed the five runs. Three other runs stop
+       in the same way after later changes, and the cause is not found (see
+       the design failures).
+     - Every whole-circuit run at every corner of the sign-off run, open
+       in ``signoff/pending`` for the three that stop.
    * - R-2
      - Every burst rings at about 100 mV peak to peak for its whole 128
        cycles, so the undershoot figure measured the coarse loop and not the

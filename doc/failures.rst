@@ -207,3 +207,19 @@ main comparator clocked at 250 MHz gave 6.5, 4.5, 3.3, 2.1 and 1.1 mV for 0,
 5, 10, 20 and 40 pF at tt. The regulation bench at tt then gives a
 ``regulation.vref_pp_mv`` of 1.16 mV and a DC error of at most 0.28 mV (with
 the earlier comparator).
+
+Timestep failures after the comparator and burst changes
+--------------------------------------------------------
+
+In the sign-off run of commit ab9352e, with Gear integration, the resized
+comparator, the held burst code and the extracted array, three of the
+sixteen whole-circuit runs stop with "timestep too small" and a step of
+2.5e-22 s, with no device named as the cause: the regulation runs at tt and
+ss_cold at 3.31 and 1.14 us, and the power-down run at ss_hot at 2.70 us. The
+same regulation deck at tt had completed with the earlier comparator, and a
+power-down run at ss_hot that stopped at 0.58 us with the earlier comparator
+passed that point when the deck was run alone to 0.65 us, so the stops follow
+small changes of the circuit and of the time points rather than one device.
+The step of 2.5e-22 s at every stop points at the event-driven part (the
+bridges and the d_cosim controller) rather than at a transistor. The cause
+is not found, and the rows that these runs feed are listed as open.
