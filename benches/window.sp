@@ -18,11 +18,13 @@ vrange0 range0 0 {code0*vdd}
 vrange1 range1 0 {code1*vdd}
 
 * vout ramps through the high threshold, the low threshold and the main trip in turn
+* Each 8 ns gap holds vout at the next ramp's first level, so the filters have settled by the
+* ramp's first edge. A main trip below zero otherwise read as already asserted there.
 vsref refs 0 {vrefv}
 rref refs vref 200
 vsout outs 0 pwl(0 {vrefv} {lead} {vrefv} {lead+0.1n} {vrefv+hi0} {lead+ramp} {vrefv+hi1}
-+ {lead+0.1n+ramp} {vrefv} {lead+8n+ramp} {vrefv} {lead+8.1n+ramp} {vrefv-lo0} {lead+8n+2*ramp} {vrefv-lo1}
-+ {lead+8.1n+2*ramp} {vrefv} {lead+16n+2*ramp} {vrefv} {lead+16.1n+2*ramp} {vrefv-main0}
++ {lead+0.1n+ramp} {vrefv-lo0} {lead+8.1n+ramp} {vrefv-lo0} {lead+8n+2*ramp} {vrefv-lo1}
++ {lead+8.1n+2*ramp} {vrefv-main0} {lead+16.1n+2*ramp} {vrefv-main0}
 + {lead+16n+3*ramp} {vrefv-main1} {lead+20n+3*ramp} {vrefv-main1})
 rout outs vout 200
 
