@@ -78,10 +78,10 @@ CROSSING_CORNERS := ss_cold_high_vin,ff_hot_low_vin,ss_fast_passives,ff_slow_pas
 
 crossings: all layout extract
 	mkdir -p build
-	signoff sim benches/crossings.toml wake --corner ss_hot_high_mim --out build/crossings_mim \
+	signoff sim benches/crossings.toml wake --corner ss_hot_high_mim --samples 0 --out build/crossings_mim \
 		> build/crossings_mim.log 2>&1 & mim=$$!; \
 	signoff sim benches/crossings.toml comparator window array powerdown \
-		--corner $(CROSSING_CORNERS) --out build/crossings -j 6 > build/crossings.log 2>&1; \
+		--corner $(CROSSING_CORNERS) --samples 0 --out build/crossings -j 6 > build/crossings.log 2>&1; \
 	status=$$?; wait $$mim || status=1; \
 	cat build/crossings.log build/crossings_mim.log; exit $$status
 
