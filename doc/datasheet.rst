@@ -158,10 +158,12 @@ Measured performance
 --------------------
 
 The figures of the specification's rows, with the corner of each worst case,
-are tabled in the README from the sign-off run of commit 4f26a24 on the
-schematic netlists. The waveforms below come from the typical corner of the
-same run and are drawn by ``make plots`` (``scripts/plots.tcl``) from the
-waveform files that the benches write.
+are tabled in the README from the sign-off run of commit ab9352e, with the
+drawn and extracted power array and the other blocks from their schematics.
+The waveforms below come from the same run and are drawn by
+``scripts/plots.tcl`` from the waveform files that the benches write: the
+wake-up and the load steps at tt, and fine tuning at ss_hot, because the
+regulation run at tt stopped at 3.31 us.
 
 .. figure:: figures/wake.png
 
@@ -173,7 +175,8 @@ waveform files that the benches write.
 
 .. figure:: figures/regulation.png
 
-   Fine tuning at 0.5, 4 and 8 mA, with a burst after each load change.
+   Fine tuning at 0.5, 4 and 8 mA, with a burst after each load change, at
+   ss_hot.
 
 Each comparator draws 40 to 59 uA at 250 MHz, against the 11 uA planned, so
 the analog blocks alone draw 173 uA of quiescent current at 1 mA at tt. The
