@@ -223,3 +223,15 @@ small changes of the circuit and of the time points rather than one device.
 The step of 2.5e-22 s at every stop points at the event-driven part (the
 bridges and the d_cosim controller) rather than at a transistor. The cause
 is not found, and the rows that these runs feed are listed as open.
+
+Window bench under mismatch
+---------------------------
+
+In the sign-off run of commit ab9352e, 4 of the 30 mismatch samples of the
+window bench gave no value. The fine ramp of the main comparator began with
+a step from zero difference, and its first edge came 3.5 ns later. In a
+sample whose main trip lies below zero the filters had not settled by that
+edge, so UP already read as asserted and the ramp was refused. Each 8 ns gap
+between ramps now holds VOUT at the next ramp's first level. Sample 8, one
+of the four, then gives a main trip of -3.76 mV and every margin
+(``signoff sim`` of the window bench with 30 samples at tt).
