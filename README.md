@@ -29,41 +29,50 @@ controller runs inside ngspice through d_cosim with Verilator.
 
 ## Results
 
-Every figure below comes from the sign-off run `signoff run signoff/weirlane.toml`
-of commit 4f26a24, made by `.ci/run` in a clean clone, on the schematic
-netlists (no block is drawn yet). The value is the worst over the corners that
-the row names, and the corner is where it lies.
+Every figure below comes from the sign-off run of commit ab9352e, made by
+`.ci/run` in a clean clone (`make check`, 50 minutes on 8 cores). The power
+array is the drawn and extracted layout (capacitance only) in every run that
+contains it. The comparators, the ladder, the power-down block and the
+output capacitor are simulated from their schematics. The value is the worst
+over the corners that the row names, and the corner is where it lies.
 
-| Figure | Limit | Value | Corner | Source |
+| Figure | Limit | Value | Corner | Netlist |
 |---|---|---|---|---|
-| wake-up to within 30 mV of VREF at 1 mA (`wake.wakeup_us`) | at most 2 us | 0.74 us | ss_cold | schematic |
-| final error at 1 mA, typical (`regulates_tt`) | at most 30 mV | 7.6 mV | tt | schematic |
-| final error at 1 mA, every corner (`regulates`) | at most 30 mV | 10.9 mV | ff_hot | schematic |
-| READY after EN (`wake.ready_us`, no limit) | | 0.92 to 1.04 us | all | schematic |
-| undershoot, 1 to 6 mA in 100 ns (`step.undershoot_mv`) | at most 150 mV (stretch 80) | 68.9 mV, no value at ss_hot (open) | ff_hot | schematic |
-| overshoot, 6 to 1 mA in 100 ns (`step.overshoot_mv`) | at most 150 mV | 53.9 mV, no value at ss_hot (open) | ff_hot | schematic |
-| DC error at 0.5, 4 and 8 mA (`regulation.dc_error_mv`) | within 30 mV | 0.57 to 0.89 mV at tt, no value at the other corners (open) | tt | schematic |
-| ripple at 4 mA (`regulation.ripple_mv`) | at most 25 mV | 5.4 mV at tt, no value at the other corners (open) | tt | schematic |
-| bursts in fine tuning (`regulation.bursts`) | 0 | 0 at tt, no value at the other corners (open) | tt | schematic |
-| analog quiescent current at 1 mA (`wake.iq_analog_ua`) | row at most 150 uA with the controller | 152 uA (row open) | tt | schematic, controller not included |
-| analog power-down current (`powerdown.ipd_analog_ua`) | row at most 10 uA with the controller | 2.04 uA, no value at ss_hot (row open) | ff_hot | schematic, controller not included |
-| VOUT 1.1 us after EN falls (`powerdown.vout_parked_mv`) | at most 10 mV | 2.2 mV, no value at ss_hot (open) | ss_cold | schematic |
-| second wake-up (`powerdown.rewake_us`) | at most 2 us | 0.70 us, no value at ss_hot (open) | tt | schematic |
-| array drive at VOUT 0.9 V (`array.imax_ma`) | at least 24 mA | 31.4 mA | ss_hot | schematic |
-| off array leakage at VOUT 0 V (`array.leak_ua`) | at most 4 uA | 1.94 uA | ff_hot | schematic |
-| comparator offset sigma, 30 samples (`comparator.offset_mv`) | at most 4 mV | 4.04 mV (open) | tt | schematic |
-| comparator offset at 3 sigma | at most 12 mV | 12.6 mV (open) | tt | schematic |
-| comparator decision at 1 mV overdrive (`comparator.delay_ns`) | at most 1.0 ns (budget) | 1.06 ns (open) | ss_hot | schematic |
-| window thresholds at VREF 0.9 V (`window.thr_hi_mv`, `thr_lo_mv`) | 19.5 to 24 mV | 21.1 to 22.1 mV | all | schematic |
-| window thresholds at VREF 0.7 V (`window.thr_hi_07_mv`, `thr_lo_07_mv`) | 19.5 to 24 mV | 19.6 to 20.7 mV | all | schematic |
+| array drive of the drawn array alone (`array.imax_ma`, `power_array.toml`) | at least 24 mA | 31.4 mA | ss_hot | extracted array |
+| final error at 1 mA, typical (`regulates_tt`) | at most 30 mV | 4.4 mV | tt | extracted array |
+| final error at 1 mA, every corner (`regulates`) | at most 30 mV | 6.2 mV | ff_hot | extracted array |
+| wake-up to within 30 mV of VREF at 1 mA (`wake.wakeup_us`) | at most 2 us | 0.31 us | ss_hot | extracted array |
+| undershoot, 1 to 6 mA in 100 ns (`step.undershoot_mv`) | at most 150 mV (stretch 80) | 46.7 mV | ss_hot | extracted array |
+| overshoot, 6 to 1 mA in 100 ns (`step.overshoot_mv`) | at most 150 mV | 49.9 mV | ss_cold | extracted array |
+| burst ringing, last 32 cycles (`step.ringing_mv`) | at most 40 mV | 16.7 mV | ff_hot | extracted array |
+| DC error at 0.5, 4 and 8 mA (`regulation.dc_error_mv`) | within 30 mV | 1.10 mV, no value at tt and ss_cold (open) | ff_hot | extracted array |
+| ripple at 4 mA (`regulation.ripple_mv`) | at most 25 mV | 11.0 mV, no value at tt and ss_cold (open) | ff_hot | extracted array |
+| bursts in fine tuning (`regulation.bursts`) | 0 | 0, no value at tt and ss_cold (open) | ss_hot, ff_hot | extracted array |
+| VREF disturbance at the pin (`regulation.vref_pp_mv`) | at most 2 mV | 2.12 mV (open) | ff_hot | extracted array |
+| analog quiescent current at 1 mA (`wake.iq_analog_ua`) | at most 100 uA | 174.5 uA (open) | tt | extracted array, controller not included |
+| analog power-down current (`powerdown.ipd_analog_ua`) | at most 7.5 uA | 2.06 uA, no value at ss_hot (open) | ff_hot | extracted array, controller not included |
+| VOUT 1.1 us after EN falls (`powerdown.vout_parked_mv`) | at most 10 mV | 2.2 mV, no value at ss_hot (open) | ss_cold | extracted array |
+| second wake-up (`powerdown.rewake_us`) | at most 2 us | 0.30 us, no value at ss_hot (open) | tt | extracted array |
+| array drive in the macro's configuration (`array.imax_ma`) | at least 24 mA | 31.4 mA | ss_hot | extracted array |
+| off array leakage at VOUT 0 V (`array.leak_ua`) | at most 4 uA | 1.94 uA | ff_hot | extracted array |
+| comparator offset sigma, 30 samples (`comparator.offset_mv`) | at most 4 mV | 3.60 mV | tt | schematic |
+| comparator offset at 3 sigma | at most 12 mV | 11.0 mV | tt | schematic |
+| comparator decision at 1 mV overdrive (`comparator.delay_ns`) | at most 1.0 ns | 0.94 ns | ss_hot | schematic |
+| window thresholds at VREF 0.9 V (`window.thr_hi_mv`, `thr_lo_mv`) | 19.5 to 24 mV | 21.7 to 22.6 mV | ss_cold | schematic |
+| window thresholds at VREF 0.7 V (`window.thr_hi_07_mv`, `thr_lo_07_mv`) | 19.5 to 24 mV | 19.8 to 20.9 mV | ff_hot | schematic |
+| window margins and LOW threshold under mismatch, 30 samples | margins at least 5 mV, LOW at most 32 mV at 3 sigma | no value: 4 of 30 samples failed in the bench (mended since, see the design failures) | tt | schematic |
 
-Rows that are not met, and parts of the specification that are not built, are
-listed with their reasons in `signoff/pending` and marked open here. Five of
-the sixteen whole-circuit runs (step at ss_hot, regulation at ss_cold, ss_hot
-and ff_hot, power-down at ss_hot) stop with "timestep too small" in ngspice
-before their windows, so those rows have no value at those corners yet. The quiescent and power-down
-rows need the controller's power and leakage from the flow, which is not built,
-so the benches print the analog part alone (`iq_analog_ua`, `ipd_analog_ua`).
+The drawn array alone passes DRC in the kit's deck and LVS (480 devices and
+100 ports), and its planted layout fault is caught by LVS, so
+`signoff/power_array.toml` ends in SIGNOFF PASS. Rows that are not met, and
+parts of the specification that are not built, are listed with their reasons
+in `signoff/pending` and marked open here. Three of the sixteen
+whole-circuit runs (regulation at tt and ss_cold, power-down at ss_hot) stop
+with "timestep too small" in ngspice before their windows, so those rows have
+no value at those corners. The quiescent and power-down rows need the
+controller's power and leakage from the flow, which is not built, so the
+benches print the analog part alone (`iq_analog_ua`, `ipd_analog_ua`).
+The model, the controller's logic bench and its flow come next.
 
 ## Commands
 
