@@ -504,6 +504,19 @@ module weirlane_ctrl_tb;
     #0.2;
   endtask
 
+  // runs the burst out and returns the extremes of vout over its last 32 cycles
+  task automatic ring_out_burst(output real lowest, output real highest);
+    lowest = 1.0e9;
+    highest = -1.0e9;
+    for (int cycle = 0; burst && cycle < 200; cycle++) begin
+      tick();
+      if (cycle >= 96) begin
+        lowest = vout < lowest ? vout : lowest;
+        highest = vout > highest ? vout : highest;
+      end
+    end
+  endtask
+
   task automatic decide(input bit rise, input bit above, input bit below);
     source     = FORCED;
     force_up   = rise;
@@ -735,15 +748,7 @@ module weirlane_ctrl_tb;
       vout = -900.0;
       for (int cycle = 0; !burst && cycle < 3000; cycle++)
         tick();
-      lowest = 1.0e9;
-      highest = -1.0e9;
-      for (int cycle = 0; burst && cycle < 200; cycle++) begin
-        tick();
-        if (cycle >= 96) begin
-          lowest = vout < lowest ? vout : lowest;
-          highest = vout > highest ? vout : highest;
-        end
-      end
+      ring_out_burst(lowest, highest);
       settled = 16 * $countones(coarse) + $countones(fine_array);
       $sformat(detail, "settled at %0d", settled);
       report($sformatf("DR-4 burst settles within two fine units of a load of %0.0f at %0.3f mV/ns",
@@ -776,15 +781,7 @@ module weirlane_ctrl_tb;
       for (int cycle = 0; !burst && cycle < 50; cycle++)
         tick();
       ok &= burst;
-      lowest = 1.0e9;
-      highest = -1.0e9;
-      for (int cycle = 0; burst && cycle < 200; cycle++) begin
-        tick();
-        if (cycle >= 96) begin
-          lowest = vout < lowest ? vout : lowest;
-          highest = vout > highest ? vout : highest;
-        end
-      end
+      ring_out_burst(lowest, highest);
       settled = 16 * $countones(coarse) + $countones(fine_array);
       ok &= !burst && last_burst_length == 128 && highest - lowest < RINGING
             && settled >= load - 2 && settled <= load + 2;
