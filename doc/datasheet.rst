@@ -158,7 +158,7 @@ Measured performance
 --------------------
 
 The figures of the specification's rows, with the corner of each worst case,
-are tabled in the README from the sign-off run of commit ab9352e, with the
+are tabled in the README from the sign-off run of commit abf90b4, with the
 drawn and extracted power array and the other blocks from their schematics.
 The waveforms below come from the same run and are drawn by
 ``scripts/plots.tcl`` from the waveform files that the benches write: the

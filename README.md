@@ -29,8 +29,9 @@ controller runs inside ngspice through d_cosim with Verilator.
 
 ## Results
 
-Every figure below comes from the sign-off run of commit ab9352e, made by
-`.ci/run` in a clean clone (`make check`, 50 minutes on 8 cores). The power
+Every figure below comes from the sign-off run of commit abf90b4, made by
+`.ci/run` in a clean clone (`make check`, 55 minutes on 8 cores), which ends
+in SIGNOFF OPEN with every failed item in `signoff/pending`. The power
 array is the drawn and extracted layout (capacitance only) in every run that
 contains it. The comparators, the ladder, the power-down block and the
 output capacitor are simulated from their schematics. The value is the worst
@@ -60,7 +61,7 @@ over the corners that the row names, and the corner is where it lies.
 | comparator decision at 1 mV overdrive (`comparator.delay_ns`) | at most 1.0 ns | 0.94 ns | ss_hot | schematic |
 | window thresholds at VREF 0.9 V (`window.thr_hi_mv`, `thr_lo_mv`) | 19.5 to 24 mV | 21.7 to 22.6 mV | ss_cold | schematic |
 | window thresholds at VREF 0.7 V (`window.thr_hi_07_mv`, `thr_lo_07_mv`) | 19.5 to 24 mV | 19.8 to 20.9 mV | ff_hot | schematic |
-| window margins and LOW threshold under mismatch, 30 samples | margins at least 5 mV, LOW at most 32 mV at 3 sigma | no value: 4 of 30 samples failed in the bench (mended since, see the design failures) | tt | schematic |
+| window margins and LOW threshold under mismatch, 30 samples | margins at least 5 mV, LOW at most 32 mV at 3 sigma | margins 6.2 mV (0.9 V) and 9.1 mV (0.7 V), LOW 31.2 mV | tt | schematic |
 
 The drawn array alone passes DRC in the kit's deck and LVS (480 devices and
 100 ports), and its planted layout fault is caught by LVS, so
