@@ -160,7 +160,7 @@ Measured performance
 The figures of the specification's rows, with the corner of each worst case,
 are tabled in the README from the sign-off run of commit abf90b4, with the
 drawn and extracted power array and the other blocks from their schematics.
-The waveforms below come from the same run and are drawn by
+The waveforms below come from the run of commit ab9352e, with the same circuit, drawn by
 ``scripts/plots.tcl`` from the waveform files that the benches write: the
 wake-up and the load steps at tt, and fine tuning at ss_hot, because the
 regulation run at tt stopped at 3.31 us.
