@@ -1,5 +1,5 @@
 *ng_script
-* wake figures: wakeup_us, final_error_mv, ready_us, iq_analog_ua
+* wake figures: wakeup_us, final_error_mv, ready_us, iq_analog_ua, overshoot_mv
 
 let vdd_level = v(vin)[0]
 let t_window = t_end - 500n
@@ -12,6 +12,8 @@ meas tran error_low min error from=$&t_window to=$&t_end
 meas tran ready_low min v(ready) from=$&t_window to=$&t_end
 meas tran t_settled when error_size=0.03 cross=last
 meas tran t_ready when v(ready)=$&ready_threshold rise=1
+* the highest VOUT above VREF from EN on, the wake-up overshoot that the lane's logic sees
+meas tran error_peak max error from=$&t_enable to=$&t_end
 
 * input current less the load and less the output capacitor's charge, at 1 nF
 meas tran input_current avg i(vin) from=$&t_window to=$&t_end
@@ -40,5 +42,6 @@ if usable
   let wakeup_us = 1e6 * (t_settled - t_enable)
   let ready_us = 1e6 * (t_ready - t_enable)
   let iq_analog_ua = 1e6 * (-input_current - load_current - 1n * (vout_end - vout_start) / 500n)
-  print final_error_mv wakeup_us ready_us iq_analog_ua
+  let overshoot_mv = 1000 * error_peak
+  print final_error_mv wakeup_us ready_us iq_analog_ua overshoot_mv
 end

@@ -1,4 +1,5 @@
 wake measurement with READY low at the end: no figure may be printed
+* expect-missing overshoot_mv
 * expect-missing final_error_mv
 * expect-missing wakeup_us
 vin vin 0 1.2

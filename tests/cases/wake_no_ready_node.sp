@@ -1,4 +1,5 @@
 wake measurement on a garbled record without the READY node: no figure may be printed
+* expect-missing overshoot_mv
 * expect-missing final_error_mv
 * expect-missing wakeup_us
 * expect-missing iq_analog_ua

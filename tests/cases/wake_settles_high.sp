@@ -3,6 +3,7 @@ wake measurement on a known waveform: overshoot, then settling above VREF
 * expect final_error_mv 13.0 0.05
 * expect ready_us 1.195 0.002
 * expect iq_analog_ua 100.0 0.5
+* expect overshoot_mv 50.0 0.05
 vin vin 0 1.2
 iin vin 0 1.1m
 vref vref 0 0.9

@@ -2,6 +2,7 @@ wake measurement on a known waveform: the largest error in the last 500 ns is be
 * expect wakeup_us 0.767778 0.002
 * expect final_error_mv 12.0 0.05
 * expect iq_analog_ua 116.0 0.5
+* expect overshoot_mv 50.0 0.05
 vin vin 0 1.2
 iin vin 0 1.1m
 vref vref 0 0.9

@@ -1,4 +1,5 @@
 wake measurement on a record that stops before the window ends: no figure may be printed
+* expect-missing overshoot_mv
 * expect-missing final_error_mv
 * expect-missing iq_analog_ua
 vin vin 0 1.2
