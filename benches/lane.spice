@@ -1,6 +1,10 @@
 * Gear integration, because trapezoidal integration stopped five runs with "timestep too small"
 * at burst edges, where many code bits switch at once.
-.option method=gear
+* XSPICE clips each analog input of a code model to a step of 25% or 0.1 V per Newton iteration
+* and counts every clip as non-convergence without naming a node. At the bridges' comparator
+* inputs this stopped three runs with "timestep too small; cause unrecorded". The clip is opened
+* to 100 V, so that no input step is cut; the comparators and the bridges are unchanged.
+.option method=gear convstep=100 convabsstep=100
 
 * supply, reference and clocks of one lane
 vin vin 0 {vdd}

@@ -38,12 +38,16 @@ xarray c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20
 
 * reference decoupling
 * The comparators pull about 40 fC from VREF at each clock edge through the filters and the
-* string. Five 8.3 pF squares on the pin keep that near 1 mV behind a 100 Ohm source.
+* string. Eight 8.3 pF squares (66.6 pF) on the pin hold that under 2 mV behind a 100 Ohm source
+* at every corner; five gave 2.12 mV at ff_hot, where the comparators are fastest.
 xvref_cap0 vref vss cap_cmim w=74.5u l=74.5u
 xvref_cap1 vref vss cap_cmim w=74.5u l=74.5u
 xvref_cap2 vref vss cap_cmim w=74.5u l=74.5u
 xvref_cap3 vref vss cap_cmim w=74.5u l=74.5u
 xvref_cap4 vref vss cap_cmim w=74.5u l=74.5u
+xvref_cap5 vref vss cap_cmim w=74.5u l=74.5u
+xvref_cap6 vref vss cap_cmim w=74.5u l=74.5u
+xvref_cap7 vref vss cap_cmim w=74.5u l=74.5u
 
 * output capacitor, 1 nF of cap_cmim in ten banks
 xcap0 vout vss output_cap_bank

@@ -32,7 +32,7 @@ Pins
    * - VREF
      - input
      - 0.7 to 0.9 V
-     - reference, loaded by one rppd string of about 200 kOhm and 41.6 pF
+     - reference, loaded by one rppd string of about 200 kOhm and 66.6 pF
    * - RANGE1, RANGE0
      - input
      - VIN logic
@@ -148,7 +148,7 @@ VREF source
 -----------
 
 The three comparators pull charge from VREF at every clock edge. The macro
-holds VREF with 41.6 pF of cap_cmim at the pin, so that the source sees a
+holds VREF with 66.6 pF of cap_cmim at the pin, so that the source sees a
 small, fast pulse of current rather than the comparators' kickback. The
 source must present at most 100 Ohm up to about 1 GHz and supply the string's
 4.5 uA. With such a source the peak-to-peak disturbance at the pin is the

@@ -148,11 +148,12 @@ marked as waiting is listed in ``signoff/pending`` until it exists.
        ss_hot at 0.794 us).
      - serious
      - Gear integration in every whole-circuit deck, at about a third more
-       analysis time, which completed the five runs. Three other runs stop
-       in the same way after later changes, and the cause is not found (see
-       the design failures).
-     - Every whole-circuit run at every corner of the sign-off run, open
-       in ``signoff/pending`` for the three that stop.
+       analysis time, which completed the five runs. Three other runs
+       stopped in the same way after later changes. Their cause was
+       XSPICE's clipping of the code model inputs at the controller's
+       bridges, which every whole-circuit deck now opens (see the design
+       failures).
+     - Every whole-circuit run at every corner of the sign-off run.
    * - R-2
      - Every burst rings at about 100 mV peak to peak for its whole 128
        cycles, so the undershoot figure measured the coarse loop and not the
@@ -190,9 +191,9 @@ marked as waiting is listed in ``signoff/pending`` until it exists.
        with a 100 Ohm source, so VOUT - VREF shows 11.4 mV where VOUT alone
        moves 5.4 mV.
      - moderate
-     - 41.6 pF of cap_cmim on VREF inside the macro. The disturbance is
-       printed and limited, and the datasheet states the source impedance
-       that VREF needs.
+     - 66.6 pF of cap_cmim on VREF inside the macro; 41.6 pF left 2.12 mV
+       at ff_hot. The disturbance is printed and limited, and the datasheet
+       states the source impedance that VREF needs.
      - Regulation bench figure ``regulation.vref_pp_mv`` (project row
        ``vref_disturbance``, at most 2 mV).
    * - R-6
@@ -200,5 +201,7 @@ marked as waiting is listed in ``signoff/pending`` until it exists.
        runs of 20 to 30 minutes each, before gear and the extracted array.
      - serious
      - Each whole-circuit bench holds one wake-up before its measurement
-       and ends after its last window.
+       and ends after its last window. The regulation windows last 300 ns
+       and open 0.13 us after a load edge's burst ends, which cuts that
+       bench from 4.1 to 3.4 us.
      - CI prints the CPU time of every bench, and the CI log its wall time.

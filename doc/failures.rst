@@ -224,6 +224,36 @@ The step of 2.5e-22 s at every stop points at the event-driven part (the
 bridges and the d_cosim controller) rather than at a transistor. The cause
 is not found, and the rows that these runs feed are listed as open.
 
+Timestep failures: the cause
+----------------------------
+
+The three stops of the sign-off run of commit ab9352e were rerun alone from
+that run's decks and each stopped at the same time point again (regulation at
+ss_cold at 1.13783 us, regulation at tt at 3.31354 us, power-down at ss_hot at
+2.70187 us). In the stopped ss_cold run the last accepted point lies 0.63 ns
+after a rising clock edge, while the three comparators regenerate and their
+UP_B, HIGH and LOW outputs are still within 1 mV of ground. A step of 2.5e-22 s
+is the simulator's smallest step divided by eight, so the Newton iteration
+failed even at the smallest step. "Cause unrecorded" means that no node failed
+the convergence test: a device raised the non-convergence count itself. In
+ngspice's sources (the code model loader of XSPICE) each analog input of a
+code model is clipped to a step of 25% or 0.1 V per iteration, and every clip
+raises that count without naming a node. The only code model inputs in the
+macro are the controller's input bridges at the comparator outputs and clocks.
+
+With the clip opened to 100 V (``convstep=100 convabsstep=100``), each of the
+three decks passed its stop point at the same CPU time (ss_cold to 1.2 us in
+559 s against 561 s to the stop, tt to 3.4 us in 1553 s against 1538 s,
+power-down to 2.75 us in 890 s against 877 s). At ss_cold five other changes
+(bridge delays of 120 ps, no shunt resistors, a 100 ps largest step, a
+``reltol`` of 3e-4, ``xtrtol`` of 1) also passed 1.2 us, because any change
+of the time points moves the stop, so the option is taken for passing all
+three stops and not for passing one. Why a clipped input repeats down to the
+smallest step was not traced. Trapezoidal integration with the clip opened
+stopped the regulation run at ss_hot at 1.77 us with a node named (VREF), so
+Gear integration stays. Every whole-circuit deck carries the option in
+``benches/lane.spice``; the circuit is unchanged.
+
 Window bench under mismatch
 ---------------------------
 

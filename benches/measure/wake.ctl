@@ -42,6 +42,10 @@ if usable
   let wakeup_us = 1e6 * (t_settled - t_enable)
   let ready_us = 1e6 * (t_ready - t_enable)
   let iq_analog_ua = 1e6 * (-input_current - load_current - 1n * (vout_end - vout_start) / 500n)
+  * zero where VOUT never rises above VREF
   let overshoot_mv = 1000 * error_peak
+  if error_peak lt 0
+    let overshoot_mv = 0
+  end
   print final_error_mv wakeup_us ready_us iq_analog_ua overshoot_mv
 end

@@ -1,5 +1,5 @@
 wake measurement on a known waveform that never rises above VREF: a dip below VREF must not read as overshoot
-* expect overshoot_mv -3.0 0.05
+* expect overshoot_mv 0.0 0.05
 * expect final_error_mv 3.0 0.05
 * expect wakeup_us 0.817660 0.002
 * expect iq_analog_ua 100.0 0.5
