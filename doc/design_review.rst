@@ -203,5 +203,7 @@ marked as waiting is listed in ``signoff/pending`` until it exists.
      - Each whole-circuit bench holds one wake-up before its measurement
        and ends after its last window. The regulation windows last 300 ns
        and open 0.13 us after a load edge's burst ends, which cuts that
-       bench from 4.1 to 3.4 us.
+       bench from 4.1 to 3.4 us. The window bench runs at a reltol of
+       3e-4 rather than 1e-4, which moved its trips by at most one 0.2 mV
+       step of the fine ramp in 27% less time.
      - CI prints the CPU time of every bench, and the CI log its wall time.

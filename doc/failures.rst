@@ -254,6 +254,23 @@ stopped the regulation run at ss_hot at 1.77 us with a node named (VREF), so
 Gear integration stays. Every whole-circuit deck carries the option in
 ``benches/lane.spice``; the circuit is unchanged.
 
+Timestep failure at a metastable decision
+-----------------------------------------
+
+In the sign-off run of commit 617b8d7, with the clip opened, every
+whole-circuit run completed except the step run at tt, which stopped at
+1.51354 us with "timestep too small" and, this time, a node named (VREF). The
+last accepted point lies 0.54 ns after a rising clock edge, where the main
+comparator resolves VOUT 1.8 mV below VREF: its latch nodes stood at 0.48 and
+0.61 V, still parting, and both window comparators were in the middle of
+their decisions. Rerun alone from that run's deck, the stop came at the same
+time point again. With ``.option itl4=400`` (400 Newton iterations a time
+point) the deck passed it to 1.53 us in the same CPU time (890 s against
+905 s to the stop), while ``maxord=1`` was still running when this was
+written. Whether the iteration limit or the changed time points let it pass
+was not established; the option is taken into every whole-circuit deck with
+the clip, and the next sign-off run shows whether all sixteen runs complete.
+
 Window bench under mismatch
 ---------------------------
 
