@@ -4,9 +4,7 @@
 * and counts every clip as non-convergence without naming a node. At the bridges' comparator
 * inputs this stopped three runs with "timestep too small; cause unrecorded". The clip is opened
 * to 100 V, so that no input step is cut; the comparators and the bridges are unchanged.
-* A time point on which the main comparator resolves a difference of 2 mV still stopped the step
-* run at tt; 400 Newton iterations a time point (itl4) let it pass.
-.option method=gear convstep=100 convabsstep=100 itl4=400
+.option method=gear convstep=100 convabsstep=100
 
 * supply, reference and clocks of one lane
 vin vin 0 {vdd}

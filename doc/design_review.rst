@@ -149,11 +149,13 @@ marked as waiting is listed in ``signoff/pending`` until it exists.
      - serious
      - Gear integration in every whole-circuit deck, at about a third more
        analysis time, which completed the five runs. Three other runs
-       stopped in the same way after later changes. Their cause was
-       XSPICE's clipping of the code model inputs at the controller's
-       bridges, which every whole-circuit deck now opens (see the design
-       failures).
-     - Every whole-circuit run at every corner of the sign-off run.
+       stopped in the same way after later changes. Opening XSPICE's
+       clip of the code model inputs at the controller's bridges let all
+       three pass, but the step run at tt then stopped at a metastable
+       comparator decision. The cause of that stop is not found (see the
+       design failures).
+     - Every whole-circuit run at every corner of the sign-off run; open in
+       ``signoff/pending`` for the three step rows at tt.
    * - R-2
      - Every burst rings at about 100 mV peak to peak for its whole 128
        cycles, so the undershoot figure measured the coarse loop and not the

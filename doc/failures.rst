@@ -224,8 +224,8 @@ The step of 2.5e-22 s at every stop points at the event-driven part (the
 bridges and the d_cosim controller) rather than at a transistor. The cause
 is not found, and the rows that these runs feed are listed as open.
 
-Timestep failures: the cause
-----------------------------
+Timestep failures: the input clip
+---------------------------------
 
 The three stops of the sign-off run of commit ab9352e were rerun alone from
 that run's decks and each stopped at the same time point again (regulation at
@@ -248,7 +248,8 @@ power-down to 2.75 us in 890 s against 877 s). At ss_cold five other changes
 (bridge delays of 120 ps, no shunt resistors, a 100 ps largest step, a
 ``reltol`` of 3e-4, ``xtrtol`` of 1) also passed 1.2 us, because any change
 of the time points moves the stop, so the option is taken for passing all
-three stops and not for passing one. Why a clipped input repeats down to the
+three stops and not for passing one; the next section shows that it does not
+remove every stop. Why a clipped input repeats down to the
 smallest step was not traced. Trapezoidal integration with the clip opened
 stopped the regulation run at ss_hot at 1.77 us with a node named (VREF), so
 Gear integration stays. Every whole-circuit deck carries the option in
@@ -262,14 +263,22 @@ whole-circuit run completed except the step run at tt, which stopped at
 1.51354 us with "timestep too small" and, this time, a node named (VREF). The
 last accepted point lies 0.54 ns after a rising clock edge, where the main
 comparator resolves VOUT 1.8 mV below VREF: its latch nodes stood at 0.48 and
-0.61 V, still parting, and both window comparators were in the middle of
-their decisions. Rerun alone from that run's deck, the stop came at the same
+0.61 V, still parting, while both window comparators had resolved within
+the last 0.2 ns. Rerun alone from that run's deck, the stop came at the same
 time point again. With ``.option itl4=400`` (400 Newton iterations a time
 point) the deck passed it to 1.53 us in the same CPU time (890 s against
-905 s to the stop), while ``maxord=1`` was still running when this was
-written. Whether the iteration limit or the changed time points let it pass
-was not established; the option is taken into every whole-circuit deck with
-the clip, and the next sign-off run shows whether all sixteen runs complete.
+905 s to the stop). A run with ``maxord=1`` was stopped unfinished to free
+the cores for a sign-off run. In that sign-off run (commit 38543c1, with
+``itl4=400`` in every whole-circuit deck) the step and wake runs at ss_hot
+stopped at 0.945883 us in the same way, node VREF named, before the run was
+ended; both decks share their first microsecond. The iteration limit had only
+moved the stop, as every other change of the time points did, so it was taken
+out again, and the step run at tt stays stopped: the rows undershoot,
+overshoot and ringing have no value at tt and are listed in
+``signoff/pending``. Each stop found so far falls within a nanosecond after a
+clock edge, while a comparator decides a difference of a few millivolts. The
+cause is not found; attempts recorded here are the bridge hysteresis, Gear
+integration, the KLU solver, the opened input clip and the iteration limit.
 
 Window bench under mismatch
 ---------------------------

@@ -67,10 +67,13 @@ The drawn array alone passes DRC in the kit's deck and LVS (480 devices and
 100 ports), and its planted layout fault is caught by LVS, so
 `signoff/power_array.toml` ends in SIGNOFF PASS. Rows that are not met, and
 parts of the specification that are not built, are listed with their reasons
-in `signoff/pending` and marked open here. Three of the sixteen
-whole-circuit runs (regulation at tt and ss_cold, power-down at ss_hot) stop
-with "timestep too small" in ngspice before their windows, so those rows have
-no value at those corners. The quiescent and power-down rows need the
+in `signoff/pending` and marked open here. Fifteen of the sixteen
+whole-circuit runs complete. Opening XSPICE's clip of the code model inputs
+at the controller's bridges (`benches/lane.spice`) removed the three
+"timestep too small" stops of the earlier run, but the step run at tt now
+stops at 1.51 us, while the main comparator decides a difference of 2 mV,
+so the undershoot, overshoot and ringing rows have no value at tt (see
+`doc/failures.rst`). The quiescent and power-down rows need the
 controller's power and leakage from the flow, which is not built, so the
 benches print the analog part alone (`iq_analog_ua`, `ipd_analog_ua`).
 The model, the controller's logic bench and its flow come next.
