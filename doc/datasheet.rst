@@ -158,12 +158,12 @@ Measured performance
 --------------------
 
 The figures of the specification's rows, with the corner of each worst case,
-are tabled in the README from the sign-off run of commit abf90b4, with the
+are tabled in the README from the sign-off run of commit 5301bc1, with the
 drawn and extracted power array and the other blocks from their schematics.
-The waveforms below come from the run of commit ab9352e, with the same circuit, drawn by
-``scripts/plots.tcl`` from the waveform files that the benches write: the
-wake-up and the load steps at tt, and fine tuning at ss_hot, because the
-regulation run at tt stopped at 3.31 us.
+The waveforms below come from the same run, drawn by ``scripts/plots.tcl``
+from the waveform files that the benches write: the wake-up and fine tuning
+at tt, and the load steps at ss_hot, because the step run at tt stopped at
+1.51 us.
 
 .. figure:: figures/wake.png
 
@@ -171,12 +171,13 @@ regulation run at tt stopped at 3.31 us.
 
 .. figure:: figures/step.png
 
-   Load steps from 1 to 6 mA and back in 100 ns, each met by a burst.
+   Load steps from 1 to 6 mA and back in 100 ns at ss_hot, each met by a
+   burst.
 
 .. figure:: figures/regulation.png
 
    Fine tuning at 0.5, 4 and 8 mA, with a burst after each load change, at
-   ss_hot.
+   tt.
 
 Each comparator draws 40 to 59 uA at 250 MHz, against the 11 uA planned, so
 the analog blocks alone draw 173 uA of quiescent current at 1 mA at tt. The

@@ -208,4 +208,5 @@ marked as waiting is listed in ``signoff/pending`` until it exists.
        bench from 4.1 to 3.4 us. The window bench runs at a reltol of
        3e-4 rather than 1e-4, which moved its trips by at most one 0.2 mV
        step of the fine ramp in 27% less time.
-     - CI prints the CPU time of every bench, and the CI log its wall time.
+     - CI prints the CPU time of every bench, and the CI log its wall time:
+       45 minutes on 8 cores for the sign-off run of commit 5301bc1.

@@ -29,8 +29,8 @@ controller runs inside ngspice through d_cosim with Verilator.
 
 ## Results
 
-Every figure below comes from the sign-off run of commit abf90b4, made by
-`.ci/run` in a clean clone (`make check`, 55 minutes on 8 cores), which ends
+Every figure below comes from the sign-off run of commit 5301bc1, made by
+`.ci/run` in a clean clone (`make check`, 45 minutes on 8 cores), which ends
 in SIGNOFF OPEN with every failed item in `signoff/pending`. The power
 array is the drawn and extracted layout (capacitance only) in every run that
 contains it. The comparators, the ladder, the power-down block and the
@@ -40,20 +40,21 @@ over the corners that the row names, and the corner is where it lies.
 | Figure | Limit | Value | Corner | Netlist |
 |---|---|---|---|---|
 | array drive of the drawn array alone (`array.imax_ma`, `power_array.toml`) | at least 24 mA | 31.4 mA | ss_hot | extracted array |
-| final error at 1 mA, typical (`regulates_tt`) | at most 30 mV | 4.4 mV | tt | extracted array |
-| final error at 1 mA, every corner (`regulates`) | at most 30 mV | 6.2 mV | ff_hot | extracted array |
+| final error at 1 mA, typical (`regulates_tt`) | at most 30 mV | 4.0 mV | tt | extracted array |
+| final error at 1 mA, every corner (`regulates`) | at most 30 mV | 5.8 mV | ff_hot | extracted array |
 | wake-up to within 30 mV of VREF at 1 mA (`wake.wakeup_us`) | at most 2 us | 0.31 us | ss_hot | extracted array |
-| undershoot, 1 to 6 mA in 100 ns (`step.undershoot_mv`) | at most 150 mV (stretch 80) | 46.7 mV | ss_hot | extracted array |
-| overshoot, 6 to 1 mA in 100 ns (`step.overshoot_mv`) | at most 150 mV | 49.9 mV | ss_cold | extracted array |
-| burst ringing, last 32 cycles (`step.ringing_mv`) | at most 40 mV | 16.7 mV | ff_hot | extracted array |
-| DC error at 0.5, 4 and 8 mA (`regulation.dc_error_mv`) | within 30 mV | 1.10 mV, no value at tt and ss_cold (open) | ff_hot | extracted array |
-| ripple at 4 mA (`regulation.ripple_mv`) | at most 25 mV | 11.0 mV, no value at tt and ss_cold (open) | ff_hot | extracted array |
-| bursts in fine tuning (`regulation.bursts`) | 0 | 0, no value at tt and ss_cold (open) | ss_hot, ff_hot | extracted array |
-| VREF disturbance at the pin (`regulation.vref_pp_mv`) | at most 2 mV | 2.12 mV (open) | ff_hot | extracted array |
-| analog quiescent current at 1 mA (`wake.iq_analog_ua`) | at most 100 uA | 174.5 uA (open) | tt | extracted array, controller not included |
-| analog power-down current (`powerdown.ipd_analog_ua`) | at most 7.5 uA | 2.06 uA, no value at ss_hot (open) | ff_hot | extracted array, controller not included |
-| VOUT 1.1 us after EN falls (`powerdown.vout_parked_mv`) | at most 10 mV | 2.2 mV, no value at ss_hot (open) | ss_cold | extracted array |
-| second wake-up (`powerdown.rewake_us`) | at most 2 us | 0.30 us, no value at ss_hot (open) | tt | extracted array |
+| wake-up overshoot of VOUT above VREF (`wake.overshoot_mv`) | at most 150 mV | 78.8 mV | ff_hot | extracted array |
+| undershoot, 1 to 6 mA in 100 ns (`step.undershoot_mv`) | at most 150 mV (stretch 80) | 46.7 mV, no value at tt (open) | ss_hot | extracted array |
+| overshoot, 6 to 1 mA in 100 ns (`step.overshoot_mv`) | at most 150 mV | 47.9 mV, no value at tt (open) | ss_hot | extracted array |
+| burst ringing, last 32 cycles (`step.ringing_mv`) | at most 40 mV | 16.2 mV, no value at tt (open) | ff_hot | extracted array |
+| DC error at 0.5, 4 and 8 mA (`regulation.dc_error_mv`) | within 30 mV | 0.59 mV | ff_hot | extracted array |
+| ripple at 4 mA (`regulation.ripple_mv`) | at most 25 mV | 11.0 mV | ff_hot | extracted array |
+| bursts in fine tuning (`regulation.bursts`) | 0 | 0 | every corner | extracted array |
+| VREF disturbance at the pin (`regulation.vref_pp_mv`) | at most 2 mV | 1.39 mV | ff_hot | extracted array |
+| analog quiescent current at 1 mA (`wake.iq_analog_ua`) | at most 100 uA | 173.6 uA (open) | tt | extracted array, controller not included |
+| analog power-down current (`powerdown.ipd_analog_ua`) | at most 7.5 uA | 2.06 uA | ff_hot | extracted array, controller not included |
+| VOUT 1.1 us after EN falls (`powerdown.vout_parked_mv`) | at most 10 mV | 2.9 mV | ss_hot | extracted array |
+| second wake-up (`powerdown.rewake_us`) | at most 2 us | 0.31 us | ss_hot | extracted array |
 | array drive in the macro's configuration (`array.imax_ma`) | at least 24 mA | 31.4 mA | ss_hot | extracted array |
 | off array leakage at VOUT 0 V (`array.leak_ua`) | at most 4 uA | 1.94 uA | ff_hot | extracted array |
 | comparator offset sigma, 30 samples (`comparator.offset_mv`) | at most 4 mV | 3.60 mV | tt | schematic |
@@ -61,7 +62,7 @@ over the corners that the row names, and the corner is where it lies.
 | comparator decision at 1 mV overdrive (`comparator.delay_ns`) | at most 1.0 ns | 0.94 ns | ss_hot | schematic |
 | window thresholds at VREF 0.9 V (`window.thr_hi_mv`, `thr_lo_mv`) | 19.5 to 24 mV | 21.7 to 22.6 mV | ss_cold | schematic |
 | window thresholds at VREF 0.7 V (`window.thr_hi_07_mv`, `thr_lo_07_mv`) | 19.5 to 24 mV | 19.8 to 20.9 mV | ff_hot | schematic |
-| window margins and LOW threshold under mismatch, 30 samples | margins at least 5 mV, LOW at most 32 mV at 3 sigma | margins 6.2 mV (0.9 V) and 9.1 mV (0.7 V), LOW 31.2 mV | tt | schematic |
+| window margins and LOW threshold under mismatch, 30 samples | margins at least 5 mV, LOW at most 32 mV at 3 sigma | margins 6.2 mV (0.9 V) and 9.1 mV (0.7 V), LOW 31.3 mV | tt | schematic |
 
 The drawn array alone passes DRC in the kit's deck and LVS (480 devices and
 100 ports), and its planted layout fault is caught by LVS, so
