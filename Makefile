@@ -10,7 +10,7 @@ COSIM_RTL := rtl/weirlane_cosim.sv $(CONTROLLER_RTL)
 CONTROLLER_BENCH := tests/controller/weirlane_ctrl_tb.sv
 CONTROLLER_BUILD := build/controller
 
-.PHONY: all test test-controller test-measure wake check crossings plots layout extract layout-plot clean
+.PHONY: all test test-controller test-flow flow flow-report test-logic test-measure test-model model-tables model-step model-records wake check crossings plots layout extract layout-plot clean
 
 all: build/weirlane_ctrl.so
 
@@ -50,11 +50,54 @@ test-controller: build/weirlane_ctrl.so
 		grep -E '^(wrong|cosim_smoke)' $(CONTROLLER_BUILD)/cosim_smoke.log; \
 		grep -qx 'cosim_smoke_failures = 0' $(CONTROLLER_BUILD)/cosim_smoke.log
 
+# controller logic bench around the model, and the reset test, in Icarus
+test-logic:
+	tclsh tests/logic/run.tcl
+
 # measurement scripts against records with known answers
 test-measure:
 	tclsh tests/run_measure.tcl
+	tclsh tests/run_bench_scripts.tcl
 
-test: test-controller test-measure
+# controller through the stock OpenROAD flow, then its timing, power and leakage netlist
+flow:
+	tclsh flow/controller.tcl
+
+flow-report:
+	tclsh flow/report.tcl build/flow
+
+# flow scripts against inputs with known answers
+test-flow:
+	SPICE_USERINIT_DIR=$${SPICE_USERINIT_DIR:-$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice} tclsh tests/run_flow.tcl
+
+# model measurements against records with known answers, and the model in Icarus and Verilator lint
+MODEL_RTL := $(CONTROLLER_RTL) model/weirlane_model.sv
+
+test-model:
+	tclsh tests/model_measure.tcl
+	mkdir -p build/model
+	$(IVERILOG) -g2012 -s step_tb -o build/model/step_tb.vvp $(MODEL_RTL) model/step_tb.sv
+	$(IVERILOG) -g2012 -s record_tb -o build/model/record_tb.vvp $(MODEL_RTL) model/record_tb.sv
+	$(VERILATOR) --lint-only --timing --no-sched-zero-delay -Wno-TIMESCALEMOD --top-module weirlane_model \
+		$(MODEL_RTL)
+
+test: test-controller test-measure test-model test-logic test-flow
+
+# model tables from one corner's header and cell netlist, as sign-off gives them to a command bench
+model-tables:
+	test -n "$(MODEL_HEADER)" && test -n "$(MODEL_NETLIST)" \
+		|| { echo "set MODEL_HEADER and MODEL_NETLIST"; exit 1; }
+	tclsh model/tables.tcl $(MODEL_HEADER) $(MODEL_NETLIST) build/model/tables
+	cp build/model/tables/array.txt build/model/tables/comparator.txt build/model/tables/window.txt \
+		build/model/tables/output.txt build/model/tables/powerdown.txt model/tables/
+
+# load step on the model from the committed tables
+model-step:
+	tclsh model/step.tcl model/tables
+
+# long records on the model, written to doc/model_records.rst whatever their outcome
+model-records:
+	tclsh model/records.tcl model/tables doc/model_records.rst
 
 # main job: wake-up at the typical corner
 wake: all

@@ -113,18 +113,20 @@ sign-off corner ss_hot, and the array is weakest there.
      - 0.25 us
      - 1.79 uA
    * - ss_fast_passives
-     - no value
-     - no value
-     - no value
+     - 1.2 mV
+     - 0.31 us
+     - 0.07 uA
    * - ff_slow_passives
      - 4.7 mV
      - 0.67 us
      - 0.12 uA
 
-The power-down run at ss_fast_passives stops with "timestep too small" at
-0.36 us, in the first wake-up, with the same signature as the three
-sign-off runs that stop (a step of 2.5e-22 s and no device named), so it
-gives no figures. It is listed in ``signoff/pending`` with them. At
+The power-down run at ss_fast_passives first stopped with "timestep too
+small" at 0.36 us, in the first wake-up, with the same signature as the
+sign-off runs that stopped on the code model input clip (a step of 2.5e-22 s
+and no device named). With the clip opened (see the design failures) it was
+run again alone (``signoff sim benches/crossings.toml powerdown --corner
+ss_fast_passives``) and completed, with the figures above. At
 ff_slow_passives the second wake-up takes 0.67 us against about 0.3 us
 elsewhere, still well inside its 2 us row.
 

@@ -291,3 +291,18 @@ edge, so UP already read as asserted and the ramp was refused. Each 8 ns gap
 between ramps now holds VOUT at the next ramp's first level. Sample 8, one
 of the four, then gives a main trip of -3.76 mV and every margin
 (``signoff sim`` of the window bench with 30 samples at tt).
+
+No reset edge at time zero in the logic bench
+---------------------------------------------
+
+With EN held low from time zero, Icarus saw no falling edge on the
+asynchronous resets, so they never fired and every output stayed unknown.
+The logic bench and the reset test now start EN unknown and then drive it
+low.
+
+Gated clock pulses lost in the logic bench
+------------------------------------------
+
+The gated clocks rise in the same time step as CLK_FAST, so the bench's pulse
+counters, cleared on the rising edge, could lose a pulse. They are cleared on
+the falling edge.

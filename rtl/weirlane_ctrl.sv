@@ -58,6 +58,7 @@ module weirlane_ctrl #(
   logic [31:0]       fine;
   logic [6:0]        burst_timer;
   logic signed [8:0] step_count;
+  logic signed [8:0] rollback_units;
   logic              excursion;
   logic [16:0]       code_sum;
 
@@ -66,8 +67,11 @@ module weirlane_ctrl #(
   // comparator capture, falling edge
   // Every flop resets to zero, so main_en is stored inverted. Verilator
   // starts from zero with no reset edge, and this keeps main_en high there.
-  always_ff @(negedge clk or negedge rst_sync_n)
-    if (!rst_sync_n) begin
+  // These flops are released by rst_n itself, two edges ahead of the rest,
+  // because a release through the synchronizer would leave them half a
+  // period of recovery. Their values are not used until the rest follows.
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) begin
       up_q      <= 1'b0;
       high_q    <= 1'b0;
       low_q     <= 1'b0;
@@ -150,14 +154,18 @@ module weirlane_ctrl #(
   // rollback by minus half the signed steps, rounded away from zero
   // A decision reaches the units one cycle late, so at least one counted step
   // is taken after VOUT has already turned. Rounding away from zero takes
-  // that step back as well.
-  logic signed [8:0] rollback_units, spill;
+  // that step back as well. The halved count has its own register, loaded
+  // beside the step count, so the load does not wait for the halving.
+  function automatic logic signed [8:0] halved(input logic signed [8:0] count);
+    return -((count + (count < 0 ? -9'sd1 : 9'sd1)) / 9'sd2);
+  endfunction
+
+  logic signed [8:0] spill;
   logic signed [9:0] coarse_sum;
   logic [6:0]        rolled_coarse;
   logic [5:0]        rolled_fine;
 
   always_comb begin
-    rollback_units = -((step_count + (step_count < 0 ? -9'sd1 : 9'sd1)) / 9'sd2);
     coarse_sum = $signed({3'b0, coarse_count}) + 10'(rollback_units);
     if (coarse_sum < 0)
       rolled_coarse = '0;
@@ -353,7 +361,7 @@ module weirlane_ctrl #(
   logic              burst_next, ready_next, excursion_next, direction_next, prop_on_next;
   logic [2:0]        wake_timer_next;
   logic [4:0]        guard_count_next;
-  logic signed [8:0] step_count_next;
+  logic signed [8:0] step_count_next, rollback_next;
   logic [6:0]        burst_timer_next;
   logic [16:0]       code_sum_next;
   coarse_move_t      coarse_move;
@@ -389,6 +397,16 @@ module weirlane_ctrl #(
       COUNT_SET_UP:   step_count_next = 9'sd1;
       COUNT_SET_DOWN: step_count_next = -9'sd1;
       default:        step_count_next = step_count;
+    endcase
+
+  always_comb
+    case (count_move)
+      COUNT_CLEAR:    rollback_next = '0;
+      COUNT_UP:       rollback_next = halved(step_count + 9'sd1);
+      COUNT_DOWN:     rollback_next = halved(step_count - 9'sd1);
+      COUNT_SET_UP:   rollback_next = halved(9'sd1);
+      COUNT_SET_DOWN: rollback_next = halved(-9'sd1);
+      default:        rollback_next = rollback_units;
     endcase
 
   // The burst timer wraps to zero on the last cycle and the sum clears
@@ -495,21 +513,23 @@ module weirlane_ctrl #(
   // mode and rollback count
   always_ff @(posedge mode_clk or negedge rst_sync_n)
     if (!rst_sync_n) begin
-      state       <= WAKE;
-      burst       <= 1'b0;
-      ready       <= 1'b0;
-      wake_timer  <= '0;
-      guard_count <= '0;
-      step_count  <= '0;
-      excursion   <= 1'b0;
+      state          <= WAKE;
+      burst          <= 1'b0;
+      ready          <= 1'b0;
+      wake_timer     <= '0;
+      guard_count    <= '0;
+      step_count     <= '0;
+      rollback_units <= '0;
+      excursion      <= 1'b0;
     end else begin
-      state       <= state_next;
-      burst       <= burst_next;
-      ready       <= ready_next;
-      wake_timer  <= wake_timer_next;
-      guard_count <= guard_count_next;
-      step_count  <= step_count_next;
-      excursion   <= excursion_next;
+      state          <= state_next;
+      burst          <= burst_next;
+      ready          <= ready_next;
+      wake_timer     <= wake_timer_next;
+      guard_count    <= guard_count_next;
+      step_count     <= step_count_next;
+      rollback_units <= rollback_next;
+      excursion      <= excursion_next;
     end
 
   // direction of the latest fine step

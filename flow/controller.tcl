@@ -1,0 +1,143 @@
+#!/usr/bin/env tclsh
+# Writes the ORFS configuration of the controller into build/flow and runs the stock flow to a routed design.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set build [file join $root build flow]
+set cores [expr {[info exists env(NUM_CORES)] ? $env(NUM_CORES) : 2}]
+foreach name {FLOW_HOME PDK_ROOT} {
+    if {![info exists env($name)]} { puts stderr "$name is not set"; exit 1 }
+}
+file mkdir $build
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# tracks on the cells' grid
+write_file $build/tracks.tcl {make_tracks Metal1 -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
+make_tracks Metal2 -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
+make_tracks Metal3 -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
+make_tracks Metal4 -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
+make_tracks Metal5 -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
+make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
+make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
+}
+
+write_file $build/fastroute.tcl {set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
+}
+
+# The port delays count from the mean arrival of the built tree, so the SDC is read again
+# once the tree exists and setup and hold are repaired against it.
+write_file $build/post_cts.tcl {set ::clock_tree_built 1
+source $::env(CONTROLLER_SDC)
+repair_timing_helper
+detailed_placement
+}
+
+# Decap cells leak, so the rows are filled with plain fill cells only. ABC maps at the typical
+# library, so it is given half the period to leave room for the slow library and the half-cycle paths.
+write_file $build/config.mk "export DESIGN_NAME = weirlane_ctrl
+export DESIGN_NICKNAME = weirlane_ctrl
+export PLATFORM = ihp-sg13g2
+export WORK_HOME = $build
+export VERILOG_FILES = $root/rtl/weirlane_ctrl.sv $root/rtl/weirlane_clock_gate.sv
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_TOP_PARAMS = PROP 2
+export SDC_FILE = $root/flow/controller.sdc
+export ABC_CLOCK_PERIOD_IN_PS = 2000
+export CONTROLLER_SDC = $root/flow/controller.sdc
+export CORNERS = slow fast
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY = 0.65
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+export USE_FILL = 0
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $build/post_cts.tcl
+export MAKE_TRACKS = $build/tracks.tcl
+export FASTROUTE_TCL = $build/fastroute.tcl
+export SETUP_SLACK_MARGIN = 0.05
+export HOLD_SLACK_MARGIN = 0.05
+export TNS_END_PERCENT = 100
+export OR_SEED = 7
+export NUM_CORES = $cores
+"
+
+set start [clock seconds]
+set status [catch {
+    exec make -C $build -f $env(FLOW_HOME)/Makefile DESIGN_CONFIG=$build/config.mk >& $build/flow.log
+} message]
+set elapsed [expr {[clock seconds] - $start}]
+if {$status} {
+    puts stderr [exec tail -n 30 $build/flow.log]
+    puts stderr "flow failed after $elapsed s"
+    exit 1
+}
+
+# synthesised netlist as a SPICE subcircuit on the kit's cells, for the leakage deck
+proc node {name} {
+    return [regsub -all {[^A-Za-z0-9_]} [string trim [string trimleft $name \\]] _]
+}
+
+proc spice_netlist {verilog} {
+    set channel [open $verilog]
+    set text [regsub -all {/\*.*?\*/} [read $channel] {}]
+    close $channel
+    set statements [split [regsub -all {\(\*.*?\*\)} $text {}] {;}]
+    set ports {}
+    set cells {}
+    foreach statement $statements {
+        if {[regexp {^\s*(input|output)\s+(?:\[(\d+):(\d+)\]\s+)?(\S+)\s*$} $statement -> direction high low name]} {
+            if {$high eq ""} {
+                lappend ports [node $name]
+            } else {
+                for {set bit $high} {$bit >= $low} {incr bit -1} { lappend ports [node $name\[$bit\]] }
+            }
+        } elseif {[regexp {^\s*(sg13g2_\w+)\s+(\S+)\s*\((.*)\)\s*$} $statement -> cell instance pins]} {
+            set nets [dict create VDD VDD VSS VSS]
+            foreach {-> pin net} [regexp -all -inline {\.(\w+)\(([^()]*)\)} $pins] {
+                dict set nets $pin [node $net]
+            }
+            lappend cells [list $instance $cell $nets]
+        }
+    }
+    if {![llength $cells] || ![llength $ports]} { error "no ports or cells in $verilog" }
+    return [list $ports $cells]
+}
+
+set synthesised $build/results/ihp-sg13g2/weirlane_ctrl/base/1_2_yosys.v
+lassign [spice_netlist $synthesised] ports cells
+set order [dict create]
+set channel [open $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice]
+foreach {-> cell pins} [regexp -all -inline -line {^\.subckt\s+(\S+)\s+(.*)$} [read $channel]] {
+    dict set order $cell $pins
+}
+close $channel
+
+set channel [open $build/weirlane_ctrl.spice w]
+puts $channel "* generated by flow/controller.tcl from [file tail $synthesised]"
+set header ".subckt weirlane_ctrl"
+foreach port [concat $ports VDD VSS] {
+    if {[string length "$header $port"] > 100} { puts $channel $header; set header "+" }
+    append header " $port"
+}
+puts $channel $header
+foreach entry $cells {
+    lassign $entry instance cell nets
+    if {![dict exists $order $cell]} { puts stderr "$cell has no SPICE subcircuit"; exit 1 }
+    set row [list X[node $instance]]
+    foreach pin [dict get $order $cell] {
+        if {![dict exists $nets $pin]} { puts stderr "$instance leaves pin $pin of $cell open"; exit 1 }
+        lappend row [dict get $nets $pin]
+    }
+    puts $channel "[join $row] $cell"
+}
+puts $channel ".ends weirlane_ctrl"
+close $channel
+puts "cells = [llength $cells]"
+
+puts "flow_seconds = $elapsed"

@@ -1,0 +1,66 @@
+#!/usr/bin/env tclsh
+# Leakage of the synthesised controller in power-down: clocks stopped, RST_N low, comparator outputs low.
+# usage: tclsh flow/leakage.tcl HEADER RUN_FOLDER [NETLIST], NETLIST default build/flow/weirlane_ctrl.spice
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+if {[llength $argv] < 2} {
+    puts stderr "usage: tclsh flow/leakage.tcl HEADER RUN_FOLDER \[NETLIST\]"
+    exit 1
+}
+lassign $argv header folder netlist
+if {$netlist eq ""} { set netlist [file join $root build flow weirlane_ctrl.spice] }
+set cells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+foreach path [list $header $netlist $cells] {
+    if {![file isfile $path] || [file size $path] == 0} { puts stderr "missing or empty: $path"; exit 1 }
+}
+
+# ports from the subcircuit line and its continuations
+set channel [open $netlist]
+set text [read $channel]
+close $channel
+if {![regexp -line {^\.subckt weirlane_ctrl (.*)$} $text -> ports]} { puts stderr "no weirlane_ctrl subcircuit in $netlist"; exit 1 }
+set start [expr {[string first ".subckt weirlane_ctrl" $text]}]
+foreach line [lrange [split [string range $text $start end] \n] 1 end] {
+    if {![string match {+*} $line]} break
+    append ports " [string range $line 1 end]"
+}
+
+file mkdir $folder
+set folder [file normalize $folder]
+set deck [open [file join $folder leakage.sp] w]
+puts $deck "Weirlane controller leakage in power-down
+.include [file normalize $header]
+.include $cells
+.include [file normalize $netlist]
+.option num_threads=1
+vsupply vdd 0 {vdd}
+vlow quiet 0 0
+xcontroller [lmap port $ports {
+    expr {$port eq "VDD" ? "vdd" : $port eq "VSS" ? "0" : $port in {clk clk_fine rst_n up high low} ? "quiet" : $port}
+}] weirlane_ctrl
+.control
+op
+let leakage = -i(vsupply) * 1e6
+echo controller_leakage_ua = \$&leakage
+.endc
+.end"
+close $deck
+
+# the kit's .spiceinit, which loads PSP103, names its OSDI files through PDK
+if {![info exists env(SPICE_USERINIT_DIR)]} { puts stderr "SPICE_USERINIT_DIR is not set (it holds the kit's .spiceinit)"; exit 1 }
+set env(PDK) ihp-sg13g2
+set status [catch {exec ngspice -b [file join $folder leakage.sp] > [file join $folder leakage.log] 2>@1} message]
+set channel [open [file join $folder leakage.log]]
+set log [read $channel]
+close $channel
+if {$status} { puts stderr "ngspice failed: $message"; exit 1 }
+if {[regexp -line {^.*(Error|error:|singular|Transient op|gmin stepping failed.*source stepping failed).*$} $log line]} {
+    puts stderr "ngspice: $line"
+    exit 1
+}
+if {![regexp -line {^controller_leakage_ua = (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$} $log -> value]} {
+    puts stderr "no leakage in [file join $folder leakage.log]"
+    exit 1
+}
+if {$value <= 0} { puts stderr "supply current $value uA is not drawn from the supply"; exit 1 }
+puts "controller_leakage_ua = [format %.4g $value]"

@@ -1,0 +1,43 @@
+# flow scripts against inputs with known answers
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set cases [file join $root tests cases]
+set scratch [file join $root build tests_flow]
+file delete -force $scratch
+file mkdir $scratch
+source [file join $root flow route_violations.tcl]
+set failures 0
+
+proc check {name condition} {
+    global failures
+    if {[uplevel 1 [list expr $condition]]} { puts "pass $name" } else { puts "FAIL $name"; incr failures }
+}
+
+# router violations
+check route_two {![catch {route_violations $cases/route_drc_two.rpt $cases/route_log_two.txt} count] && $count == 2}
+check route_clean {![catch {route_violations $cases/route_drc_clean.rpt $cases/route_log_clean.txt} count] && $count == 0}
+check route_garbled {[catch {route_violations $cases/route_drc_garbled.rpt $cases/route_log_two.txt}]}
+check route_disagrees {[catch {route_violations $cases/route_drc_two.rpt $cases/route_log_clean.txt}]}
+check route_no_report {[catch {route_violations $cases/route_drc_none.rpt $cases/route_log_clean.txt}]}
+check route_no_count {[catch {route_violations $cases/route_drc_clean.rpt $cases/route_drc_two.rpt}]}
+
+# timing report on a run folder without results
+check report_no_results {[catch {exec tclsh [file join $root flow report.tcl] $scratch/empty 2>@1}]}
+
+# leakage, from a resistor of known current at 1.2 V and 1.32 V
+set header_tt $cases/leakage_header_1v2.spice
+set header_ff $cases/leakage_header_1v32.spice
+proc leakage {header netlist folder} {
+    global root scratch
+    return [exec tclsh [file join $root flow leakage.tcl] $header $scratch/$folder $netlist 2>@1]
+}
+check leakage_1v2 {![catch {leakage $header_tt $cases/leakage_resistor.spice tt} line]
+    && [regexp {^controller_leakage_ua = (\S+)$} $line -> value] && abs($value - 1.0) < 0.01}
+check leakage_1v32 {![catch {leakage $header_ff $cases/leakage_resistor.spice ff} line]
+    && [regexp {^controller_leakage_ua = (\S+)$} $line -> value] && abs($value - 1.1) < 0.011}
+check leakage_reversed {[catch {leakage $header_tt $cases/leakage_reversed.spice reversed}]}
+check leakage_ngspice_fails {[catch {leakage $header_tt $cases/leakage_no_model.spice no_model}]}
+check leakage_no_header {[catch {leakage $cases/none.spice $cases/leakage_resistor.spice no_header}]}
+
+puts "flow_test_failures = $failures"
+exit [expr {$failures > 0}]
