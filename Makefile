@@ -59,12 +59,13 @@ test-measure:
 	tclsh tests/run_measure.tcl
 	tclsh tests/run_bench_scripts.tcl
 
-# controller through the stock OpenROAD flow, then its timing, power and leakage netlist
+# controller synthesis in the stock OpenROAD flow, with its leakage netlist
 flow:
 	tclsh flow/controller.tcl
 
-flow-report:
-	tclsh flow/report.tcl build/flow
+# place and route of the flow bench, by hand
+flow-report: flow
+	tclsh flow/report.tcl build/flow_bench
 
 # flow scripts against inputs with known answers
 test-flow:

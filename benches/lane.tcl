@@ -76,7 +76,12 @@ proc lane::run {path names} {
     set channel [open $deck w]
     puts $channel [deck $path]
     close $channel
-    if {[catch {exec ngspice -b $deck >& $log}]} {
+    # the deck writes its waveform file into the run folder
+    set here [pwd]
+    cd $directory
+    set failed [catch {exec ngspice -b $deck >& $log}]
+    cd $here
+    if {$failed} {
         error "ngspice failed on $deck (see $log)"
     }
     set found [figures [slurp $log]]

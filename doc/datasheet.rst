@@ -59,6 +59,63 @@ Pins
      - VIN logic
      - asserted during coarse tuning
 
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VIN
+     - 1.08
+     - 1.20
+     - 1.32
+     - V
+   * - VREF, and VOUT in regulation
+     - 0.70
+     -
+     - 0.90
+     - V
+   * - junction temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - load current in regulation
+     - 0.5
+     -
+     - 8
+     - mA
+   * - load step, 1 to 6 mA and back
+     - 100
+     -
+     -
+     - ns edge
+   * - CLK_FAST
+     -
+     - 250
+     -
+     - MHz
+   * - CLK_FINE (CLK_FAST divided by two)
+     -
+     - 125
+     -
+     - MHz
+   * - VREF source impedance up to 1 GHz
+     -
+     -
+     - 100
+     - Ohm
+   * - output capacitor (cap_cmim, outside the array)
+     -
+     - 1.0
+     -
+     - nF
+
 Operation
 ---------
 

@@ -1,82 +1,21 @@
 #!/usr/bin/env tclsh
-# Writes the ORFS configuration of the controller into build/flow and runs the stock flow to a routed design.
+# Synthesises the controller in the stock flow (build/flow) and writes the netlist as a SPICE subcircuit.
+# Place and route belong to the flow bench (flow/report.tcl).
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root flow orfs.tcl]
 set build [file join $root build flow]
 set cores [expr {[info exists env(NUM_CORES)] ? $env(NUM_CORES) : 2}]
-foreach name {FLOW_HOME PDK_ROOT} {
-    if {![info exists env($name)]} { puts stderr "$name is not set"; exit 1 }
-}
-file mkdir $build
+if {[catch orfs_environment message]} { puts stderr $message; exit 1 }
 
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-# tracks on the cells' grid
-write_file $build/tracks.tcl {make_tracks Metal1 -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
-make_tracks Metal2 -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
-make_tracks Metal3 -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
-make_tracks Metal4 -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
-make_tracks Metal5 -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
-make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
-make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
-}
-
-write_file $build/fastroute.tcl {set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
-set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
-}
-
-# The port delays count from the mean arrival of the built tree, so the SDC is read again
-# once the tree exists and setup and hold are repaired against it.
-write_file $build/post_cts.tcl {set ::clock_tree_built 1
-source $::env(CONTROLLER_SDC)
-repair_timing_helper
-detailed_placement
-}
-
-# Decap cells leak, so the rows are filled with plain fill cells only. ABC maps at the typical
-# library, so it is given half the period to leave room for the slow library and the half-cycle paths.
-write_file $build/config.mk "export DESIGN_NAME = weirlane_ctrl
-export DESIGN_NICKNAME = weirlane_ctrl
-export PLATFORM = ihp-sg13g2
-export WORK_HOME = $build
-export VERILOG_FILES = $root/rtl/weirlane_ctrl.sv $root/rtl/weirlane_clock_gate.sv
-export SYNTH_HDL_FRONTEND = slang
-export VERILOG_TOP_PARAMS = PROP 2
-export SDC_FILE = $root/flow/controller.sdc
-export ABC_CLOCK_PERIOD_IN_PS = 2000
-export CONTROLLER_SDC = $root/flow/controller.sdc
-export CORNERS = slow fast
-export CORE_UTILIZATION = 45
-export PLACE_DENSITY = 0.65
-export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
-export USE_FILL = 0
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
-export SKIP_CTS_REPAIR_TIMING = 1
-export POST_CTS_TCL = $build/post_cts.tcl
-export MAKE_TRACKS = $build/tracks.tcl
-export FASTROUTE_TCL = $build/fastroute.tcl
-export SETUP_SLACK_MARGIN = 0.05
-export HOLD_SLACK_MARGIN = 0.05
-export TNS_END_PERCENT = 100
-export OR_SEED = 7
-export NUM_CORES = $cores
-"
-
+file delete -force $build
+orfs_configure $build $cores
 set start [clock seconds]
-set status [catch {
-    exec make -C $build -f $env(FLOW_HOME)/Makefile DESIGN_CONFIG=$build/config.mk >& $build/flow.log
-} message]
-set elapsed [expr {[clock seconds] - $start}]
-if {$status} {
-    puts stderr [exec tail -n 30 $build/flow.log]
-    puts stderr "flow failed after $elapsed s"
+if {[catch {orfs_make $build synth} message]} {
+    puts stderr $message
     exit 1
 }
+set elapsed [expr {[clock seconds] - $start}]
 
 # synthesised netlist as a SPICE subcircuit on the kit's cells, for the leakage deck
 proc node {name} {
@@ -109,7 +48,7 @@ proc spice_netlist {verilog} {
     return [list $ports $cells]
 }
 
-set synthesised $build/results/ihp-sg13g2/weirlane_ctrl/base/1_2_yosys.v
+set synthesised [file join [orfs_results $build] 1_2_yosys.v]
 lassign [spice_netlist $synthesised] ports cells
 set order [dict create]
 set channel [open $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice]
@@ -140,4 +79,4 @@ puts $channel ".ends weirlane_ctrl"
 close $channel
 puts "cells = [llength $cells]"
 
-puts "flow_seconds = $elapsed"
+puts "synthesis_seconds = $elapsed"

@@ -34,6 +34,14 @@ set figures [dict create \
              "" using (\$1*1e6):3 with lines title "VREF", \
              "" using (\$1*1e6):(\$5*1e3) axes x1y2 with lines title "load"
     } \
+    ringing {
+        set title "Burst after the 1 to 6 mA step, transistors and model, $corner"
+        set xrange \[1.0:2.0\]
+        plot "[record $runs step $corner]" using (\$1*1e6):2 with lines title "VOUT, transistors", \
+             "[file join $runs step $corner model_step step.txt]" using (\$1*1e6):2 with lines title "VOUT, model", \
+             "" using (\$1*1e6):3 with lines title "VREF", \
+             "[record $runs step $corner]" using (\$1*1e6):(\$4*0.05+0.75) with lines title "BURST (scaled)"
+    } \
     regulation {
         set title "Regulation at 0.5, 4 and 8 mA, $corner"
         plot "[record $runs regulation $corner]" using (\$1*1e6):2 with lines title "VOUT", \

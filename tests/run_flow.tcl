@@ -21,8 +21,12 @@ check route_disagrees {[catch {route_violations $cases/route_drc_two.rpt $cases/
 check route_no_report {[catch {route_violations $cases/route_drc_none.rpt $cases/route_log_clean.txt}]}
 check route_no_count {[catch {route_violations $cases/route_drc_clean.rpt $cases/route_drc_two.rpt}]}
 
-# timing report on a run folder without results
-check report_no_results {[catch {exec tclsh [file join $root flow report.tcl] $scratch/empty 2>@1}]}
+# flow bench without its inputs
+set report [file join $root flow report.tcl]
+check report_no_synthesis {[catch {exec tclsh $report $scratch/run $scratch/empty 2>@1}]}
+check report_no_results {[catch {exec tclsh $report -routed $scratch/empty 2>@1}]}
+check report_no_folder {[catch {exec env -u SIGNOFF_DIR tclsh $report 2>@1}]}
+check report_extra_argument {[catch {exec tclsh $report $scratch/run $scratch/empty extra 2>@1}]}
 
 # leakage, from a resistor of known current at 1.2 V and 1.32 V
 set header_tt $cases/leakage_header_1v2.spice

@@ -110,7 +110,9 @@ datasheet's figures from the last runs and needs gnuplot.
 | cells | one SPICE subcircuit file for each block, and the top level |
 | rtl | the controller, its clock gate and its d_cosim wrapper |
 | layout | the power array drawn from the kit's device generators in Magic, its extraction and its plot |
-| benches | ngspice decks run by signoff, and their measurement scripts in benches/measure |
+| benches | ngspice decks run by signoff, their measurement scripts in benches/measure, and the Tcl command benches that run the whole circuit with the model (step) or the controller's leakage (power-down) |
+| model | the real-number SystemVerilog model, its table runs, its load step and its long records |
+| flow | the controller's stock OpenROAD flow, its constraints, timing report, power and leakage scripts |
 | signoff | the sign-off configuration, the locked limits and the pending list |
-| tests | the controller testbench, the d_cosim smoke deck and the measurement cases |
-| doc | datasheet, design review and design failures |
+| tests | the controller testbenches (logic bench, reset test, unit testbench), the d_cosim smoke deck, the planted faults and the measurement cases |
+| doc | datasheet, model and its long records, design review, crossings and design failures |
