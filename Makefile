@@ -59,9 +59,12 @@ test-measure:
 	tclsh tests/run_measure.tcl
 	tclsh tests/run_bench_scripts.tcl
 
-# controller synthesis in the stock OpenROAD flow, with its leakage netlist
+# controller synthesis in the stock OpenROAD flow, its leakage netlist with power-down levels, and
+# its power in fine tuning
 flow:
 	tclsh flow/controller.tcl
+	tclsh flow/spice_netlist.tcl build/flow
+	tclsh flow/power.tcl build/flow
 
 # place and route of the flow bench, by hand
 flow-report: flow

@@ -36,8 +36,46 @@ through a 55-level path from the burst sum to the clock-gate enables and
 16-cell half-cycle paths from the falling-edge capture flops. The sum was
 moved one cycle earlier, the gate enables were taken from at most two gates
 after the captured bits, and the next state is computed for all eight values
-of the captured bits and selected last. The worst slack is now -1.03 ns,
-which the flow still has to close.
+of the captured bits and selected last. The worst slack was then -1.03 ns.
+
+In the first complete flow run the worst slack was -1.28 ns. The clock tree
+builder had balanced the falling-edge capture flops and the clock-gate
+latches against the gated subtrees, with about 1.1 ns of delay buffers ahead
+of them, so each gate's latch was clocked late while its AND gate was
+clocked early (gating check -0.60 ns). ``-delay_buffer_derate 0`` alone still
+left twelve delay buffers. With ``-no_insertion_delay`` as well the buffers
+are gone, the gating check passes by 0.07 ns and the worst slack is
+-0.56 ns, on a full-cycle path through the rollback arithmetic (coarse sum,
+clamp, spill into the fine code, thermometer load).
+
+Two smaller changes were kept from that work. The halved step count of the
+rollback has its own register, loaded beside the step count. The
+falling-edge capture flops are released by RST_N itself, because a release
+through the synchronizer left them half a period of recovery (-0.88 ns);
+their values are not used until the rest of the controller follows two edges
+later. Capture latches open while CLK_FAST is high were tried and dropped:
+in zero-delay simulation an input that changed in the low phase passed the
+latch at the rising edge, which the d_cosim smoke test caught.
+
+Flow time
+---------
+
+The whole flow in ``make flow`` took 575 s on 2 cores, mostly detailed
+routing, before the whole-circuit runs could start. ``make flow`` now
+synthesises only, for the controller's power and leakage netlist, and the
+place and route runs inside the ``flow`` bench in its own run folder, in
+parallel with the whole-circuit runs.
+
+Icarus limits met by the model
+------------------------------
+
+Icarus 13 could not bind a string-typed parameter passed to a child
+instance, so the model's TABLES parameter is untyped. ``$fgets`` read
+nothing from a handle opened on a concatenated path, so the path is built in
+a string variable first. Functions cannot take unpacked array arguments, so
+there is one lookup function for each table. With EN held low from time zero
+the controller saw no reset edge and stayed unknown, so the model gives
+itself a reset pulse at 1 ps.
 
 Burst average at the slow corner
 --------------------------------

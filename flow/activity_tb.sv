@@ -1,13 +1,11 @@
-`timescale 1ns / 10ps
+`timescale 1ns / 1ps
 
-module activity_tb;
-
-  // VOUT as an integrator around VREF, in mV
-  localparam real UNIT_SLEW = 0.06;  // mV per ns for one fine unit above the load, 60 uA into 1 nF
-  localparam real LOAD = 16.7;       // 1 mA in fine units of 60 uA
-  localparam real WINDOW = 20.0;
-  localparam int  SETTLE_CYCLES = 200;
-  localparam int  RECORD_CYCLES = 1000;
+module activity_tb #(
+  parameter        RECORD = "fine_record.txt",
+  parameter        VCD = "activity.vcd",
+  parameter int    SETTLE_CYCLES = 256,
+  parameter int    DUMP_CYCLES = 2048
+);
 
   logic clk = 1'b0;
   logic clk_fine = 1'b0;
@@ -18,50 +16,78 @@ module activity_tb;
   logic [63:0] coarse;
   logic [31:0] fine_array;
   logic ready, burst, main_en;
-  real  vout = -700.0;
 
   weirlane_ctrl dut (
     .clk, .clk_fine, .rst_n, .up, .high, .low,
     .coarse, .fine_array, .ready, .burst, .main_en);
 
   always #2 clk = !clk;
-  always @(posedge clk) clk_fine <= !clk_fine;
 
-  // comparators decide 0.5 ns after the rising edge
-  always @(posedge clk) begin
-    vout = vout + UNIT_SLEW * 4.0 * (16 * $countones(coarse) + $countones(fine_array) - LOAD);
-    #0.5;
-    if (main_en)
-      up = vout < 0.0;
-    high = vout > WINDOW;
-    low  = vout < -WINDOW;
-  end
+  // one recorded cycle: inputs, then the outputs expected at its falling edge
+  logic        record_up, record_high, record_low, record_fine;
+  logic [63:0] record_coarse;
+  logic [31:0] record_fine_array;
+  logic        record_ready, record_burst, record_main_en;
 
-  int cycles = 0;
-  int flips = 0;
-  logic last_up = 1'b0;
+  int record, fields, cycle, ready_cycle, dumped, mismatches, up_changes;
+  logic last_up;
 
+  // The record starts at the first falling edge after EN, so the reset is released in a low
+  // phase with one rising edge to go, as in the model.
   initial begin
-    repeat (5) @(negedge clk);
-    rst_n = 1'b1;
-    repeat (2000) begin
+    record = $fopen(RECORD, "r");
+    if (record == 0) $fatal(1, "cannot read %s", RECORD);
+    cycle = 0;
+    ready_cycle = -1;
+    dumped = 0;
+    mismatches = 0;
+    up_changes = 0;
+    last_up = 1'b0;
+    repeat (3) @(posedge clk);
+    #1 rst_n = 1'b1;
+
+    forever begin
+      fields = $fscanf(record, "%b %b %b %b %h %h %b %b %b\n", record_up, record_high, record_low,
+                       record_fine, record_coarse, record_fine_array, record_ready, record_burst,
+                       record_main_en);
+      if (fields != 9) break;
+
+      // inputs change just after the rising edge, as the comparators and CLK_FINE do
       @(posedge clk);
-      if (ready) break;
+      #0.1 clk_fine = record_fine;
+      #0.4 {up, high, low} = {record_up, record_high, record_low};
+
+      @(negedge clk);
+      if ({coarse, fine_array, ready, burst, main_en} !== {record_coarse, record_fine_array,
+          record_ready, record_burst, record_main_en}) begin
+        if (mismatches < 5)
+          $display("mismatch at cycle %0d: coarse %h fine %h ready %b burst %b main_en %b", cycle,
+                   coarse, fine_array, ready, burst, main_en);
+        mismatches++;
+      end
+
+      if (ready && ready_cycle < 0) ready_cycle = cycle;
+      if (ready_cycle >= 0 && cycle == ready_cycle + SETTLE_CYCLES) begin
+        $dumpfile(VCD);
+        $dumpvars(0, dut);
+      end
+      if (ready_cycle >= 0 && cycle >= ready_cycle + SETTLE_CYCLES) begin
+        if (burst) $fatal(1, "burst in fine tuning at cycle %0d", cycle);
+        if (up != last_up) up_changes++;
+        last_up = up;
+        dumped++;
+        if (dumped == DUMP_CYCLES) break;
+      end
+      cycle++;
     end
-    if (!ready) $fatal(1, "READY never rose");
-    repeat (SETTLE_CYCLES) @(posedge clk);
-    $dumpfile("activity.vcd");
-    $dumpvars(0, dut);
-    repeat (RECORD_CYCLES) begin
-      @(posedge clk);
-      cycles++;
-      if (burst) $fatal(1, "burst in fine tuning at %0t", $time);
-      if (up != last_up) flips++;
-      last_up = up;
-    end
+
     $dumpoff;
-    $display("recorded_cycles = %0d", cycles);
-    $display("up_changes = %0d", flips);
+    $fclose(record);
+    $display("replayed_cycles = %0d", cycle);
+    $display("ready_cycle = %0d", ready_cycle);
+    $display("recorded_cycles = %0d", dumped);
+    $display("up_changes = %0d", up_changes);
+    $display("mismatches = %0d", mismatches);
     $finish;
   end
 

@@ -1,8 +1,10 @@
 #!/usr/bin/env tclsh
 # Leakage of the synthesised controller in power-down: clocks stopped, RST_N low, comparator outputs low.
-# usage: tclsh flow/leakage.tcl HEADER RUN_FOLDER [NETLIST], NETLIST default build/flow/weirlane_ctrl.spice
+# usage: tclsh flow/leakage.tcl HEADER RUN_FOLDER [NETLIST], NETLIST default build/flow/weirlane_ctrl.spice,
+# with the power-down level of every net in the file of the same name ending in .powerdown
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root flow spice_log.tcl]
 if {[llength $argv] < 2} {
     puts stderr "usage: tclsh flow/leakage.tcl HEADER RUN_FOLDER \[NETLIST\]"
     exit 1
@@ -10,7 +12,8 @@ if {[llength $argv] < 2} {
 lassign $argv header folder netlist
 if {$netlist eq ""} { set netlist [file join $root build flow weirlane_ctrl.spice] }
 set cells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-foreach path [list $header $netlist $cells] {
+set levels [file rootname $netlist].powerdown
+foreach path [list $header $netlist $cells $levels] {
     if {![file isfile $path] || [file size $path] == 0} { puts stderr "missing or empty: $path"; exit 1 }
 }
 
@@ -25,6 +28,19 @@ foreach line [lrange [split [string range $text $start end] \n] 1 end] {
     append ports " [string range $line 1 end]"
 }
 
+# Every net starts from its logic level, and noopiter goes straight to gmin stepping from there.
+# The plain Newton attempt that ngspice makes first spent 100 iterations and six minutes on some
+# 2,300 cells before falling back to it. Inputs are held by the sources and have no level.
+set nodeset {}
+set channel [open $levels]
+foreach line [split [read $channel] \n] {
+    if {[regexp {^\s*(#|$)} $line]} continue
+    if {![regexp {^(\S+) ([01])$} $line -> net level]} { puts stderr "unreadable level in $levels: $line"; exit 1 }
+    set name [expr {$net in $ports ? $net : "xcontroller.$net"}]
+    lappend nodeset ".nodeset v($name)=[expr {$level ? {'vdd'} : 0}]"
+}
+close $channel
+
 file mkdir $folder
 set folder [file normalize $folder]
 set deck [open [file join $folder leakage.sp] w]
@@ -32,7 +48,8 @@ puts $deck "Weirlane controller leakage in power-down
 .include [file normalize $header]
 .include $cells
 .include [file normalize $netlist]
-.option num_threads=1
+.option num_threads=1 klu noopiter
+[join $nodeset \n]
 vsupply vdd 0 {vdd}
 vlow quiet 0 0
 xcontroller [lmap port $ports {
@@ -54,8 +71,9 @@ set channel [open [file join $folder leakage.log]]
 set log [read $channel]
 close $channel
 if {$status} { puts stderr "ngspice failed: $message"; exit 1 }
-if {[regexp -line {^.*(Error|error:|singular|Transient op|gmin stepping failed.*source stepping failed).*$} $log line]} {
-    puts stderr "ngspice: $line"
+set fault [spice_log_fault $log]
+if {$fault ne ""} {
+    puts stderr "ngspice: $fault"
     exit 1
 }
 if {![regexp -line {^controller_leakage_ua = (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$} $log -> value]} {

@@ -1,62 +1,138 @@
 #!/usr/bin/env tclsh
-# Power of the routed controller at the typical library, with the switching activity of a gate-level
-# run in fine tuning at 1 mA (flow/activity_tb.sv), written to build/flow/power.txt.
+# Power of the synthesised controller at the typical library in fine tuning at 1 mA, written to
+# build/flow/power.txt. The comparator outputs and CLK_FINE come from the model of the macro with the
+# RTL in the loop (flow/fine_record_tb.sv), and are replayed on the netlist (flow/activity_tb.sv).
 # usage: tclsh flow/power.tcl [RUN_FOLDER], default build/flow
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set run [file normalize [expr {[llength $argv] ? [lindex $argv 0] : [file join $root build flow]}]]
 set results [file join $run results ihp-sg13g2 weirlane_ctrl base]
 set folder [file join $run power]
-file mkdir $folder
+source [file join $root flow power_report.tcl]
 
 proc fail {message} {
     puts stderr "flow power: $message"
     exit 1
 }
 
-foreach name {6_final.v 6_final.spef} {
-    if {![file isfile [file join $results $name]]} { fail "missing: [file join $results $name]" }
+foreach name {FLOW_HOME} {
+    if {![info exists env($name)]} { fail "$name is not set" }
 }
+set netlist ""
+foreach name {1_synth.v 1_2_yosys.v} {
+    if {[file isfile [file join $results $name]]} { set netlist [file join $results $name]; break }
+}
+if {$netlist eq ""} { fail "no 1_synth.v or 1_2_yosys.v in $results" }
+file delete -force $folder
+file mkdir $folder
 
-# gate-level activity
-set cells [file join $env(FLOW_HOME) platforms ihp-sg13g2 verilog sg13g2_stdcell.v]
-if {[catch {exec iverilog -g2012 -o [file join $folder activity.vvp] -s activity_tb \
-        [file join $root flow activity_tb.sv] [file join $results 6_final.v] $cells 2>@1} message]} {
-    fail "iverilog: $message"
+# model at 1 mA, one line a CLK_FAST cycle
+set sources [list [file join $root rtl weirlane_ctrl.sv] [file join $root rtl weirlane_clock_gate.sv] \
+    [file join $root model weirlane_model.sv] [file join $root flow fine_record_tb.sv]]
+if {[catch {exec iverilog -g2012 -s fine_record_tb -P fine_record_tb.TABLES="[file join $root model tables]" \
+        -o [file join $folder record.vvp] {*}$sources 2>@1} message]} {
+    fail "iverilog, model: $message"
 }
-if {[catch {exec sh -c "cd $folder && vvp -n activity.vvp" 2>@1} output]} { fail "vvp: $output" }
-if {![regexp -line {^recorded_cycles = (\d+)$} $output -> cycles] || $cycles == 0} { fail "no record: $output" }
-regexp -line {^up_changes = (\d+)$} $output -> changes
+if {[catch {exec sh -c "cd $folder && vvp -n record.vvp" 2>@1} output]} { fail "vvp, model: $output" }
+
+# replay on the netlist
+# The kit's cell models draw "sorry" notes from iverilog on their specify blocks, so the image
+# itself is checked.
+set cells [file join $env(FLOW_HOME) platforms ihp-sg13g2 verilog sg13g2_stdcell.v]
+catch {exec iverilog -g2012 -o [file join $folder activity.vvp] -s activity_tb \
+    [file join $root flow activity_tb.sv] $netlist $cells 2>@1} message
+if {![file isfile [file join $folder activity.vvp]]} { fail "iverilog, netlist: $message" }
+if {[catch {exec sh -c "cd $folder && vvp -n activity.vvp" 2>@1} output]} { fail "vvp, netlist: $output" }
+foreach name {recorded_cycles ready_cycle up_changes mismatches} {
+    if {![regexp -line "^$name = (\\d+)\$" $output -> value]} { fail "no $name in the replay: $output" }
+    set replay($name) $value
+}
+if {$replay(mismatches) != 0} { fail "the netlist left the model's codes on $replay(mismatches) cycles: $output" }
+if {$replay(recorded_cycles) != 2048} { fail "$replay(recorded_cycles) cycles of fine tuning recorded, 2048 needed" }
 
 # power at the typical library
+# The clocks are ideal, because the synthesised netlist has neither a clock tree nor wires.
 set script [file join $folder power_sta.tcl]
 set channel [open $script w]
 puts $channel "read_liberty [file join $env(FLOW_HOME) platforms ihp-sg13g2 lib sg13g2_stdcell_typ_1p20V_25C.lib]
-read_verilog [file join $results 6_final.v]
+read_verilog $netlist
 link_design weirlane_ctrl
-read_spef [file join $results 6_final.spef]
-set ::clock_tree_built 1
 read_sdc [file join $root flow controller.sdc]
-set_propagated_clock \[all_clocks\]
 read_vcd -scope activity_tb/dut [file join $folder activity.vcd]
-report_power -digits 6"
+report_power -digits 6
+report_power -instances \[get_cells *\] -digits 6 > [file join $folder instances.txt]"
 close $channel
 if {[catch {exec sta -no_init -no_splash -exit $script 2>@1} report]} { fail "sta: $report" }
 set channel [open [file join $folder power.log] w]
 puts $channel $report
 close $channel
-if {![regexp -line {^Annotated (\d+) pin activities\.$} $report -> annotated] || $annotated == 0} { fail "no activity annotated from the VCD" }
-set number {[0-9.]+e[-+][0-9]+}
-if {![regexp -line "^Total\\s+($number)\\s+($number)\\s+($number)\\s+($number)\\s+100\\.0%\$" $report -> internal switching leakage watts]
-        || $watts <= 0} {
-    fail "no total power in [file join $folder power.log]"
-}
+if {[catch {power_groups [file join $folder power.log]} groups]} { fail $groups }
 
-set microwatts [expr {$watts * 1e6}]
-set channel [open [file join $run power.txt] w]
-puts $channel "controller_power_uw = [format %.2f $microwatts]"
-puts $channel "controller_current_ua = [format %.2f [expr {$microwatts / 1.2}]]"
+# instance groups: registers by name, and logic by the registers and outputs it feeds
+set channel [open $netlist]
+set text [regsub -all {\(\*.*?\*\)} [read $channel] {}]
 close $channel
-puts "recorded_cycles = $cycles, up_changes = $changes"
-puts "controller_power_uw = [format %.2f $microwatts]"
-puts "controller_current_ua = [format %.2f [expr {$microwatts / 1.2}]]"
+set register {\$_D}
+foreach statement [split $text {;}] {
+    if {![regexp {^\s*sg13g2_\w+\s+(\S+)\s*\((.*)\)\s*$} $statement -> instance pins]} continue
+    set instance [string trimleft $instance \\]
+    set inputs($instance) {}
+    foreach {-> pin net} [regexp -all -inline {\.(\w+)\(([^()]*)\)} $pins] {
+        set net [string trim $net]
+        if {$pin in {X Y Q Q_N L_HI L_LO}} { set driver($net) $instance } else { lappend inputs($instance) $net }
+    }
+}
+proc group_of {name} {
+    regsub {\\?\[.*} $name {} name
+    regsub {\$.*} $name {} name
+    return $name
+}
+foreach instance [array names inputs] {
+    if {[regexp $register $instance]} { lappend seeds([group_of $instance]) {*}$inputs($instance) }
+}
+foreach net [array names driver] {
+    if {[regexp {^(coarse|fine_array|ready|burst|main_en)\M} $net -> port]} { lappend seeds(output_$port) $net }
+}
+foreach group [array names seeds] {
+    array unset seen
+    set queue $seeds($group)
+    while {[llength $queue]} {
+        set net [lindex $queue end]
+        set queue [lrange $queue 0 end-1]
+        if {![info exists driver($net)]} continue
+        set instance $driver($net)
+        if {[info exists seen($instance)] || [regexp $register $instance]} continue
+        set seen($instance) 1
+        lappend feeds($instance) $group
+        lappend queue {*}$inputs($instance)
+    }
+}
+set channel [open [file join $folder instances.txt]]
+set sums [dict create]
+foreach line [split [read $channel] \n] {
+    if {[llength $line] != 5 || ![string is double -strict [lindex $line 3]]} continue
+    set instance [string map {\\ {}} [lindex $line 4]]
+    if {[regexp $register $instance]} {
+        set group "register [group_of $instance]"
+    } elseif {[info exists feeds($instance)]} {
+        set group "logic to [join [lsort -unique $feeds($instance)] {, }]"
+    } else {
+        set group "logic to no register"
+    }
+    if {![dict exists $sums $group]} { dict set sums $group 0.0; dict set counts $group 0 }
+    dict incr counts $group
+    dict set sums $group [expr {[dict get $sums $group] + [lindex $line 3] * 1e6}]
+}
+close $channel
+set channel [open [file join $folder groups.txt] w]
+puts $channel "# uW cells group"
+foreach {group value} [lsort -stride 2 -index 1 -real -decreasing $sums] {
+    puts $channel "[format %9.2f $value] [format %5d [dict get $counts $group]] $group"
+}
+close $channel
+
+set channel [open [file join $run power.txt] w]
+puts $channel "# [file tail $netlist], typical library, ideal clocks, $replay(recorded_cycles) cycles of fine tuning at 1 mA from the model"
+foreach line [power_lines $groups] { puts $channel $line; puts $line }
+close $channel
+puts "ready_cycle = $replay(ready_cycle), recorded_cycles = $replay(recorded_cycles), up_changes = $replay(up_changes)"

@@ -6,6 +6,8 @@ set scratch [file join $root build tests_flow]
 file delete -force $scratch
 file mkdir $scratch
 source [file join $root flow route_violations.tcl]
+source [file join $root flow power_report.tcl]
+source [file join $root flow spice_log.tcl]
 set failures 0
 
 proc check {name condition} {
@@ -39,9 +41,32 @@ check leakage_1v2 {![catch {leakage $header_tt $cases/leakage_resistor.spice tt}
     && [regexp {^controller_leakage_ua = (\S+)$} $line -> value] && abs($value - 1.0) < 0.01}
 check leakage_1v32 {![catch {leakage $header_ff $cases/leakage_resistor.spice ff} line]
     && [regexp {^controller_leakage_ua = (\S+)$} $line -> value] && abs($value - 1.1) < 0.011}
+check leakage_no_levels {[catch {leakage $header_tt $cases/leakage_no_levels.spice no_levels}]}
+check leakage_garbled_levels {[catch {leakage $header_tt $cases/leakage_garbled_levels.spice garbled_levels}]}
 check leakage_reversed {[catch {leakage $header_tt $cases/leakage_reversed.spice reversed}]}
 check leakage_ngspice_fails {[catch {leakage $header_tt $cases/leakage_no_model.spice no_model}]}
 check leakage_no_header {[catch {leakage $cases/none.spice $cases/leakage_resistor.spice no_header}]}
+
+# power report, 480 uW in all
+proc spice_log {name} {
+    set channel [open [file join $::cases spice_log_$name.txt]]
+    set text [read $channel]
+    close $channel
+    return [spice_log_fault $text]
+}
+check spice_log_clean {[spice_log clean] eq ""}
+check spice_log_singular_completed {[spice_log singular_completed] eq ""}
+check spice_log_singular_stopped {[string match "*singular*" [spice_log singular_stopped]]}
+check spice_log_source_stepping_failed {[spice_log source_stepping_failed] ne ""}
+
+check power_known {![catch {power_lines [power_groups $cases/power_report_known.txt]} lines]
+    && [lindex $lines 0] eq "controller_power_uw = 480.00" && [lindex $lines 1] eq "controller_current_ua = 400.00"
+    && [lindex $lines 2] eq "controller_clock_uw = 30.00" && [lindex $lines 3] eq "controller_sequential_uw = 300.00"
+    && [lindex $lines 4] eq "controller_combinational_uw = 150.00"}
+check power_garbled {[catch {power_groups $cases/power_report_garbled.txt}]}
+check power_no_activity {[catch {power_groups $cases/power_report_no_activity.txt}]}
+check power_groups_exceed_total {[catch {power_groups $cases/power_report_groups_exceed_total.txt}]}
+check power_no_report {[catch {power_groups $cases/power_report_none.txt}]}
 
 puts "flow_test_failures = $failures"
 exit [expr {$failures > 0}]

@@ -1,4 +1,5 @@
-* 1.2 Mohm from the supply: 1.0 uA at 1.2 V
+* 1.2 Mohm from the supply in two halves: 1.0 uA at 1.2 V
 .subckt weirlane_ctrl clk rst_n VDD VSS
-rleak VDD VSS 1.2meg
+rupper VDD middle 600k
+rlower middle VSS 600k
 .ends weirlane_ctrl
