@@ -1,5 +1,5 @@
-# power-down on the transistors, plus the controller's leakage from its synthesised netlist in the
-# kit's cell netlists at the same corner
+# power-down on the transistors, plus the controller's leakage through its supply switch, from its
+# synthesised netlist in the kit's cell netlists at the same corner
 
 source [file join [file dirname [info script]] lane.tcl]
 
@@ -10,7 +10,8 @@ foreach name {ipd_analog_ua vout_parked_mv rewake_us} {
 }
 
 set text [exec tclsh [file join $lane::root flow leakage.tcl] [lane::environment SIGNOFF_HEADER] \
-    [file join $directory leakage] 2>@stderr]
+    [file join $directory leakage] [file join $lane::root build flow weirlane_ctrl.spice] \
+    [lane::environment SIGNOFF_NETLIST] 2>@stderr]
 set leakage [lane::figures $text]
 lane::require $leakage controller_leakage_ua "the controller's leakage run"
 set controller [dict get $leakage controller_leakage_ua]

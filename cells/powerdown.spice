@@ -1,4 +1,4 @@
-.subckt powerdown en clk_fast clk_fine main_en vout vin vss clk clk_fine_g clk_main ena rst_n ladder_en
+.subckt powerdown en clk_fast clk_fine main_en vout vin vss clk clk_fine_g clk_main ena rst_n ladder_en vctrl
 
 * en inverted
 xpenb en_b en vin vin sg13_lv_pmos w=2u l=0.13u ng=1 ; drives four inverters and the discharge gate
@@ -45,6 +45,15 @@ xnmainen main_stack main_en vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; same as t
 xpmain clk_main main_b vin vin sg13_lv_pmos w=4u l=0.13u ng=1 ; one comparator clock of 10 fF and the route
 xnmain clk_main main_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; half the pmos
 cwire_main clk_main vss 10f ; estimated route to the main comparator
+
+* controller supply switch
+* The synthesised controller leaks about 16 uA at ff_hot, so its supply is switched off in
+* power-down. Its outputs then fall to vss, which holds READY low, and ENA keeps every unit off.
+xphdrb hdr_b en_b vin vin sg13_lv_pmos w=2u l=0.13u ng=1 ; first stage of the switch driver
+xnhdrb hdr_b en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; half the pmos
+xphdrg hdr_g hdr_b vin vin sg13_lv_pmos w=8u l=0.13u ng=2 ; 0.2 pF of switch gate in about 0.5 ns
+xnhdrg hdr_g hdr_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; half the pmos
+xpswitch vctrl hdr_g vin vin sg13_lv_pmos w=200u l=0.13u ng=40 ; 14 Ohm at ss_hot, 7 mV at 0.53 mA, 0.7 uA off at ff_hot
 
 * vout discharge
 xrdischarge vout discharge vss rppd w=10u l=5.5u b=0 ; 150 Ohm, 10 um wide for the 5 mA peak

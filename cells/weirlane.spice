@@ -1,7 +1,17 @@
 .subckt weirlane vin vss vout vref clk_fast clk_fine en range0 range1 ready burst
 
 * power-down and clock gating
-xpd en clk_fast clk_fine main_en vout vin vss clk clk_fine_g clk_main ena rst_n ladder_en powerdown
+xpd en clk_fast clk_fine main_en vout vin vss clk clk_fine_g clk_main ena rst_n ladder_en vctrl powerdown
+
+* controller supply
+* The controller draws about 2 pC at each CLK_FAST edge. Four 8.3 pF squares beside its own cell
+* capacitance hold the switched supply within about 50 mV of VIN. The cells of the controller are
+* not simulated here (it runs through d_cosim), so their capacitance is an estimate.
+xctrl_cap0 vctrl vss cap_cmim w=74.5u l=74.5u
+xctrl_cap1 vctrl vss cap_cmim w=74.5u l=74.5u
+xctrl_cap2 vctrl vss cap_cmim w=74.5u l=74.5u
+xctrl_cap3 vctrl vss cap_cmim w=74.5u l=74.5u
+cctrl_cells vctrl vss 7p
 
 * window detector
 xwindow vref vout ladder_en range0 range1 clk vin vss high low vref_main vout_main window

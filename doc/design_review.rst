@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who saw only the
 requirements and the plan, working concrete cases by hand. A second reading of
 the plan and the specification added DR-13 to DR-15. The first whole
 circuit was reviewed in the same way against its sign-off run, which added
-R-1 to R-6. Each finding is kept
+R-1 to R-6. R-7 was found by the controller's first leakage run and is kept
+here because its fix changed the architecture. Each finding is kept
 below with the fix that was taken and the test or run that covers it. A run
 marked as waiting is listed in ``signoff/pending`` until it exists.
 
@@ -210,3 +211,15 @@ marked as waiting is listed in ``signoff/pending`` until it exists.
        step of the fine ramp in 27% less time.
      - CI prints the CPU time of every bench, and the CI log its wall time:
        45 minutes on 8 cores for the sign-off run of commit 5301bc1.
+   * - R-7
+     - The synthesised controller (about 2,300 cells) leaks 15.6 uA at
+       ff_hot with its clocks stopped, against the 2.5 uA planned, so the
+       power-down current at ff_hot would be about 17.7 uA against 10 uA.
+     - serious
+     - The power-down block switches the controller's supply off with a
+       200 um PMOS header driven from EN, and the switched supply carries
+       33 pF of cap_cmim. The controller's outputs fall to VSS in
+       power-down, which holds READY low, and ENA keeps every unit off.
+     - Power-down bench at every corner: the controller's leakage through
+       the switch, from its synthesised netlist in the kit's cell SPICE,
+       added to the analog current (row ``powerdown``).

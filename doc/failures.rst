@@ -344,3 +344,34 @@ Gated clock pulses lost in the logic bench
 The gated clocks rise in the same time step as CLK_FAST, so the bench's pulse
 counters, cleared on the rising edge, could lose a pulse. They are cleared on
 the falling edge.
+
+Controller leakage in power-down
+--------------------------------
+
+The first leakage run of the synthesised controller in the kit's cell SPICE
+did not finish: ngspice's plain Newton attempt spent 100 iterations and six
+minutes on the 2,300 cells before it fell back to gmin stepping. Every net
+now starts from its logic level in power-down (an Icarus run of the netlist
+writes them), as a ``.nodeset``, and ``noopiter`` with KLU goes straight to
+gmin stepping. At ss_cold, ss_hot and ff_hot ngspice warned of a singular
+matrix on one intermediate gmin step and then completed the stepping. The
+log check accepts such a warning only when the stepping completed.
+
+The figure itself was 15.6 uA at ff_hot, six times the 2.5 uA planned, so
+the controller's supply is now switched off in power-down (design review
+R-7). Through the switch it leaks 0.67 uA at ff_hot (``flow/leakage.tcl``
+with the macro's cells, run alone).
+
+Controller power in fine tuning
+-------------------------------
+
+The synthesised controller draws 633 uW (528 uA) at the typical library in
+fine tuning at 1 mA, with the activity of 2,048 cycles from the model
+replayed on the netlist, against 50 uA planned. Half of it is the fine
+register's next-state logic and flops: the captured CLK_FINE toggles every
+cycle, so the fine move select swings between hold and a step on every
+cycle although the fine register's clock gates are shut on the off cycles,
+and about 100 nets toggle at 250 MHz. The six falling-edge capture flops
+take 116 uW. OpenSTA also appears to count the clock pin energy of
+sg13g2_dfrbpq_1 twice (a default entry beside the conditional one), which
+adds about 100 uW to the figure. Neither is fixed yet.

@@ -1,7 +1,9 @@
 #!/usr/bin/env tclsh
 # Leakage of the synthesised controller in power-down: clocks stopped, RST_N low, comparator outputs low.
-# usage: tclsh flow/leakage.tcl HEADER RUN_FOLDER [NETLIST], NETLIST default build/flow/weirlane_ctrl.spice,
-# with the power-down level of every net in the file of the same name ending in .powerdown
+# usage: tclsh flow/leakage.tcl HEADER RUN_FOLDER [NETLIST [CELLS]], NETLIST default build/flow/weirlane_ctrl.spice,
+# with the power-down level of every net in the file of the same name ending in .powerdown. With CELLS,
+# the macro's cell netlist, the controller is fed through the power-down block's supply switch and the
+# current through the switch is reported; without it, the controller sits on the supply itself.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root flow spice_log.tcl]
@@ -9,8 +11,10 @@ if {[llength $argv] < 2} {
     puts stderr "usage: tclsh flow/leakage.tcl HEADER RUN_FOLDER \[NETLIST\]"
     exit 1
 }
-lassign $argv header folder netlist
+lassign $argv header folder netlist macro_cells
 if {$netlist eq ""} { set netlist [file join $root build flow weirlane_ctrl.spice] }
+if {[llength $argv] > 4} { puts stderr "usage: tclsh flow/leakage.tcl HEADER RUN_FOLDER \[NETLIST \[CELLS\]\]"; exit 1 }
+if {$macro_cells ne "" && ![file isfile $macro_cells]} { puts stderr "missing: $macro_cells"; exit 1 }
 set cells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 set levels [file rootname $netlist].powerdown
 foreach path [list $header $netlist $cells $levels] {
@@ -44,6 +48,14 @@ close $channel
 file mkdir $folder
 set folder [file normalize $folder]
 set deck [open [file join $folder leakage.sp] w]
+# the power-down block with EN low, its clocks stopped and VOUT discharged, feeding the controller
+if {$macro_cells eq ""} {
+    set supply "vmeter vdd vctrl_in 0"
+} else {
+    set supply ".include [file normalize $macro_cells]
+xpd 0 0 0 main_en 0 vdd 0 clk_gated fine_gated main_gated ena rst_gated ladder_en vctrl powerdown
+vmeter vctrl vctrl_in 0"
+}
 puts $deck "Weirlane controller leakage in power-down
 .include [file normalize $header]
 .include $cells
@@ -52,12 +64,13 @@ puts $deck "Weirlane controller leakage in power-down
 [join $nodeset \n]
 vsupply vdd 0 {vdd}
 vlow quiet 0 0
+$supply
 xcontroller [lmap port $ports {
-    expr {$port eq "VDD" ? "vdd" : $port eq "VSS" ? "0" : $port in {clk clk_fine rst_n up high low} ? "quiet" : $port}
+    expr {$port eq "VDD" ? "vctrl_in" : $port eq "VSS" ? "0" : $port in {clk clk_fine rst_n up high low} ? "quiet" : $port}
 }] weirlane_ctrl
 .control
 op
-let leakage = -i(vsupply) * 1e6
+let leakage = i(vmeter) * 1e6
 echo controller_leakage_ua = \$&leakage
 .endc
 .end"
