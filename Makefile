@@ -104,11 +104,11 @@ model-records:
 	tclsh model/records.tcl model/tables doc/model_records.rst
 
 # main job: wake-up at the typical corner
-wake: all
+wake: all flow
 	signoff sim signoff/weirlane.toml wake --corner tt
 
 # both sign-offs (the drawn array alone, then the macro), the open items and the cpu time of each bench
-check: all test layout extract
+check: all test layout extract flow
 	mkdir -p build
 	status=0; \
 	set -o pipefail; \
@@ -123,7 +123,7 @@ check: all test layout extract
 # high MIM value, outside sign-off
 CROSSING_CORNERS := ss_cold_high_vin,ff_hot_low_vin,ss_fast_passives,ff_slow_passives
 
-crossings: all layout extract
+crossings: all layout extract flow
 	mkdir -p build
 	signoff sim benches/crossings.toml wake --corner ss_hot_high_mim --samples 0 --out build/crossings_mim \
 		> build/crossings_mim.log 2>&1 & mim=$$!; \

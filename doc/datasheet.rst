@@ -150,9 +150,10 @@ the window, the burst starts at once. READY rises when the first guard ends
 and falls with EN.
 
 While EN is low, every unit driver is held off, the clocks are gated at their
-first NAND2, both resistor strings are open and VOUT is discharged through an
-nmos and rppd switch of about 200 Ohm, so that a parked output is below 10 mV
-within about 0.9 us.
+first NAND2, both resistor strings are open, the controller's supply is
+switched off and VOUT is discharged through an nmos and rppd switch of about
+200 Ohm, so that a parked output is below 10 mV within about 0.9 us. The
+controller's outputs then sit at VSS, so READY is low.
 
 Blocks
 ------
@@ -178,11 +179,13 @@ Blocks
        is common mode.
    * - powerdown
      - NAND2 clock gates held by EN, the main comparator's clock gate on
-       MAIN_EN, ENA, RST_N and ladder enable buffers, and the VOUT discharge
-       switch.
+       MAIN_EN, ENA, RST_N and ladder enable buffers, the VOUT discharge
+       switch, and a 200 um PMOS header that switches the controller's
+       supply, with 33 pF of cap_cmim on the switched supply.
    * - controller
      - SystemVerilog, one clock domain on gated CLK_FAST, with the fine
-       register clock-gated in groups of eight.
+       register clock-gated in groups of eight, synthesised, placed and
+       routed by the kit's stock OpenROAD flow.
 
 Power array layout
 ------------------
