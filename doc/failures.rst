@@ -48,6 +48,21 @@ are gone, the gating check passes by 0.07 ns and the worst slack is
 -0.56 ns, on a full-cycle path through the rollback arithmetic (coarse sum,
 clamp, spill into the fine code, thermometer load).
 
+That path ran 20 stages from the coarse count into the fine code, and the
+burst sum missed by 0.52 ns through the fine count and two adders. FINE
+spills only where the coarse sum is clamped, so the rolled codes are now
+taken from compares on the coarse sum, and the rolled FINE is the present
+thermometer shifted by 16. The top two bits of the fine count are read from
+the thermometer directly. This gave -0.49 ns, with the half-cycle paths from
+the captured bits now worst, because synthesis decoded the move after the
+late select and left the late bits ten gates from the codes. Each coarse and
+fine move now has its own select bit, taken from the eight rows by the late
+bits, and the rows and select bits carry the keep attribute so that ABC
+leaves the select last. The worst slack is then -0.07 ns at the slow library
+(hold +0.08 ns, no route violations, 2,810 cells, 36,965 um2), through the
+late select and a four-level buffer tree that drives the 71 coarse bits. A
+keep on the late bits themselves gave -0.14 ns and was dropped.
+
 Two smaller changes were kept from that work. The halved step count of the
 rollback has its own register, loaded beside the step count. The
 falling-edge capture flops are released by RST_N itself, because a release

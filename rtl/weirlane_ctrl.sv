@@ -101,17 +101,22 @@ module weirlane_ctrl #(
 
   // fine code in binary, from its thermometer edge
   logic [31:0] fine_top, fine_gap;
+  logic [3:0]  fine_low;
   logic [5:0]  fine_count;
 
   always_comb begin
-    fine_count = '0;
+    fine_low = '0;
     for (int i = 0; i < 32; i++) begin
       fine_top[i] = fine[i] && (i == 31 || !fine[(i + 1) % 32]);
       fine_gap[i] = !fine[i] && (i == 0 || fine[(i + 31) % 32]);
       if (fine_top[i])
-        fine_count |= 6'(i + 1);
+        fine_low |= 4'(i + 1);
     end
   end
+
+  // The top two bits are read from the thermometer directly, because they
+  // enter the burst sum ahead of its carry chain.
+  assign fine_count = {fine[31], fine[15] && !fine[31], fine_low};
 
   // code limits
   logic coarse_full, coarse_empty, fine_full, fine_empty;
@@ -128,12 +133,12 @@ module weirlane_ctrl #(
   // The sum covers the 64 cycles before the last one, so the last edge
   // loads from registers and not through the adder. It includes the boost,
   // so the duty of the dither gives the load between two coarse codes.
-  logic [10:0] code, array_code, average, average_less;
-  logic [6:0]  average_units, settled_coarse;
+  logic [10:0] array_code, average, average_less;
+  logic [6:0]  array_units, average_units, settled_coarse;
   logic [5:0]  average_rest, settled_fine;
 
-  assign code = {coarse_count, 4'b0} + 11'(fine_count);
-  assign array_code = code + {6'b0, boost, 4'b0};
+  assign array_units = coarse_count + 7'(fine_count[5:4]) + 7'(boost);
+  assign array_code = {array_units, fine_count[3:0]};
   assign average = 11'(code_sum >> 6);
   assign average_less = average - 11'd8;
   assign average_units = 7'(average_less >> 4);
@@ -160,10 +165,13 @@ module weirlane_ctrl #(
     return -((count + (count < 0 ? -9'sd1 : 9'sd1)) / 9'sd2);
   endfunction
 
-  logic signed [8:0] spill;
+  // The rolled codes are taken from parallel compares on the coarse sum.
+  // FINE spills only where the coarse sum is clamped, and there it moves by
+  // half its range, so it is the present thermometer shifted by 16.
   logic signed [9:0] coarse_sum;
   logic [6:0]        rolled_coarse;
-  logic [5:0]        rolled_fine;
+  logic [63:0]       rolled_coarse_bits;
+  logic [31:0]       rolled_fine_bits;
 
   always_comb begin
     coarse_sum = $signed({3'b0, coarse_count}) + 10'(rollback_units);
@@ -173,32 +181,35 @@ module weirlane_ctrl #(
       rolled_coarse = 7'd64;
     else
       rolled_coarse = 7'(coarse_sum);
-    spill = 9'(coarse_sum - $signed({3'b0, rolled_coarse}));
-    if (spill > 9'sd1 || (spill == 9'sd1 && fine_count >= 6'd16))
-      rolled_fine = 6'd32;
-    else if (spill == 9'sd1)
-      rolled_fine = fine_count + 6'd16;
-    else if (spill < -9'sd1 || (spill == -9'sd1 && fine_count <= 6'd16))
-      rolled_fine = '0;
-    else if (spill == -9'sd1)
-      rolled_fine = fine_count - 6'd16;
+
+    for (int i = 0; i < 64; i++)
+      rolled_coarse_bits[i] = coarse_sum > $signed(10'(i));
+
+    if (coarse_sum > 10'sd65)
+      rolled_fine_bits = '1;
+    else if (coarse_sum == 10'sd65)
+      rolled_fine_bits = (fine << 16) | 32'h0000_ffff;
+    else if (coarse_sum < -10'sd1)
+      rolled_fine_bits = '0;
+    else if (coarse_sum == -10'sd1)
+      rolled_fine_bits = fine >> 16;
     else
-      rolled_fine = fine_count;
+      rolled_fine_bits = fine;
   end
 
   // parallel load values
-  logic [6:0]  coarse_load_count;
-  logic [5:0]  fine_load_count;
+  logic [6:0]  wake_coarse, coarse_load_count;
   logic [63:0] coarse_load;
   logic [31:0] fine_load;
   logic        burst_final;
 
   assign burst_final = burst_timer == 7'(BURST_CYCLES - 1);
-  assign coarse_load_count = state == WAKE ? coarse_count - (coarse_count >> 1)
+  assign wake_coarse = coarse_count - (coarse_count >> 1);
+  assign coarse_load_count = state == WAKE ? wake_coarse
                            : burst_final ? settled_coarse : rolled_coarse;
-  assign fine_load_count = burst_final ? settled_fine : rolled_fine;
-  assign coarse_load = thermometer(coarse_load_count);
-  assign fine_load = 32'(thermometer({1'b0, fine_load_count}));
+  assign coarse_load = state == WAKE ? thermometer(wake_coarse)
+                     : burst_final ? thermometer(settled_coarse) : rolled_coarse_bits;
+  assign fine_load = burst_final ? 32'(thermometer({1'b0, settled_fine})) : rolled_fine_bits;
 
   // decision table
   // The captured comparator bits settle half a period before the next edge.
@@ -222,9 +233,10 @@ module weirlane_ctrl #(
     logic         prop_on;
   } plan_t;
 
-  plan_t plans [8];
-  plan_t plan;
-  logic  window_out, late_window;
+  plan_t      plans [8];
+  plan_t      plan;
+  logic       window_out, late_window;
+  logic [2:0] late_row;
 
   always_comb
     for (int row = 0; row < 8; row++) begin : decide
@@ -301,9 +313,15 @@ module weirlane_ctrl #(
               entry.count = COUNT_SET_UP;
             else
               entry.count = COUNT_SET_DOWN;
-          end else if (step) begin
-            entry.direction = rise;
-            entry.prop_on   = 1'b1;
+          end else if (step || !fine_due) begin
+            // Between fine steps the fine and coarse registers are not clocked, so
+            // the rows take the step's moves there as well. The move selects then
+            // follow UP alone and not CLK_FINE, which saves the fine next-state
+            // logic a transition on every cycle.
+            if (step) begin
+              entry.direction = rise;
+              entry.prop_on   = 1'b1;
+            end
 
             // fine step, carrying into coarse at either end
             if (rise) begin
@@ -322,7 +340,7 @@ module weirlane_ctrl #(
               end
             end
 
-            if (state == GUARD) begin
+            if (step && state == GUARD) begin
               entry.guard = GUARD_TICK;
               if (guard_count == 5'(GUARD_STEPS - 1)) begin
                 entry.state = TUNE;
@@ -354,7 +372,8 @@ module weirlane_ctrl #(
 
   assign window_out  = high_q || low_q;
   assign late_window = state == WAKE ? low_q : window_out;
-  assign plan        = plans[{late_window, up_q, fine_q}];
+  assign late_row    = {late_window, up_q, fine_q};
+  assign plan        = plans[late_row];
 
   // register updates from the selected row
   state_t            state_next;
@@ -364,8 +383,6 @@ module weirlane_ctrl #(
   logic signed [8:0] step_count_next, rollback_next;
   logic [6:0]        burst_timer_next;
   logic [16:0]       code_sum_next;
-  coarse_move_t      coarse_move;
-  fine_move_t        fine_move;
   count_move_t       count_move;
   guard_move_t       guard_move;
 
@@ -375,8 +392,6 @@ module weirlane_ctrl #(
   assign excursion_next = plan.excursion;
   assign direction_next = plan.direction;
   assign prop_on_next   = plan.prop_on;
-  assign coarse_move    = plan.coarse;
-  assign fine_move      = plan.fine;
   assign count_move     = plan.count;
   assign guard_move     = plan.guard;
 
@@ -424,41 +439,48 @@ module weirlane_ctrl #(
   end
 
   // thermometer shift registers
+  // Each move has its own select bit, taken from the eight rows by the late
+  // bits. The late bits then pass one mux and one AND-OR on their way to the
+  // codes, and the move is never decoded after them. The rows and the select
+  // bits are kept through synthesis, because ABC does not see the late
+  // arrival and otherwise folds the mux deep into the row logic.
+  (* keep *) logic [3:0] coarse_rows [8];
+  (* keep *) logic [7:0] fine_rows [8];
+  (* keep *) logic [3:0] coarse_take;
+  (* keep *) logic [7:0] fine_take;
   logic [63:0] coarse_next;
   logic [6:0]  coarse_count_next;
   logic [31:0] fine_next;
 
-  always_comb begin
-    case (coarse_move)
-      COARSE_RAISE: begin
-        coarse_next       = (coarse_bits << 1) | 64'd1;
-        coarse_count_next = coarse_count + 7'd1;
-      end
-      COARSE_LOWER: begin
-        coarse_next       = coarse_bits >> 1;
-        coarse_count_next = coarse_count - 7'd1;
-      end
-      COARSE_LOAD: begin
-        coarse_next       = coarse_load;
-        coarse_count_next = coarse_load_count;
-      end
-      default: begin
-        coarse_next       = coarse_bits;
-        coarse_count_next = coarse_count;
-      end
-    endcase
+  for (genvar row = 0; row < 8; row++) begin : row_moves
+    plan_t option;
 
-    case (fine_move)
-      FINE_RAISE:      fine_next = (fine << 1) | 32'd1;
-      FINE_LOWER:      fine_next = fine >> 1;
-      FINE_JUMP_UP:    fine_next = (fine << 16) | 32'h0000_ffff;
-      FINE_JUMP_DOWN:  fine_next = fine >> 16;
-      FINE_CARRY_UP:   fine_next = 32'h0001_ffff;
-      FINE_CARRY_DOWN: fine_next = 32'h0000_7fff;
-      FINE_LOAD:       fine_next = fine_load;
-      default:         fine_next = fine;
-    endcase
+    assign option           = plans[row];
+    assign coarse_rows[row] = 4'b1 << option.coarse;
+    assign fine_rows[row]   = 8'b1 << option.fine;
   end
+
+  assign coarse_take = coarse_rows[late_row];
+  assign fine_take   = fine_rows[late_row];
+
+  assign coarse_next = {64{coarse_take[COARSE_HOLD]}} & coarse_bits
+                     | {64{coarse_take[COARSE_RAISE]}} & ((coarse_bits << 1) | 64'd1)
+                     | {64{coarse_take[COARSE_LOWER]}} & (coarse_bits >> 1)
+                     | {64{coarse_take[COARSE_LOAD]}} & coarse_load;
+
+  assign coarse_count_next = {7{coarse_take[COARSE_HOLD]}} & coarse_count
+                           | {7{coarse_take[COARSE_RAISE]}} & (coarse_count + 7'd1)
+                           | {7{coarse_take[COARSE_LOWER]}} & (coarse_count - 7'd1)
+                           | {7{coarse_take[COARSE_LOAD]}} & coarse_load_count;
+
+  assign fine_next = {32{fine_take[FINE_HOLD]}} & fine
+                   | {32{fine_take[FINE_RAISE]}} & ((fine << 1) | 32'd1)
+                   | {32{fine_take[FINE_LOWER]}} & (fine >> 1)
+                   | {32{fine_take[FINE_JUMP_UP]}} & ((fine << 16) | 32'h0000_ffff)
+                   | {32{fine_take[FINE_JUMP_DOWN]}} & (fine >> 16)
+                   | {32{fine_take[FINE_CARRY_UP]}} & 32'h0001_ffff
+                   | {32{fine_take[FINE_CARRY_DOWN]}} & 32'h0000_7fff
+                   | {32{fine_take[FINE_LOAD]}} & fine_load;
 
   // gated clocks
   // Each enable covers every cycle on which its registers can change. The
