@@ -204,6 +204,56 @@ capacitance (``signoff run signoff/power_array.toml``, extracted layout).
 
    The drawn power array (Metal1 to Metal4, wells, active and poly).
 
+Controller
+----------
+
+The controller is synthesised, placed and routed by the kit's stock
+OpenROAD flow (``flow/``), with the slow and fast libraries as its corners
+and a 5% derate. Its power is taken from the synthesised netlist at the
+typical library, with the switching activity of fine tuning at 1 mA replayed
+from the model (``flow/power.tcl``), and its power-down leakage from the same
+netlist in the kit's cell SPICE behind the supply switch, at each corner
+(``flow/leakage.tcl``, run inside the power-down bench). The figures are in
+the results table.
+
+Area
+----
+
+The drawn power array measures 8803 um2. The rest of the macro is not drawn,
+and its area is an estimate from the schematics and the flow:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Area (um2)
+     - Source
+   * - output capacitor, 1 nF of cap_cmim (120 squares of 74.5 um)
+     - 666 000
+     - schematic
+   * - VREF decoupling, 66.6 pF (8 squares)
+     - 44 400
+     - schematic
+   * - controller supply decoupling, 33 pF (4 squares)
+     - 22 200
+     - schematic
+   * - controller, routed core
+     - CONTROLLER_CORE
+     - flow bench
+   * - power array
+     - 8 803
+     - drawn
+   * - comparators, ladder, power-down block and supply switch
+     - about 5 000
+     - estimate from device sizes
+   * - total
+     - TOTAL_AREA
+     -
+
+The capacitors take about 85% of the area. cap_cmim lies between Metal5
+and TopMetal1, so the output capacitor may be placed over the controller
+and the array, which the estimate does not assume.
+
 VREF source
 -----------
 

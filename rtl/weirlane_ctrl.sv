@@ -313,15 +313,9 @@ module weirlane_ctrl #(
               entry.count = COUNT_SET_UP;
             else
               entry.count = COUNT_SET_DOWN;
-          end else if (step || !fine_due) begin
-            // Between fine steps the fine and coarse registers are not clocked, so
-            // the rows take the step's moves there as well. The move selects then
-            // follow UP alone and not CLK_FINE, which saves the fine next-state
-            // logic a transition on every cycle.
-            if (step) begin
-              entry.direction = rise;
-              entry.prop_on   = 1'b1;
-            end
+          end else if (step) begin
+            entry.direction = rise;
+            entry.prop_on   = 1'b1;
 
             // fine step, carrying into coarse at either end
             if (rise) begin
@@ -340,7 +334,7 @@ module weirlane_ctrl #(
               end
             end
 
-            if (step && state == GUARD) begin
+            if (state == GUARD) begin
               entry.guard = GUARD_TICK;
               if (guard_count == 5'(GUARD_STEPS - 1)) begin
                 entry.state = TUNE;
