@@ -237,9 +237,9 @@ and its area is an estimate from the schematics and the flow:
    * - controller supply decoupling, 33 pF (4 squares)
      - 22 200
      - schematic
-   * - controller, routed core
-     - CONTROLLER_CORE
-     - flow bench
+   * - controller, routed core (2,810 cells, 36 965 um2 of cells)
+     - 87 200
+     - flow bench, signoff sim of commit 7b12186
    * - power array
      - 8 803
      - drawn
@@ -247,10 +247,10 @@ and its area is an estimate from the schematics and the flow:
      - about 5 000
      - estimate from device sizes
    * - total
-     - TOTAL_AREA
+     - about 834 000 (0.83 mm2)
      -
 
-The capacitors take about 85% of the area. cap_cmim lies between Metal5
+The capacitors take about 88% of the area. cap_cmim lies between Metal5
 and TopMetal1, so the output capacitor may be placed over the controller
 and the array, which the estimate does not assume.
 
@@ -263,6 +263,20 @@ small, fast pulse of current rather than the comparators' kickback. The
 source must present at most 100 Ohm up to about 1 GHz and supply the string's
 4.5 uA. With such a source the peak-to-peak disturbance at the pin is the
 ``regulation.vref_pp_mv`` figure of the results table.
+
+Model
+-----
+
+The real-number model (``model/weirlane_model.sv``, described in
+``doc/model.rst``) integrates the output node from the unit current against
+VDS, with the comparators as thresholds behind their filters with offset and
+overdrive-dependent delay, and the controller's RTL in the loop. Its tables
+come from block runs at the same corner inside the step bench, which then
+runs the model on the same load step and prints the gap to the transistor
+undershoot. The long records that CI cannot hold run on the model alone
+(``make model-records``, results in ``doc/model_records.rst``): 1 ms of
+duty-cycled lane traffic, and the limit cycle of fine tuning with the main
+comparator offset at plus and minus three sigma, which does not burst.
 
 Measured performance
 --------------------
