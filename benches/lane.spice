@@ -23,6 +23,16 @@ cready ready 0 15f
 cburst burst 0 15f
 
 xdut vin 0 vout vref clk_fast clk_fine en range0 range1 ready burst weirlane
+
+* step control at the main comparator's decisions
+* The latch nodes hold a few fC, under the charge tolerance, so the truncation error control let
+* steps of two to three regeneration time constants through a metastable decision. Newton then ran
+* away to NaN and every shorter retry started from it ("timestep too small"). This probe copies the
+* latch difference onto a bench node whose 2 pF charge the error control does see. It loads no node
+* of the macro and adds about 12% of Newton iterations to the step run at tt.
+gregen_main 0 regen_main xdut.xmain.lp xdut.xmain.ln 1
+rregen_main regen_main 0 1
+cregen_main regen_main 0 2p
 .include ../cells/window.spice
 .include ../cells/weirlane.spice
 

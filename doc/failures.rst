@@ -330,8 +330,91 @@ out again, and the step run at tt stays stopped: the rows undershoot,
 overshoot and ringing have no value at tt and are listed in
 ``signoff/pending``. Each stop found so far falls within a nanosecond after a
 clock edge, while a comparator decides a difference of a few millivolts. The
-cause is not found; attempts recorded here are the bridge hysteresis, Gear
-integration, the KLU solver, the opened input clip and the iteration limit.
+cause is traced in the next section.
+
+Timestep failures: a NaN iterate after a long step at a decision
+----------------------------------------------------------------
+
+The stop of the step run at tt (1.51354 us, node VREF named) was traced
+by loading the kit's PSP103 library through a logging wrapper, which records
+every Newton iterate and the terminal currents of every PSP device without
+changing the numbers. The stop repeats exactly with the wrapper.
+
+The last accepted point is followed by a step of 86 ps while the main
+comparator regenerates. Its latch nodes stand at 0.48 and 0.61 V, and their
+difference grows with a time constant of 30 to 45 ps. Over a step of two to
+three time constants, the Gear equation of the latch has a nearly singular
+Jacobian, and Newton does not settle. For 42 iterations the latch nodes swing
+between -4.9 and 5.9 V. Iteration 43 puts them at kilovolts, and because the
+kit's PSP103 build has no voltage limiting, the device currents reach 1e43 A
+and overflow. By iteration 50, 2013 of the 2947 unknowns are NaN.
+ngspice starts each retry from the last iterate, so every shorter step (10.8
+ps down to 2e-21 s) begins from NaN and fails, until the step falls below the
+minimum.
+
+The node in the message is left over from the runaway. A NaN fails the
+convergence test without naming a node, so the message repeats the last node
+that failed before, and VREF is the first node in the numbering that is not
+held by an ideal source. VREF moved by less than 0.1 mV during the 42
+iterations, and the eight PMOS wells on it carried about 10 fA, so neither
+the reference nor the tap gates take part. Each failed attempt is one Newton
+loop at a fixed time, with every bridge input far from its thresholds, so the
+bridges and the controller take no part either. Note that ngspice raises the
+transient iteration limit to at least 100, so each attempt ran 100
+iterations and not the 10 of ``itl4``.
+
+The long step is allowed by the truncation error control. The latch nodes
+hold a few femtocoulombs, below the charge tolerance (``chgtol``, 1e-14 C
+by default), so their error bound is loose and never limits the step. The
+same event recurs at almost every decision near zero difference. Up to the
+stop, 42 steps of 79 to 87 ps were taken 0.53 to 0.63 ns after a clock edge
+with the main latch nodes between 0.39 and 0.70 V, and each needed 20 to 101
+Newton iterations. Three of them reached the limit and passed at an eighth of
+the step, because their iterates stayed finite. The stop is the one case in
+which the runaway overflowed, which is why every change of the time points
+moved it. The step run at ss_hot (0.945883 us, ``itl4=400``) stops in the
+same way after a step of 141 ps, 0.88 ns after a clock edge.
+
+Two deck changes were measured on the same deck. A charge tolerance of
+1e-16 C lets the error control see the latch nodes, and a largest step of
+20 ps (``.tran``) bounds every step to about half a regeneration time
+constant. Both pass the stop, and neither leaves a time point above 6 Newton
+iterations, but they cost 2.6 and about 1.6 times the analysis time, which
+the CI budget cannot hold across sixteen whole-circuit runs. A largest step
+of 40 ps also completed the run.
+
+The error control is therefore shown the regeneration where it happens. A
+voltage-controlled current source in ``benches/lane.spice`` copies the main
+comparator's latch difference onto a bench node of 1 Ohm and 2 pF, whose
+charge lies above the tolerance. It loads no node of the macro. The step
+run at tt with it completes (undershoot 32.4 mV, overshoot 36.8 mV, ringing
+8.9 mV, the same to 0.1 mV as with the 20 ps bound) in 247,000 Newton
+iterations, about 12% above the run without it. A 10 pF node gave 259,000
+iterations, and probes on all three comparators 280,000, so only the main
+comparator carries one. The window comparators decide near their thresholds
+only at the window's edges, and are left unprotected to hold the CI time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step run at tt
+     - Newton iterations
+     - Result
+   * - as signed off, to the stop at 1.5135 us
+     - 143,666
+     - stops
+   * - ``chgtol=1e-16``, whole run
+     - 337,373 to 1.5135 us
+     - completes, 2094 s
+   * - largest step 20 ps, to 1.6 us
+     - 271,520 to 1.5135 us
+     - passes the stop
+   * - probe on the main comparator, 2 pF, whole run
+     - 247,134
+     - completes
+   * - probe on all three comparators, 2 pF, whole run
+     - 280,411
+     - completes
 
 Window bench under mismatch
 ---------------------------
@@ -380,7 +463,7 @@ with the macro's cells, run alone).
 Controller power in fine tuning
 -------------------------------
 
-The synthesised controller draws 633 uW (528 uA) at the typical library in
+The synthesised controller drew 633 uW (528 uA) at the typical library in
 fine tuning at 1 mA, with the activity of 2,048 cycles from the model
 replayed on the netlist, against 50 uA planned. Half of it is the fine
 register's next-state logic and flops: the captured CLK_FINE toggles every
@@ -389,4 +472,8 @@ cycle although the fine register's clock gates are shut on the off cycles,
 and about 100 nets toggle at 250 MHz. The six falling-edge capture flops
 take 116 uW. OpenSTA also appears to count the clock pin energy of
 sg13g2_dfrbpq_1 twice (a default entry beside the conditional one), which
-adds about 100 uW to the figure. Neither is fixed yet.
+adds about 100 uW to the figure. After the timing changes above the figure
+is 577 uW (481 uA). Letting the fine and coarse moves take the step's value
+between fine steps, so that the select follows UP alone, gave 607 uW against
+577 uW without it and cost 0.24 ns of setup, so it was taken out again. The
+power is not fixed.
