@@ -110,12 +110,12 @@ lappend results [run_case powerdown_leakage_failed powerdown.tcl powerdown_figur
     [list flow/leakage.tcl [stub {"controller_leakage_ua = 0.5"} 1]] 1 {ipd_ua none}]
 
 # quiescent current with the controller's current from the power report
-lappend results [run_case wake_sum wake_current.tcl wake_run.log \
+lappend results [run_case wake_sum wake_current.tcl wake_run.txt \
     [list build/flow/power.txt "controller_power_uw = 48\ncontroller_current_ua = 40\n"] 0 {controller_ua 40 iq_ua 190}]
-lappend results [run_case wake_no_report wake_current.tcl wake_run.log {} 1 {iq_ua none}]
-lappend results [run_case wake_no_analog_current wake_current.tcl wake_run_without_iq.log \
+lappend results [run_case wake_no_report wake_current.tcl wake_run.txt {} 1 {iq_ua none}]
+lappend results [run_case wake_no_analog_current wake_current.tcl wake_run_without_iq.txt \
     [list build/flow/power.txt "controller_current_ua = 40\n"] 1 {iq_ua none}]
-lappend results [run_case wake_garbled_report wake_current.tcl wake_run.log \
+lappend results [run_case wake_garbled_report wake_current.tcl wake_run.txt \
     [list build/flow/power.txt "controller_current_ua = n/a\n"] 1 {iq_ua none}]
 
 set passed [llength [lsearch -all $results 1]]
