@@ -255,7 +255,7 @@ vclk clk_fast 0 0
 vfine clk_fine 0 0
 vmain main_en 0 0
 vout vout 0 0
-xpd en clk_fast clk_fine main_en vout vin 0 clk clk_fine_g clk_main ena rst_n ladder_en powerdown
+xpd en clk_fast clk_fine main_en vout vin 0 clk clk_fine_g clk_main ena rst_n ladder_en vctrl powerdown
 .control
 dc vout 0 @VDD@ @STEP@
 let sink = -i(vout)

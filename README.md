@@ -82,14 +82,19 @@ The model, the controller's logic bench and its flow come next.
 ## Commands
 
 On a fresh machine with the tools below, the first command builds the
-controller library and runs the wake-up bench at the typical corner, printing
-its figures. The second is the test command: it builds everything, draws and
-extracts the power array, runs the controller testbench and the measurement
-tests, then both sign-offs (`signoff/power_array.toml` on the drawn array
-alone and `signoff/weirlane.toml` on the macro), and prints the open items and
-the CPU time of each bench. `make crossings` runs the block benches at the
-crossings of the specification's ranges, outside sign-off (see
-`doc/crossings.rst`).
+controller library, synthesises the controller and runs the wake-up bench at
+the typical corner, printing its figures. The second is the test command: it
+builds everything, draws and extracts the power array, synthesises the
+controller in the stock OpenROAD flow (its netlist gives the controller's
+power and leakage), runs the controller testbenches, the model's and the
+scripts' tests, then both sign-offs (`signoff/power_array.toml` on the drawn
+array alone and `signoff/weirlane.toml` on the macro, where the `flow` bench
+places and routes the controller and the `controller` bench runs the logic
+bench and reset test), and prints the open items and the CPU time of each
+bench. `make crossings` runs the block benches at the crossings of the
+specification's ranges, outside sign-off (see `doc/crossings.rst`), and
+`make model-records` runs the model's long records (see
+`doc/model_records.rst`).
 
     make wake
     make check
@@ -98,6 +103,7 @@ The project needs `signoff`, the machine's sign-off command, which judges every
 row of the specification. Only its last line `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 It also needs ngspice 45 with d_cosim and vlnggen, Verilator 5, Icarus Verilog,
+Yosys, OpenROAD with OpenSTA and OpenROAD-flow-scripts under `FLOW_HOME`,
 Magic 8.3, Tcl with tcllib and the ihp-sg13g2 kit under `PDK_ROOT`.
 `make layout-plot` redraws the layout figure with KLayout's Python module
 (`PYTHON_EXE`). `make plots` redraws the
