@@ -281,29 +281,52 @@ comparator offset at plus and minus three sigma, which does not burst.
 Measured performance
 --------------------
 
-The figures of the specification's rows, with the corner of each worst case,
-are tabled in the README from the sign-off run of commit 5301bc1, with the
-drawn and extracted power array and the other blocks from their schematics.
-The waveforms below come from the same run, drawn by ``scripts/plots.tcl``
-from the waveform files that the benches write: the wake-up and fine tuning
-at tt, and the load steps at ss_hot, because the step run at tt stopped at
-1.51 us.
+The figures of the specification's rows, each with its limit, worst corner
+and source, are tabled in the README from the sign-off run of commit
+41db65d, with the drawn and extracted power array, the other blocks from
+their schematics and the controller from its RTL through d_cosim. The
+waveforms below are drawn by ``scripts/plots.tcl`` from the waveform files
+that the benches write in the sign-off run of commit 24388b9, whose decks
+and circuit are those of 41db65d (that run's step bench stopped after its
+transistor runs, on the model's table run, so the model waveform comes from
+``model/step.tcl`` run by hand on tables from the same corner's header and
+cells).
 
 .. figure:: figures/wake.png
 
-   Wake-up at 1 mA: the coarse ramp, the 512 ns burst, the guard and READY.
+   Wake-up at 1 mA at tt: the coarse ramp, the 512 ns burst, the guard and
+   READY (schematic blocks, extracted array).
 
 .. figure:: figures/step.png
 
-   Load steps from 1 to 6 mA and back in 100 ns at ss_hot, each met by a
-   burst.
+   Load steps from 1 to 6 mA and back in 100 ns at tt, each met by a burst
+   (schematic blocks, extracted array).
+
+.. figure:: figures/ringing.png
+
+   The burst after the 1 to 6 mA step at ff_hot, where it rings most, on the
+   transistors and on the model.
 
 .. figure:: figures/regulation.png
 
    Fine tuning at 0.5, 4 and 8 mA, with a burst after each load change, at
-   tt.
+   tt (schematic blocks, extracted array).
 
 Each comparator draws 40 to 59 uA at 250 MHz, against the 11 uA planned, so
-the analog blocks alone draw 173 uA of quiescent current at 1 mA at tt. The
-quiescent row, which adds the controller's power from the flow, cannot be met
-with this comparator (see the design failures).
+the analog blocks alone draw 175 uA of quiescent current at 1 mA at tt. The
+synthesised controller draws 481 uA more at the typical library, against
+50 uA planned, so the quiescent row is missed by a wide margin (see the
+design failures). The controller also misses setup at the slow library by
+0.07 ns.
+
+Not run
+-------
+
+The whole macro is not drawn, so no figure comes from an extracted layout
+of anything but the power array, and its area beyond the array is an
+estimate. The controller's power is taken from its synthesised netlist
+without wires or clock tree, and the supply switch's drop and the controller
+cells on the switched supply are not simulated with the analog blocks,
+because the controller runs through d_cosim. Noise was not simulated. The
+window comparators carry no step-control probe. Reference tracking for
+dynamic voltage scaling is not built.

@@ -68,8 +68,11 @@ powerdown.txt   VOUT discharge current against VOUT with EN low, from powerdown
 Every file begins with a line that names the header it came from. The script exits non-zero when
 a run fails or a figure is missing, garbled or out of its plausible range. The tables of the
 typical corner are committed in model/tables and are the ones the make targets below use.
-They were made from the probe header and netlist of the typical corner (extracted power array,
-every other cell schematic).
+They were made from the header and cell netlist of the step bench at tt in the sign-off run of
+commit 24388b9 (extracted power array, every other cell schematic). The long records in
+doc/model_records.rst were run on the tables before them, made the same way from the cells of
+commit 334f5ad, whose comparator, ladder and array are those of today; the comparator delay
+rows differ by under 0.02 ns.
 
 With the tables of that run the array gives 64.6 uA for a fine unit and 1.03 mA for a coarse unit
 at VDS 0.3 V (typical corner), the comparator trip is -0.09 mV, its delay falls from 0.58 ns at
@@ -82,22 +85,23 @@ Load step against the transistors
 model/step.tcl TABLES compiles the model with model/step_tb.sv in Icarus, applies the stimulus of
 benches/step.sp (EN at 10 ns, 1 to 6 mA from 1.12 to 1.22 us, 6 to 1 mA from 2.02 to 2.12 us,
 VREF 0.9 V, range code 11, the corner's VIN) and takes the figures as
-benches/measure/step.ctl does. The model figures below come from tables made at each corner from
-the probe netlists. The transistor figures are those of the last sign-off run on the extracted
-array, where the step run at tt stopped.
+benches/measure/step.ctl does. The step bench runs both at every corner and prints the gap. The
+figures below are those of the sign-off run of commit 41db65d. The transistor runs are the same
+in the run of commit 24388b9, and the model runs were also made by hand on tables from that
+run's headers and cells, with the same result.
 
 =======  =================  ==================  ===============  ================  ===============  ================  ==========
 Corner   Undershoot, model  Undershoot, trans.  Overshoot, model Overshoot, trans. Ringing, model   Ringing, trans.   Gap (mV)
 =======  =================  ==================  ===============  ================  ===============  ================  ==========
-tt       33.4               no value            35.4             no value          8.00             no value          none
-ss_cold  35.4               36.8                46.0             46.1              0.003            0.052             1.4
-ss_hot   42.6               46.7                41.1             47.9              0.011            0.052             4.2
+tt       33.4               32.4                35.4             36.8              8.00             8.86              1.1
+ss_cold  35.4               39.6                46.0             46.1              0.003            0.051             4.2
+ss_hot   42.6               41.2                41.1             49.5              0.011            0.078             1.4
 ff_hot   31.1               32.3                36.2             35.0              13.2             16.2              1.2
 =======  =================  ==================  ===============  ================  ===============  ================  ==========
 
 Figures are in mV. The gap is the model undershoot less the transistor undershoot, against the
-specification's limit of 20 mV. A table run takes 31 to 33 s of CPU at every corner, of which the
-comparator takes 27 s, and a model step run takes 2.5 s.
+specification's limit of 20 mV. A table run takes 31 to 47 s of CPU at a corner, of which the
+comparator takes most, and a model step run takes 2.5 s.
 
 Long records
 ------------

@@ -29,30 +29,34 @@ controller runs inside ngspice through d_cosim with Verilator.
 
 ## Results
 
-Every figure below comes from the sign-off run of commit 5301bc1, made by
-`.ci/run` in a clean clone (`make check`, 45 minutes on 8 cores), which ends
-in SIGNOFF OPEN with every failed item in `signoff/pending`. The power
-array is the drawn and extracted layout (capacitance only) in every run that
-contains it. The comparators, the ladder, the power-down block and the
-output capacitor are simulated from their schematics. The value is the worst
-over the corners that the row names, and the corner is where it lies.
+Every figure below comes from the sign-off run of commit 41db65d, made by
+`.ci/run` in a clean clone (`make check` on 8 cores), which ends in SIGNOFF
+OPEN with every failed item in `signoff/pending`. The power array is the
+drawn and extracted layout (capacitance only) in every run that contains it.
+The comparators, the ladder, the power-down block and the output capacitor
+are simulated from their schematics, and the controller runs from its RTL
+through d_cosim. The value is the worst over the corners that the row names,
+and the corner is where it lies.
 
-| Figure | Limit | Value | Corner | Netlist |
+| Figure | Limit | Value | Corner | Source |
 |---|---|---|---|---|
 | array drive of the drawn array alone (`array.imax_ma`, `power_array.toml`) | at least 24 mA | 31.4 mA | ss_hot | extracted array |
-| final error at 1 mA, typical (`regulates_tt`) | at most 30 mV | 4.0 mV | tt | extracted array |
+| final error at 1 mA, typical (`regulates_tt`) | at most 30 mV | 3.9 mV | tt | extracted array |
 | final error at 1 mA, every corner (`regulates`) | at most 30 mV | 5.8 mV | ff_hot | extracted array |
 | wake-up to within 30 mV of VREF at 1 mA (`wake.wakeup_us`) | at most 2 us | 0.31 us | ss_hot | extracted array |
 | wake-up overshoot of VOUT above VREF (`wake.overshoot_mv`) | at most 150 mV | 78.8 mV | ff_hot | extracted array |
-| undershoot, 1 to 6 mA in 100 ns (`step.undershoot_mv`) | at most 150 mV (stretch 80) | 46.7 mV, no value at tt (open) | ss_hot | extracted array |
-| overshoot, 6 to 1 mA in 100 ns (`step.overshoot_mv`) | at most 150 mV | 47.9 mV, no value at tt (open) | ss_hot | extracted array |
-| burst ringing, last 32 cycles (`step.ringing_mv`) | at most 40 mV | 16.2 mV, no value at tt (open) | ff_hot | extracted array |
-| DC error at 0.5, 4 and 8 mA (`regulation.dc_error_mv`) | within 30 mV | 0.59 mV | ff_hot | extracted array |
+| undershoot, 1 to 6 mA in 100 ns (`step.undershoot_mv`) | at most 150 mV (stretch 80) | 41.2 mV | ss_hot | extracted array |
+| overshoot, 6 to 1 mA in 100 ns (`step.overshoot_mv`) | at most 150 mV | 49.5 mV | ss_hot | extracted array |
+| burst ringing, last 32 cycles (`step.ringing_mv`) | at most 40 mV | 16.2 mV | ff_hot | extracted array |
+| model undershoot against the transistors (`step.model_gap_mv`) | at most 20 mV | 4.2 mV | ss_cold | model against extracted array |
+| DC error at 0.5, 4 and 8 mA (`regulation.dc_error_mv`) | within 30 mV | 0.60 mV | ff_hot | extracted array |
 | ripple at 4 mA (`regulation.ripple_mv`) | at most 25 mV | 11.0 mV | ff_hot | extracted array |
 | bursts in fine tuning (`regulation.bursts`) | 0 | 0 | every corner | extracted array |
 | VREF disturbance at the pin (`regulation.vref_pp_mv`) | at most 2 mV | 1.39 mV | ff_hot | extracted array |
-| analog quiescent current at 1 mA (`wake.iq_analog_ua`) | at most 100 uA | 173.6 uA (open) | tt | extracted array, controller not included |
-| analog power-down current (`powerdown.ipd_analog_ua`) | at most 7.5 uA | 2.06 uA | ff_hot | extracted array, controller not included |
+| quiescent current at 1 mA with the controller (`wake.iq_ua`) | at most 150 uA (stretch 60) | 655.9 uA (open) | tt | extracted array and the controller's power from the flow |
+| analog quiescent current at 1 mA (`wake.iq_analog_ua`) | at most 100 uA | 175.1 uA (open) | tt | extracted array |
+| power-down current with the controller (`powerdown.ipd_ua`) | at most 10 uA | 2.72 uA | ff_hot | extracted array and the controller's synthesised netlist |
+| analog power-down current (`powerdown.ipd_analog_ua`) | at most 7.5 uA | 2.05 uA | ff_hot | extracted array |
 | VOUT 1.1 us after EN falls (`powerdown.vout_parked_mv`) | at most 10 mV | 2.9 mV | ss_hot | extracted array |
 | second wake-up (`powerdown.rewake_us`) | at most 2 us | 0.31 us | ss_hot | extracted array |
 | array drive in the macro's configuration (`array.imax_ma`) | at least 24 mA | 31.4 mA | ss_hot | extracted array |
@@ -63,21 +67,22 @@ over the corners that the row names, and the corner is where it lies.
 | window thresholds at VREF 0.9 V (`window.thr_hi_mv`, `thr_lo_mv`) | 19.5 to 24 mV | 21.7 to 22.6 mV | ss_cold | schematic |
 | window thresholds at VREF 0.7 V (`window.thr_hi_07_mv`, `thr_lo_07_mv`) | 19.5 to 24 mV | 19.8 to 20.9 mV | ff_hot | schematic |
 | window margins and LOW threshold under mismatch, 30 samples | margins at least 5 mV, LOW at most 32 mV at 3 sigma | margins 6.2 mV (0.9 V) and 9.1 mV (0.7 V), LOW 31.3 mV | tt | schematic |
+| controller logic bench and reset test (`controller.failures`, `unknown_outputs`) | 0 | 0 and 0 | no corner | RTL with the model |
+| controller setup slack, slow library, 5% derate (`flow.setup_slack_ns`) | at least 0 | -0.067 ns (open) | slow library | routed controller |
+| controller hold slack, fast library (`flow.hold_slack_ns`) | at least 0 | +0.080 ns | fast library | routed controller |
+| route violations (`flow.route_violations`) | 0 | 0 | | routed controller |
 
-The drawn array alone passes DRC in the kit's deck and LVS (480 devices and
-100 ports), and its planted layout fault is caught by LVS, so
-`signoff/power_array.toml` ends in SIGNOFF PASS. Rows that are not met, and
-parts of the specification that are not built, are listed with their reasons
-in `signoff/pending` and marked open here. Fifteen of the sixteen
-whole-circuit runs complete. Opening XSPICE's clip of the code model inputs
-at the controller's bridges (`benches/lane.spice`) removed the three
-"timestep too small" stops of the earlier run, but the step run at tt now
-stops at 1.51 us, while the main comparator decides a difference of 2 mV,
-so the undershoot, overshoot and ringing rows have no value at tt (see
-`doc/failures.rst`). The quiescent and power-down rows need the
-controller's power and leakage from the flow, which is not built, so the
-benches print the analog part alone (`iq_analog_ua`, `ipd_analog_ua`).
-The model, the controller's logic bench and its flow come next.
+The drawn array alone passes DRC in the kit's deck and LVS, and its planted
+layout fault is caught by LVS, so `signoff/power_array.toml` ends in SIGNOFF
+PASS. Every whole-circuit run completes at every corner. The runs used to
+stop with "timestep too small" about once in sixteen: a long step through a
+metastable comparator decision sent Newton to NaN, and every shorter retry
+started from it. A probe in `benches/lane.spice` now shows the main
+comparator's regeneration to the truncation error control (see
+`doc/failures.rst`). Three rows are open, each listed in `signoff/pending`
+with its attempts: the quiescent current (the comparators and the
+controller both draw far more than planned), the analog quiescent current,
+and the controller's setup slack at the slow library.
 
 ## Commands
 
