@@ -283,14 +283,13 @@ Measured performance
 
 The figures of the specification's rows, each with its limit, worst corner
 and source, are tabled in the README from the sign-off run of commit
-41db65d, with the drawn and extracted power array, the other blocks from
-their schematics and the controller from its RTL through d_cosim. The
-waveforms below are drawn by ``scripts/plots.tcl`` from the waveform files
-that the benches write in the sign-off run of commit 24388b9, whose decks
-and circuit are those of 41db65d (that run's step bench stopped after its
-transistor runs, on the model's table run, so the model waveform comes from
-``model/step.tcl`` run by hand on tables from the same corner's header and
-cells).
+24388b9, with the drawn and extracted power array, the other blocks from
+their schematics and the controller from its RTL through d_cosim. That run's
+step bench stopped after its transistor runs, on the model's table run, so
+the model's figures come from ``model/tables.tcl`` and ``model/step.tcl``
+run by hand on that run's headers and cells after the fix (commit 41db65d).
+The waveforms below are drawn by ``scripts/plots.tcl`` from the waveform
+files of the same run and of those model runs.
 
 .. figure:: figures/wake.png
 

@@ -86,9 +86,10 @@ model/step.tcl TABLES compiles the model with model/step_tb.sv in Icarus, applie
 benches/step.sp (EN at 10 ns, 1 to 6 mA from 1.12 to 1.22 us, 6 to 1 mA from 2.02 to 2.12 us,
 VREF 0.9 V, range code 11, the corner's VIN) and takes the figures as
 benches/measure/step.ctl does. The step bench runs both at every corner and prints the gap. The
-figures below are those of the sign-off run of commit 41db65d. The transistor runs are the same
-in the run of commit 24388b9, and the model runs were also made by hand on tables from that
-run's headers and cells, with the same result.
+transistor figures below come from the sign-off run of commit 24388b9, and the model figures from
+model/tables.tcl and model/step.tcl run by hand on that run's headers and cells at each corner,
+because that run's step bench stopped on the table run of the power-down block (fixed in commit
+41db65d).
 
 =======  =================  ==================  ===============  ================  ===============  ================  ==========
 Corner   Undershoot, model  Undershoot, trans.  Overshoot, model Overshoot, trans. Ringing, model   Ringing, trans.   Gap (mV)

@@ -29,14 +29,22 @@ controller runs inside ngspice through d_cosim with Verilator.
 
 ## Results
 
-Every figure below comes from the sign-off run of commit 41db65d, made by
-`.ci/run` in a clean clone (`make check` on 8 cores), which ends in SIGNOFF
-OPEN with every failed item in `signoff/pending`. The power array is the
-drawn and extracted layout (capacitance only) in every run that contains it.
-The comparators, the ladder, the power-down block and the output capacitor
-are simulated from their schematics, and the controller runs from its RTL
-through d_cosim. The value is the worst over the corners that the row names,
-and the corner is where it lies.
+Every figure below comes from the sign-off run of commit 24388b9, made by
+`.ci/run` in a clean clone on 8 cores, except the model's gap to the
+transistors. Its spec check took 55 minutes and failed for one reason: the
+step bench's table run for the model still wired the power-down block
+without its new switched-supply pin, so the bench exited after its
+transistor runs at every corner. The run was stopped during the fault checks
+that follow, so it has no verdict line. The undershoot, overshoot and ringing
+figures are taken from those transistor runs' logs, and the gap from
+`model/tables.tcl` and `model/step.tcl` run by hand on the same run's
+headers and cells after the fix (commit 41db65d). The sign-off run of
+41db65d had not finished when these figures were written. The power array
+is the drawn and extracted layout (capacitance only) in every run that
+contains it. The comparators, the ladder, the power-down block and the
+output capacitor are simulated from their schematics, and the controller
+runs from its RTL through d_cosim. The value is the worst over the corners
+that the row names, and the corner is where it lies.
 
 | Figure | Limit | Value | Corner | Source |
 |---|---|---|---|---|
@@ -48,7 +56,7 @@ and the corner is where it lies.
 | undershoot, 1 to 6 mA in 100 ns (`step.undershoot_mv`) | at most 150 mV (stretch 80) | 41.2 mV | ss_hot | extracted array |
 | overshoot, 6 to 1 mA in 100 ns (`step.overshoot_mv`) | at most 150 mV | 49.5 mV | ss_hot | extracted array |
 | burst ringing, last 32 cycles (`step.ringing_mv`) | at most 40 mV | 16.2 mV | ff_hot | extracted array |
-| model undershoot against the transistors (`step.model_gap_mv`) | at most 20 mV | 4.2 mV | ss_cold | model against extracted array |
+| model undershoot against the transistors (`step.model_gap_mv`) | at most 20 mV | 4.2 mV | ss_cold | model, run by hand, against extracted array |
 | DC error at 0.5, 4 and 8 mA (`regulation.dc_error_mv`) | within 30 mV | 0.60 mV | ff_hot | extracted array |
 | ripple at 4 mA (`regulation.ripple_mv`) | at most 25 mV | 11.0 mV | ff_hot | extracted array |
 | bursts in fine tuning (`regulation.bursts`) | 0 | 0 | every corner | extracted array |
