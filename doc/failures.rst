@@ -477,3 +477,14 @@ is 577 uW (481 uA). Letting the fine and coarse moves take the step's value
 between fine steps, so that the select follows UP alone, gave 607 uW against
 577 uW without it and cost 0.24 ns of setup, so it was taken out again. The
 power is not fixed.
+
+Model table run after the supply switch
+---------------------------------------
+
+The power-down block gained its switched-supply pin (design review R-7)
+after the model's table run had been written, and the table run still
+instantiated the block without it. The step runs of the sign-off run of
+commit 24388b9 completed at every corner, but the bench then failed on the
+table run, so no step figure was taken. The table run now wires the pin, and
+the table and model runs were repeated by hand on that run's headers and
+cells at every corner.
