@@ -39,7 +39,10 @@ that follow, so it has no verdict line. The undershoot, overshoot and ringing
 figures are taken from those transistor runs' logs, and the gap from
 `model/tables.tcl` and `model/step.tcl` run by hand on the same run's
 headers and cells after the fix (commit 41db65d). The sign-off run of
-41db65d had not finished when these figures were written. The power array
+41db65d had not finished when these figures were written, but its step
+bench had completed at every corner and printed the same gaps (1.06, 4.16,
+1.37 and 1.24 mV at tt, ss_cold, ss_hot and ff_hot) and the same transistor
+figures. The power array
 is the drawn and extracted layout (capacitance only) in every run that
 contains it. The comparators, the ladder, the power-down block and the
 output capacitor are simulated from their schematics, and the controller
