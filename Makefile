@@ -58,6 +58,7 @@ test-logic:
 test-measure:
 	tclsh tests/run_measure.tcl
 	tclsh tests/run_bench_scripts.tcl
+	tclsh tests/run_bench_cpu.tcl
 
 # controller synthesis in the stock OpenROAD flow, its leakage netlist with power-down levels, and
 # its power in fine tuning

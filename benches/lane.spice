@@ -7,16 +7,21 @@
 .option method=gear convstep=100 convabsstep=100
 
 * supply, reference and clocks of one lane
+* The range code follows the reference band of the datasheet, so a run at another VREF needs only
+* vref_level.
+.param vref_level=0.9
+.param range1_level={vref_level > 0.7999 ? vdd : 0}
+.param range0_level={(vref_level > 0.8499) || ((vref_level > 0.7499) && (vref_level < 0.7999)) ? vdd : 0}
 vin vin 0 {vdd}
-vref_source vref_ideal 0 0.9
+vref_source vref_ideal 0 {vref_level}
 rref_source vref_ideal vref 100
 vfast_source clk_fast_ideal 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
 rfast_source clk_fast_ideal clk_fast 50
 vfine_source clk_fine_ideal 0 pulse(0 {vdd} 1n 50p 50p 3.95n 8n)
 rfine_source clk_fine_ideal clk_fine 50
 ren_source en_ideal en 50
-vrange1 range1 0 {vdd}
-vrange0 range0 0 {vdd}
+vrange1 range1 0 {range1_level}
+vrange0 range0 0 {range0_level}
 
 * ready and burst drive a flop input and a wire each
 cready ready 0 15f

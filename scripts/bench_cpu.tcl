@@ -1,5 +1,9 @@
 #!/usr/bin/env tclsh
-# sums the analysis (cpu) time that ngspice reports for every run of each bench under a sign-off folder
+# sums the analysis (cpu) time that ngspice reports for every run of each bench under a sign-off
+# folder, with the longest single run and the total against the budget of the plan
+
+set total_budget_min 220.0
+set run_budget_min 25.0
 
 proc run_logs {folder} {
     set found {}
@@ -10,7 +14,7 @@ proc run_logs {folder} {
             lappend found $entry
         }
     }
-    return $found
+    return [lsort $found]
 }
 
 if {$argc != 1} {
@@ -23,37 +27,66 @@ if {![file isdirectory $spec]} {
     exit 1
 }
 
+# one row a bench: runs, summed minutes, longest run and its folder
 set benches {}
 set failed 0
 foreach bench_folder [lsort [glob -nocomplain -type d -directory $spec *]] {
     set bench [file tail $bench_folder]
     set analysis 0.0
+    set longest 0.0
+    set longest_run ""
     set runs 0
     foreach log [run_logs $bench_folder] {
         set channel [open $log]
         set text [read $channel]
         close $channel
         set seen 0
+        set seconds_of_run 0.0
         foreach {- seconds} [regexp -all -inline {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text] {
-            set analysis [expr {$analysis + $seconds}]
+            if {![string is double -strict $seconds]} {
+                puts "$bench: unreadable time figure '$seconds' in $log"
+                set failed 1
+                continue
+            }
+            set seconds_of_run [expr {$seconds_of_run + $seconds}]
             set seen 1
         }
         if {!$seen} {
             puts "$bench: no time figure in $log"
             set failed 1
         }
+        set analysis [expr {$analysis + $seconds_of_run}]
+        if {$seconds_of_run > $longest} {
+            set longest $seconds_of_run
+            set longest_run [file tail [file dirname $log]]
+        }
         incr runs
     }
-    lappend benches [list $bench $runs $analysis]
+    lappend benches [list $bench $runs $analysis $longest $longest_run]
 }
 if {[llength $benches] == 0} {
     puts stderr "error: no bench was run under $spec"
     exit 1
 }
 
-puts [format "%-12s %5s %10s" bench runs "cpu min"]
+puts [format "%-12s %5s %10s %12s  %s" bench runs "cpu min" "longest min" "longest run"]
+set total 0.0
+set longest_all 0.0
 foreach row $benches {
-    lassign $row bench runs analysis
-    puts [format "%-12s %5d %10.1f" $bench $runs [expr {$analysis / 60.0}]]
+    lassign $row bench runs analysis longest longest_run
+    set total [expr {$total + $analysis}]
+    if {$longest > $longest_all} {
+        set longest_all $longest
+    }
+    puts [format "%-12s %5d %10.1f %12.1f  %s" $bench $runs [expr {$analysis / 60.0}] \
+        [expr {$longest / 60.0}] $longest_run]
 }
+puts [format "%-12s %5s %10.1f %12.1f" total "" [expr {$total / 60.0}] [expr {$longest_all / 60.0}]]
+
+# the budget is printed, not gated, because cpu time depends on the load of the machine
+set total_min [expr {$total / 60.0}]
+set longest_min [expr {$longest_all / 60.0}]
+puts [format "budget: total %.1f of %.0f cpu min (%s), longest run %.1f of %.0f min (%s)" \
+    $total_min $total_budget_min [expr {$total_min <= $total_budget_min ? "within" : "over"}] \
+    $longest_min $run_budget_min [expr {$longest_min <= $run_budget_min ? "within" : "over"}]]
 exit $failed
