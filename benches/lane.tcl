@@ -37,13 +37,13 @@ proc lane::expand {path} {
     return [join $lines \n]
 }
 
-# title line, corner header, cells, then the deck below its title
-proc lane::deck {path} {
+# title line, corner header, cells, any further netlist, then the deck below its title
+proc lane::deck {path {extra ""}} {
     set header [slurp [environment SIGNOFF_HEADER]]
     set netlist [environment SIGNOFF_NETLIST]
     set body [split [expand $path] \n]
     set title [lindex $body 0]
-    return [join [list "* $title" $header ".include $netlist" {*}[lrange $body 1 end]] \n]
+    return [join [list "* $title" $header ".include $netlist" $extra {*}[lrange $body 1 end]] \n]
 }
 
 # name = number lines of a log, the last value of each name
@@ -68,13 +68,13 @@ proc lane::require {found names source} {
 
 # Runs the deck in the bench's folder and returns its figures. ngspice's exit status is not
 # enough, because a transient that stops early still ends the control script normally.
-proc lane::run {path names} {
+proc lane::run {path names {extra ""}} {
     set directory [environment SIGNOFF_DIR]
     set stem [file rootname [file tail $path]]
     set deck [file join $directory $stem.sp]
     set log [file join $directory $stem.log]
     set channel [open $deck w]
-    puts $channel [deck $path]
+    puts $channel [deck $path $extra]
     close $channel
     # the deck writes its waveform file into the run folder
     set here [pwd]

@@ -1,16 +1,11 @@
 .subckt weirlane vin vss vout vref clk_fast clk_fine en range0 range1 ready burst
 
 * power-down and clock gating
-xpd en clk_fast clk_fine main_en vout vin vss clk clk_fine_g clk_main ena rst_n ladder_en vctrl powerdown
+xpd en clk_fast main_en awake vout vin vss clk clk_main ena rst_n ladder_en vctrl powerdown
 
-* controller supply
-* The controller draws about 2 pC at each CLK_FAST edge. Four 8.3 pF squares beside its own cell
-* capacitance hold the switched supply within about 50 mV of VIN. The cells of the controller are
-* not simulated here (it runs through d_cosim), so their capacitance is an estimate.
-xctrl_cap0 vctrl vss cap_cmim w=74.5u l=74.5u
-xctrl_cap1 vctrl vss cap_cmim w=74.5u l=74.5u
-xctrl_cap2 vctrl vss cap_cmim w=74.5u l=74.5u
-xctrl_cap3 vctrl vss cap_cmim w=74.5u l=74.5u
+* controller cells on the switched supply
+* The cells of the controller are not simulated here (it runs through d_cosim), so their
+* capacitance on the switched supply is an estimate.
 cctrl_cells vctrl vss 7p
 
 * window detector
