@@ -86,6 +86,7 @@ proc release::lift {netlist pins order} {
         foreach name [dict get $order $cell] net $nets {
             if {$name in {VDD VSS} || [dict get $pins $cell $name direction] eq "output"} continue
             if {$net in {clk rst_n}} continue
+            if {$net in $ports && ![dict exists $driver $net]} { error "[lindex $lifted $next] reads the port $net, which this bench does not drive" }
             if {![dict exists $driver $net]} { error "$net, an input of [lindex $lifted $next], has no driver" }
             if {[dict get $driver $net] ni $lifted} { lappend lifted [dict get $driver $net] }
         }
@@ -93,12 +94,13 @@ proc release::lift {netlist pins order} {
 
     # nodes of the bench: ports by name, the switched supply behind its meter, the rest prefixed
     set lines [list "* reset synchronizer cells of [file tail $netlist]"]
+    set loads {}
     foreach instance $lifted {
         lassign [dict get $cells $instance] cell nets
         set nodes {}
         foreach name [dict get $order $cell] net $nets {
             if {$net ni {clk rst_n awake VDD VSS} && $net in $ports} {
-                error "$instance reaches the port $net, which this bench does not drive"
+                error "$instance drives the port $net, which this bench does not load"
             }
             lappend nodes [node $net]
             if {$name ni {VDD VSS} && [dict get $pins $cell $name direction] eq "output"} {
@@ -116,7 +118,7 @@ proc release::lift {netlist pins order} {
         }
         lappend lines "X$instance [join $nodes] $cell"
     }
-    if {[info exists loads]} { lappend lines {*}$loads }
+    lappend lines {*}$loads
     foreach {index name} {0 first 1 second} {
         set instance [dict get $flops $index]
         lassign [dict get $cells $instance] cell nets
@@ -135,12 +137,20 @@ proc release::node {net} {
     return ctrl_$net
 }
 
-set pins [release::liberty [file join $release::kit lib sg13g2_stdcell_typ_1p20V_25C.lib]]
-set cells [file join $release::kit spice sg13g2_stdcell.spice]
-lassign [release::lift [file join $lane::root build flow weirlane_ctrl.spice] $pins [release::pin_order $cells]] \
-    count lifted
-puts "lifted_cells = $count"
-set found [lane::run [file join $lane::root benches reset_release.sp] $release::figures ".include $cells\n$lifted"]
-foreach name $release::figures {
-    puts "$name = [dict get $found $name]"
+proc release::main {} {
+    variable kit
+    variable figures
+    set pins [liberty [file join $kit lib sg13g2_stdcell_typ_1p20V_25C.lib]]
+    set cells [file join $kit spice sg13g2_stdcell.spice]
+    lassign [lift [file join $lane::root build flow weirlane_ctrl.spice] $pins [pin_order $cells]] count lifted
+    puts "lifted_cells = $count"
+    set found [lane::run [file join $lane::root benches reset_release.sp] $figures ".include $cells\n$lifted"]
+    foreach name $figures {
+        puts "$name = [dict get $found $name]"
+    }
+}
+
+# the tests source this file for its procedures
+if {[file normalize $::argv0] eq [file normalize [info script]]} {
+    release::main
 }

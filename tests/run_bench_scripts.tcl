@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # runs the command and post scripts of the step, power-down and wake benches on records with
-# known answers, with the model, table, leakage and power steps replaced by fixed outputs
+# known answers, with the model, table, leakage and power steps replaced by fixed outputs, and lifts
+# the reset synchronizer from small synthesised netlists
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases bench_scripts]
@@ -117,6 +118,66 @@ lappend results [run_case wake_no_analog_current wake_current.tcl wake_run_witho
     [list build/flow/power.txt "controller_current_ua = 40\n"] 1 {iq_ua none}]
 lappend results [run_case wake_garbled_report wake_current.tcl wake_run.txt \
     [list build/flow/power.txt "controller_current_ua = n/a\n"] 1 {iq_ua none}]
+
+# reset synchronizer lifted by name from a synthesised netlist, with the kit's cells
+source [file join $root benches reset_release.tcl]
+set kit $release::kit
+set pins [release::liberty [file join $kit lib sg13g2_stdcell_typ_1p20V_25C.lib]]
+set order [release::pin_order [file join $kit spice sg13g2_stdcell.spice]]
+set fixture [lane::slurp [file join $cases reset_release_controller.spice]]
+
+proc lift_case {name text expect_failure expected} {
+    global work pins order
+    set path [file join $work $name.spice]
+    write $path $text
+    set failed [catch {release::lift $path $pins $order} result]
+    if {$failed != $expect_failure} {
+        puts "FAIL $name: [expr {$failed ? $result : "lifted where it must fail"}]"
+        return 0
+    }
+    if {!$failed} {
+        lassign $result count lines
+        set got [lsort [lrange [split $lines \n] 1 end]]
+        if {$got ne [lsort $expected]} {
+            puts "FAIL $name: lifted\n[join $got \n]"
+            return 0
+        }
+    }
+    puts "PASS $name"
+    return 1
+}
+
+set synchronizer {
+    "X_1_ ctrl__1_ clk vctrl_cells 0 sg13g2_buf_1"
+    "X_2_ ctrl_sync_clk ctrl__1_ ctrl_sync_gate_enable_latched vctrl_cells 0 sg13g2_and2_1"
+    "X_3_ ctrl_sync_gate_enable awake vctrl_cells 0 sg13g2_inv_1"
+    "X_4_ ctrl__9_ vctrl_cells 0 sg13g2_tiehi"
+    "Xsync_gate_enable_latched__DLATCH_N_ ctrl_sync_gate_enable_latched ctrl_sync_gate_enable clk ctrl__9_ vctrl_cells 0 sg13g2_dllrq_1"
+    "Xrelease_sync_0___DFF_PN0_ ctrl_release_sync_0_ ctrl_sync_clk ctrl__9_ rst_n vctrl_cells 0 sg13g2_dfrbpq_1"
+    "Xrelease_sync_1___DFF_PN0_ ctrl_release_sync_1_ ctrl_sync_clk ctrl_release_sync_0_ rst_n vctrl_cells 0 sg13g2_dfrbpq_1"
+    "X_5_ awake ctrl_release_sync_1_ vctrl_cells 0 sg13g2_buf_1"
+    "vsync_first sync_first ctrl_release_sync_0_ 0"
+    "vsync_second sync_second ctrl_release_sync_1_ 0"
+    "cload__1_ ctrl__1_ 0 0.002543p"
+    "cload__9_ ctrl__9_ 0 0.002985p"
+}
+
+# two reset pins on awake, then 70, which placement would buffer at the 0.3 pF limit
+lappend results [lift_case lift_known $fixture 0 [concat $synchronizer {"cload_awake awake 0 0.01017p"}]]
+set readers {}
+for {set i 2} {$i < 70} {incr i} {
+    append readers "Xstate_${i}___DFF_PN0_ state_${i}_ _6_ up awake VDD VSS sg13g2_dfrbpq_1\n"
+}
+lappend results [lift_case lift_clamped [string map [list ".ends" "$readers.ends"] $fixture] 0 \
+    [concat $synchronizer {"cload_awake awake 0 0.3p"}]]
+
+# a missing flop, a missing port, a lifted cell on another port, an undriven input
+lappend results [lift_case lift_one_flop [regsub -line {^Xrelease_sync_1_.*$} $fixture \
+    "X_8_ release_sync_1_ sync_clk release_sync_0_ rst_n VDD VSS sg13g2_dfrbpq_1"] 1 {}]
+lappend results [lift_case lift_no_awake_port [string map {"+ awake VDD VSS" "+ VDD VSS"} $fixture] 1 {}]
+lappend results [lift_case lift_other_port [string map {"X_3_ sync_gate_enable awake" "X_3_ sync_gate_enable up"} $fixture] 1 {}]
+lappend results [lift_case lift_undriven [regsub -line {^X_4_ .*$} $fixture ""] 1 {}]
+lappend results [lift_case lift_unknown_cell [string map {sg13g2_tiehi nokit_tiehi} $fixture] 1 {}]
 
 set passed [llength [lsearch -all $results 1]]
 set failed [expr {[llength $results] - $passed}]
