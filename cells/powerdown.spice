@@ -16,8 +16,8 @@ xnena ena ena_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ; off edge under 0.5 ns a
 * RST_N rises once an rc charged from vctrl itself crosses the trigger below, so it cannot rise
 * before the switched supply is up. The clear device empties the rc while EN is low and, through
 * the resistor, pulls vctrl down in power-down.
-xrrelease vctrl release_delay vss rppd w=0.5u l=60u ; 31 kOhm, 1.7 ns with the 55 fF below
-xcrelease release_delay vss cap_cmim w=6u l=6u ; 55 fF, RST_N rises 1.3 to 1.7 ns after vctrl reaches 90% of vin
+xrrelease vctrl release_delay vss rppd w=0.5u l=65u ; 33 kOhm, 1.8 ns with the 55 fF below
+xcrelease release_delay vss cap_cmim w=6u l=6u ; 55 fF, RST_N rises 1.4 to 1.9 ns after vctrl reaches 90% of vin
 xnrelease release_delay en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; clears 55 fF within 0.1 ns
 xpschmitt release_b release_delay vctrl vctrl sg13_lv_pmos w=1u l=0.13u ng=1 ; holds release_b near vctrl with the capacitor below
 xnschmittout release_b release_delay release_n vss sg13_lv_nmos w=2u l=0.13u ng=1 ; sized for a 0.3 ns RST_N edge at ss
