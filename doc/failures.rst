@@ -488,3 +488,50 @@ commit 24388b9 completed at every corner, but the bench then failed on the
 table run, so no step figure was taken. The table run now wires the pin, and
 the table and model runs were repeated by hand on that run's headers and
 cells at every corner.
+
+Power-down clock gates against their current budget
+---------------------------------------------------
+
+With the CLK_FAST gate tapered (NAND2 of 1.5 and 2 um, inverter of 6 and
+3 um in two fingers, from 3 and 4 um and 14 and 7 um), the fine clock gate
+removed and the main clock gate placed beside the main comparator (3 fF of
+route in place of 10 fF), the power-down block draws 30.0 uA at tt in the
+reset release bench, against 45.6 uA for the earlier block with the same
+loads, both with the main comparator gated to 125 MHz. The budget is 20 uA.
+The loads themselves take about 15 uA: 20 fF of window comparator clocks,
+20 fF of estimated route and the controller's clock root on CLK_FAST, and
+13 fF on the main comparator's clock at 125 MHz. In hand runs of the block
+with a 5 fF clock root in place of the controller's cells, an inverter of 4
+and 2 um gave 28.3 uA with 140 ps edges at ss_cold, and a NAND2 of 1 and
+1.5 um gave 29.4 uA with 112 to 120 ps edges, both slower than the 100 ps
+that the comparator's decision row was measured with. The 6 and 3 um
+inverter gives 108 ps at ss_cold and 117 ps at ss_hot. The budget is not
+met.
+
+Reset trigger during the supply ramp
+------------------------------------
+
+The first reset release had a Schmitt trigger with a feedback device on
+each stack. As vctrl came up, the trigger's output release_b, which starts
+at 0 V, stayed near half of vctrl, because its pull-up PMOS is in weak
+inversion for most of a 1 to 2 ns ramp and the PMOS-side feedback device
+held it down. RST_N, which follows the inverse, rose to 0.28 V at ss_hot
+with vctrl at 0.9 V. The PMOS-side feedback device was removed, a 10 fF
+capacitor from vctrl to release_b now carries release_b up with the supply,
+and the RST_N driver's NMOS is twice its PMOS. RST_N now peaks at about
+0.2 V while vctrl is below 0.8 V and is low from then until the release.
+
+Synchronizer flop settling after the supply ramp
+------------------------------------------------
+
+With the controller's own cells on the switched supply, the first
+release_sync flop came up to 0.6 V with the supply at ss_cold, and fell
+below 10% of VIN only 0.4 ns after vctrl reached 90% of VIN. RST_N was
+then released 0.97 ns after that point (0.81 ns at ss_hot), so the flop
+settled with little to spare. The release rc was lengthened, and the row's
+bar was set at 1.0 ns. At the crossing of slow devices with fast passives
+(ss_fast_passives in ``benches/crossings.toml``) that gave 0.99 ns, because
+the rppd resistor does not slow down with the header. The rc was lengthened
+once more, which gives 1.18 ns there and 1.41 to 1.86 ns at the sign-off
+corners. A PMOS in place of the resistor, which follows the devices,
+spread the margin wider (1.19 to 3.18 ns) and was not kept.
