@@ -38,15 +38,14 @@ xpclkfast clk_b clk_fast vin vin sg13_lv_pmos w=1.5u l=0.13u ng=1 ; sized for th
 xpclken clk_b en vin vin sg13_lv_pmos w=1.5u l=0.13u ng=1 ; holds clk_b high while en is low
 xnclkfast clk_b clk_fast clk_stack vss sg13_lv_nmos w=2u l=0.13u ng=1 ; clock on top because en is static
 xnclken clk_stack en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; same as the top device of the stack
-xpclk clk clk_b vin vin sg13_lv_pmos w=6u l=0.13u ng=2 ; 50 fF within about 105 ps at ss_cold
+xpclk clk clk_b vin vin sg13_lv_pmos w=6u l=0.13u ng=2 ; 45 fF and its own drains within about 110 ps at ss_cold
 xnclk clk clk_b vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ; half the pmos
 cwire_clk clk vss 20f ; estimated route to the controller, the window comparators and the main clock gate
 
 * main comparator clock gate
 * main_en comes from a rising-edge flop and changes in the high phase, so it passes a latch that
 * is open only while clk is low. The latch opens on clk_n, one inverter after clk falls, so a
-* rising main_en reaches the nand only once clk is low. main_en must hold for about 50 ps after
-* the rising edge, while clk_n falls.
+* rising main_en reaches the nand only once clk is low.
 xpmainclkn main_clk_n clk vin vin sg13_lv_pmos w=0.5u l=0.13u ng=1 ; four latch gates
 xnmainclkn main_clk_n clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; minimum
 xplatchin latch_p main_en vin vin sg13_lv_pmos w=0.5u l=0.13u ng=1 ; drives one inverter
@@ -63,7 +62,7 @@ xpmainclk main_b clk vin vin sg13_lv_pmos w=0.5u l=0.13u ng=1 ; sized for the 2 
 xpmainen main_b main_hold vin vin sg13_lv_pmos w=0.5u l=0.13u ng=1 ; same as the clock device
 xnmainclk main_b clk main_stack vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; clock on top, main_hold settles first
 xnmainen main_stack main_hold vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; same as the top device of the stack
-xpmain clk_main main_b vin vin sg13_lv_pmos w=2u l=0.13u ng=1 ; one comparator clock of 10 fF within 100 ps at ss_cold
+xpmain clk_main main_b vin vin sg13_lv_pmos w=2u l=0.13u ng=1 ; one comparator clock of 10 fF within about 105 ps at ss_cold
 xnmain clk_main main_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; half the pmos
 cwire_main clk_main vss 3f ; the gate is placed beside the main comparator
 
