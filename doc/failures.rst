@@ -496,8 +496,9 @@ With the CLK_FAST gate tapered (NAND2 of 1.5 and 2 um, inverter of 6 and
 3 um in two fingers, from 3 and 4 um and 14 and 7 um), the fine clock gate
 removed and the main clock gate placed beside the main comparator (3 fF of
 route in place of 10 fF), the power-down block draws 30.0 uA at tt in the
-reset release bench, against 45.6 uA for the earlier block with the same
-loads, both with the main comparator gated to 125 MHz. The budget is 20 uA.
+reset release bench (``signoff sim``, schematic), against 45.6 uA for the
+earlier block in the same deck run by hand, both with the main comparator
+gated to 125 MHz. The budget is 20 uA.
 The loads themselves take about 15 uA: 20 fF of window comparator clocks,
 20 fF of estimated route and the controller's clock root on CLK_FAST, and
 13 fF on the main comparator's clock at 125 MHz. In hand runs of the block
@@ -505,7 +506,7 @@ with a 5 fF clock root in place of the controller's cells, an inverter of 4
 and 2 um gave 28.3 uA with 140 ps edges at ss_cold, and a NAND2 of 1 and
 1.5 um gave 29.4 uA with 112 to 120 ps edges, both slower than the 100 ps
 that the comparator's decision row was measured with. The 6 and 3 um
-inverter gives 108 ps at ss_cold and 117 ps at ss_hot. The budget is not
+inverter gives 108 ps at ss_cold and 116 ps at ss_hot. The budget is not
 met.
 
 Reset trigger during the supply ramp
