@@ -120,18 +120,20 @@ check: all test layout extract flow
 	tclsh scripts/bench_cpu.tcl build/signoff/weirlane || status=1; \
 	exit $$status
 
-# each block's shortest bench at the crossings of the specification's ranges, and the wake-up with the
-# high MIM value, outside sign-off
+# each block's shortest bench at the crossings of the specification's ranges, the wake-up with the
+# high MIM value and regulation at VREF 0.7 V at every corner, outside sign-off
 CROSSING_CORNERS := ss_cold_high_vin,ff_hot_low_vin,ss_fast_passives,ff_slow_passives
 
 crossings: all layout extract flow
 	mkdir -p build
 	signoff sim benches/crossings.toml wake --corner ss_hot_high_mim --samples 0 --out build/crossings_mim \
 		> build/crossings_mim.log 2>&1 & mim=$$!; \
-	signoff sim benches/crossings.toml comparator window array powerdown \
-		--corner $(CROSSING_CORNERS) --samples 0 --out build/crossings -j 6 > build/crossings.log 2>&1; \
-	status=$$?; wait $$mim || status=1; \
-	cat build/crossings.log build/crossings_mim.log; exit $$status
+	signoff sim benches/crossings.toml regulation --corner tt,ss_cold,ss_hot,ff_hot --at vref_level=0.7 \
+		--samples 0 --out build/crossings_vref_07 -j 4 > build/crossings_vref_07.log 2>&1 & low=$$!; \
+	signoff sim benches/crossings.toml comparator window array reset_release powerdown \
+		--corner $(CROSSING_CORNERS) --samples 0 --out build/crossings -j 3 > build/crossings.log 2>&1; \
+	status=$$?; wait $$mim || status=1; wait $$low || status=1; \
+	cat build/crossings.log build/crossings_mim.log build/crossings_vref_07.log; exit $$status
 
 # datasheet figures from the last sign-off run, through gnuplot
 plots:
