@@ -1,7 +1,17 @@
 .subckt weirlane vin vss vout vref clk_fast clk_fine en range0 range1 ready burst
 
+* supply current probes
+* Zero-volt sources split the input current by block for the quiescent budget. The array's own
+* ground carries only its drivers' current, and the window's VOUT pin the output string's.
+vsense_clocks vin vin_clocks 0
+vsense_window vin vin_window 0
+vsense_main vin vin_main 0
+vsense_drivers vss_array vss 0
+vsense_string vout vout_window 0
+
 * power-down and clock gating
-xpd en clk_fast main_en awake vout vin vss clk clk_main ena rst_n ladder_en vctrl powerdown
+xpd en clk_fast main_en awake vout vin_clocks vss clk clk_main ena rst_n ladder_en vctrl powerdown
+cclock_root clk vss 5f $ the controller's clock root buffer and its route, which the bridge does not load
 
 * controller cells on the switched supply
 * The cells of the controller are not simulated here (it runs through d_cosim), so their
@@ -9,10 +19,10 @@ xpd en clk_fast main_en awake vout vin vss clk clk_main ena rst_n ladder_en vctr
 cctrl_cells vctrl vss 7p
 
 * window detector
-xwindow vref vout ladder_en range0 range1 clk vin vss high low vref_main vout_main window
+xwindow vref vout_window ladder_en range0 range1 clk vin_window vss high low vref_main vout_main window
 
 * main comparator
-xmain vref_main vout_main clk_main up up_b vin vss strongarm
+xmain vref_main vout_main clk_main up up_b vin_main vss strongarm
 cup_capture up vss 5f
 cup_wire up vss 10f
 cupb_wire up_b vss 15f
@@ -39,7 +49,7 @@ acode_out [c0_d c1_d c2_d c3_d c4_d c5_d c6_d c7_d c8_d c9_d c10_d c11_d c12_d c
 * power array
 xarray c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30 c31 c32 c33 c34 c35 c36 c37 c38 c39 c40 c41 c42 c43 c44 c45 c46 c47 c48 c49 c50 c51 c52 c53 c54 c55 c56 c57 c58 c59 c60 c61 c62 c63
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
-+ ena vin vout vss power_array
++ ena vin vout vss_array power_array
 
 * reference decoupling
 * The comparators pull about 40 fC from VREF at each clock edge through the filters and the
