@@ -8,26 +8,26 @@ module activity_tb #(
 );
 
   logic clk = 1'b0;
-  logic clk_fine = 1'b0;
   logic rst_n = 1'b0;
   logic up = 1'b0;
   logic high = 1'b0;
   logic low = 1'b0;
   logic [63:0] coarse;
   logic [31:0] fine_array;
-  logic ready, burst, main_en;
+  logic ready, burst, main_en, awake;
 
   weirlane_ctrl dut (
-    .clk, .clk_fine, .rst_n, .up, .high, .low,
-    .coarse, .fine_array, .ready, .burst, .main_en);
+    .clk, .rst_n, .up, .high, .low,
+    .coarse, .fine_array, .ready, .burst, .main_en, .awake);
 
   always #2 clk = !clk;
 
-  // one recorded cycle: inputs, then the outputs expected at its falling edge
-  logic        record_up, record_high, record_low, record_fine;
+  // one recorded cycle: the inputs that its rising edge takes, then the outputs expected at its
+  // falling edge
+  logic        record_up, record_high, record_low;
   logic [63:0] record_coarse;
   logic [31:0] record_fine_array;
-  logic        record_ready, record_burst, record_main_en;
+  logic        record_ready, record_burst, record_main_en, record_awake;
 
   int record, fields, cycle, ready_cycle, dumped, mismatches, up_changes;
   logic last_up;
@@ -47,22 +47,21 @@ module activity_tb #(
     #1 rst_n = 1'b1;
 
     forever begin
-      fields = $fscanf(record, "%b %b %b %b %h %h %b %b %b\n", record_up, record_high, record_low,
-                       record_fine, record_coarse, record_fine_array, record_ready, record_burst,
-                       record_main_en);
+      fields = $fscanf(record, "%b %b %b %h %h %b %b %b %b\n", record_up, record_high, record_low,
+                       record_coarse, record_fine_array, record_ready, record_burst, record_main_en,
+                       record_awake);
       if (fields != 9) break;
 
-      // inputs change just after the rising edge, as the comparators and CLK_FINE do
+      // the inputs that the next rising edge takes, as the comparator latches hold them
+      #0.5 {up, high, low} = {record_up, record_high, record_low};
       @(posedge clk);
-      #0.1 clk_fine = record_fine;
-      #0.4 {up, high, low} = {record_up, record_high, record_low};
 
       @(negedge clk);
-      if ({coarse, fine_array, ready, burst, main_en} !== {record_coarse, record_fine_array,
-          record_ready, record_burst, record_main_en}) begin
+      if ({coarse, fine_array, ready, burst, main_en, awake} !== {record_coarse, record_fine_array,
+          record_ready, record_burst, record_main_en, record_awake}) begin
         if (mismatches < 5)
-          $display("mismatch at cycle %0d: coarse %h fine %h ready %b burst %b main_en %b", cycle,
-                   coarse, fine_array, ready, burst, main_en);
+          $display("mismatch at cycle %0d: coarse %h fine %h ready %b burst %b main_en %b awake %b",
+                   cycle, coarse, fine_array, ready, burst, main_en, awake);
         mismatches++;
       end
 

@@ -9,28 +9,28 @@ set_timing_derate -late 1.05
 
 # port environment
 set_driving_cell -lib_cell sg13g2_buf_8 -pin X [get_ports clk]
-set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports {clk_fine rst_n up high low}]
+set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports {rst_n up high low}]
 set_load 0.01 [all_outputs]
 
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk_fast]
 
-# comparator outputs resolve within 1 ns of the rising edge and are captured on the falling edge
-set_input_delay {*}$outside -max 1.0 [get_ports {up high low}]
-set_input_delay {*}$outside -min 0.1 [get_ports {up high low}]
+# The comparators are clocked from the net that feeds the clk port, so their outputs count from
+# the edge at the port, and the insertion delay of the tree stays in the hold checks. A decision
+# lands within 1.0 ns at 1 mV overdrive, with 0.1 ns of bridge and wire, and never before 0.15 ns.
+set_input_delay -clock clk_fast -max 1.1 [get_ports {up high low}]
+set_input_delay -clock clk_fast -min 0.15 [get_ports {up high low}]
 
-# CLK_FINE toggles just after each rising edge of CLK_FAST and is sampled as data on the falling edge
-set_input_delay {*}$outside -max 0.5 [get_ports clk_fine]
-set_input_delay {*}$outside -min 0.0 [get_ports clk_fine]
-
-# the codes, READY and BURST reach the array's NAND2 drivers through 0.3 ns of bridge and gate
-set codes [get_ports {coarse[*] fine_array[*] ready burst}]
+# the codes, READY, BURST and AWAKE reach the array's NAND2 drivers and the power-down block through
+# 0.3 ns of bridge and gate
+set codes [get_ports {coarse[*] fine_array[*] ready burst awake}]
 set_output_delay {*}$outside -max 0.3 $codes
 set_output_delay {*}$outside -min 0.0 $codes
 
-# MAIN_EN changes after the falling edge and must settle at the main comparator's clock gate before the rising edge
-set_output_delay {*}$outside -max 0.3 [get_ports main_en]
-set_output_delay {*}$outside -min 0.0 [get_ports main_en]
+# MAIN_EN changes after a rising edge and is taken by the main comparator's clock gate, a latch open
+# while CLK_FAST is low, so it must settle before the next rising edge at the port
+set_output_delay -clock clk_fast -max 0.3 [get_ports main_en]
+set_output_delay -clock clk_fast -min 0.0 [get_ports main_en]
 
 # RST_N is asynchronous to CLK_FAST and is released through the two-stage synchronizer
 set_max_delay 2.0 -ignore_clock_latency -from [get_ports rst_n]

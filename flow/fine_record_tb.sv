@@ -42,17 +42,22 @@ module fine_record_tb #(
   // EN rises while CLK_FAST is low, so the gated clock starts on a whole period
   initial #12000 en = 1'b1;
 
-  // one line a CLK_FAST cycle, read at the falling edge where the controller captures its inputs
+  // one line a CLK_FAST cycle: the comparator outputs that the rising edge takes, then the
+  // controller's outputs at the falling edge after it
   int record;
+  logic taken_up, taken_high, taken_low;
 
   initial begin
     record = $fopen(RECORD, "w");
     if (record == 0) $fatal(1, "cannot write %s", RECORD);
     @(posedge en);
     repeat (CYCLES) begin
+      @(posedge clk_fast);
+      {taken_up, taken_high, taken_low} = {dut.up, dut.high, dut.low};
       @(negedge clk_fast);
-      $fwrite(record, "%b %b %b %b %h %h %b %b %b\n", dut.up, dut.high, dut.low, dut.clk_fine_gated,
-              dut.controller.coarse, dut.controller.fine_array, ready, burst, main_en);
+      $fwrite(record, "%b %b %b %h %h %b %b %b %b\n", taken_up, taken_high, taken_low,
+              dut.controller.coarse, dut.controller.fine_array, ready, burst, main_en,
+              dut.controller.awake);
     end
     $fclose(record);
     $display("recorded_cycles = %0d", CYCLES);

@@ -56,6 +56,7 @@ export DESIGN_NICKNAME = weirlane_ctrl
 export PLATFORM = ihp-sg13g2
 export WORK_HOME = $work
 export VERILOG_FILES = $flow_root/rtl/weirlane_ctrl.sv $flow_root/rtl/weirlane_clock_gate.sv
+export VERILOG_DEFINES = -D OPENROAD_CLKGATE -D WEIRLANE_KIT_CELLS
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_TOP_PARAMS = PROP 2
 export SDC_FILE = $flow_root/flow/controller.sdc

@@ -104,10 +104,11 @@ module levels_tb;
   reg low = 1'b0;
   wire \[63:0\] coarse;
   wire \[31:0\] fine_array;
-  wire ready, burst, main_en;
+  wire ready, burst, main_en, awake;
   integer levels;
-  weirlane_ctrl dut (.clk(low), .clk_fine(low), .rst_n(low), .up(low), .high(low), .low(low),
-    .coarse(coarse), .fine_array(fine_array), .ready(ready), .burst(burst), .main_en(main_en));
+  weirlane_ctrl dut (.clk(low), .rst_n(low), .up(low), .high(low), .low(low),
+    .coarse(coarse), .fine_array(fine_array), .ready(ready), .burst(burst), .main_en(main_en),
+    .awake(awake));
   initial begin
     #100;
     levels = \$fopen(\"levels.txt\", \"w\");"

@@ -254,13 +254,19 @@ module weirlane_model #(
   end
 
   // power-down block
-  // EN gates both clocks and holds the controller in reset. MAIN_EN gates the main
-  // comparator's clock, and it changes only while CLK_FAST is low.
-  logic clk, clk_fine_gated, clk_main;
+  // EN gates the clock and holds the controller in reset, and the array is enabled once the
+  // controller is awake. MAIN_EN gates the main comparator's clock through a latch that is open
+  // while CLK_FAST is low. CLK_FINE is a pin of the macro that nothing inside takes.
+  logic clk, clk_main, main_open, awake, ena;
 
   assign clk = clk_fast & en;
-  assign clk_fine_gated = clk_fine & en;
-  assign clk_main = clk & main_en;
+
+  always_latch
+    if (!clk)
+      main_open = main_en;
+
+  assign clk_main = clk & main_open;
+  assign ena = en & awake;
 
   // A reset pulse at 1 ps starts the controller from a known state, because EN held at one level
   // from time 0 gives no reset edge.
@@ -281,7 +287,6 @@ module weirlane_model #(
 
   weirlane_ctrl controller (
     .clk        (clk),
-    .clk_fine   (clk_fine_gated),
     .rst_n      (rst_n),
     .up         (up),
     .high       (high),
@@ -290,7 +295,8 @@ module weirlane_model #(
     .fine_array (fine_code),
     .ready      (ready),
     .burst      (burst),
-    .main_en    (main_en)
+    .main_en    (main_en),
+    .awake      (awake)
   );
 
   // bridge and unit drivers
@@ -336,7 +342,7 @@ module weirlane_model #(
     real vds, share;
     vds = vin - vout;
     array_current = array_lookup(2, vds);
-    if (en)
+    if (ena)
       array_current += coarse_on * array_lookup(1, vds) + fine_on * array_lookup(0, vds);
     share = vout / LOAD_KNEE;
     lane_current = load_current * (share < 0.0 ? 0.0 : share > 1.0 ? 1.0 : share);

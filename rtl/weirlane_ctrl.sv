@@ -2,7 +2,6 @@ module weirlane_ctrl #(
   parameter int PROP = 2
 ) (
   input  logic        clk,
-  input  logic        clk_fine,
   input  logic        rst_n,
   input  logic        up,
   input  logic        high,
@@ -11,14 +10,14 @@ module weirlane_ctrl #(
   output logic [31:0] fine_array,
   output logic        ready,
   output logic        burst,
-  output logic        main_en
+  output logic        main_en,
+  output logic        awake
 );
 
   typedef enum logic [1:0] {WAKE, BURST, GUARD, TUNE} state_t;
   typedef enum logic [1:0] {COARSE_HOLD, COARSE_RAISE, COARSE_LOWER, COARSE_LOAD} coarse_move_t;
   typedef enum logic [2:0] {
-    FINE_HOLD, FINE_RAISE, FINE_LOWER, FINE_JUMP_UP, FINE_JUMP_DOWN, FINE_CARRY_UP,
-    FINE_CARRY_DOWN, FINE_LOAD
+    FINE_HOLD, FINE_STEP, FINE_JUMP_UP, FINE_JUMP_DOWN, FINE_CARRY_UP, FINE_CARRY_DOWN, FINE_LOAD
   } fine_move_t;
 
   localparam int BURST_CYCLES = 128;
@@ -46,80 +45,97 @@ module weirlane_ctrl #(
       release_sync <= {release_sync[0], 1'b1};
 
   assign rst_sync_n = release_sync[1];
+  assign awake      = release_sync[1];
+
+  // fine-step marker
+  // The marker is high in the cycle before each fine-step edge. Its phase
+  // is set by the reset release, so the first fine step can fall on the
+  // second active edge.
+  logic marker;
+
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n)
+      marker <= 1'b0;
+    else
+      marker <= !marker;
 
   // registers
   state_t            state;
   logic [2:0]        wake_timer;
   logic [4:0]        guard_count;
   logic              direction;
+  logic              burst_up;
   logic              prop_on;
   logic [63:0]       coarse_bits;
   logic [6:0]        coarse_count;
-  logic [31:0]       fine;
+  logic [31:0]       fine_stored;
+  (* keep *) logic [31:0] fine;
+  logic              jump_pending;
   logic [6:0]        burst_timer;
   logic signed [8:0] step_count;
   logic signed [8:0] rollback_units;
   logic              excursion;
   logic [16:0]       code_sum;
+  logic              boost;
 
-  logic up_q, high_q, low_q, fine_q, main_idle, boost;
+  logic fine_phase, step_due, window_out;
 
-  // comparator capture, falling edge
-  // Every flop resets to zero, so main_en is stored inverted. Verilator
-  // starts from zero with no reset edge, and this keeps main_en high there.
-  // These flops are released by rst_n itself, two edges ahead of the rest,
-  // because a release through the synchronizer would leave them half a
-  // period of recovery. Their values are not used until the rest follows.
-  always_ff @(negedge clk or negedge rst_n)
-    if (!rst_n) begin
-      up_q      <= 1'b0;
-      high_q    <= 1'b0;
-      low_q     <= 1'b0;
-      fine_q    <= 1'b0;
-      main_idle <= 1'b0;
-    end else begin
-      up_q      <= up;
-      high_q    <= high;
-      low_q     <= low;
-      fine_q    <= clk_fine;
-      main_idle <= (state == GUARD || state == TUNE) && clk_fine;
-    end
-
-  assign main_en = !main_idle;
-
-  // CLK_FINE is CLK_FAST divided by two, so the next falling-edge sample is
-  // the inverse of the last one. The clock gates take this prediction
-  // because the sample itself settles too late for them. A fine step needs
-  // both to agree, so a disagreement skips the step everywhere at once.
-  logic fine_due;
-
-  always_ff @(posedge clk or negedge rst_sync_n)
-    if (!rst_sync_n)
-      fine_due <= 1'b0;
+  // fine code
+  // A window exit in fine tuning with COARSE at an end moves FINE by 16 on
+  // that edge. The fine register is not clocked on an exit, so the move is
+  // held in jump_pending for one cycle, toward the UP taken on the exit, and
+  // the first burst edge writes it into the register. The logic of the fine
+  // steps and of the proportional term reads the register itself, which is
+  // the same in guard and fine tuning.
+  always_comb
+    if (!jump_pending)
+      fine = fine_stored;
+    else if (burst_up)
+      fine = (fine_stored << 16) | 32'h0000_ffff;
     else
-      fine_due <= !fine_q;
+      fine = fine_stored >> 16;
+
+  assign fine_phase = state == GUARD || state == TUNE;
+  assign step_due   = fine_phase && marker;
+  assign window_out = high || low;
+
+  // The main comparator decides on the edge before each fine step and holds
+  // its decision through the step.
+  assign main_en = !step_due;
 
   // fine code in binary, from its thermometer edge
-  logic [31:0] fine_top, fine_gap;
+  logic [31:0] fine_top, fine_gap, fine_edge;
   logic [3:0]  fine_low;
   logic [5:0]  fine_count;
+  logic [31:0] summed_fine;
+
+  always_comb
+    for (int i = 0; i < 32; i++) begin
+      fine_top[i] = fine_stored[i] && (i == 31 || !fine_stored[(i + 1) % 32]);
+      fine_gap[i] = !fine_stored[i] && (i == 0 || fine_stored[(i + 31) % 32]);
+    end
+
+  assign fine_edge = fine_top | fine_gap;
+
+  // The burst sum, the rollback and the loads read FINE only in burst, so
+  // that their logic stays still through the fine steps.
+  for (genvar i = 0; i < 32; i++) begin : summed_bit
+    weirlane_isolate gate (.signal(fine[i]), .enable(state == BURST), .isolated(summed_fine[i]));
+  end
 
   always_comb begin
     fine_low = '0;
-    for (int i = 0; i < 32; i++) begin
-      fine_top[i] = fine[i] && (i == 31 || !fine[(i + 1) % 32]);
-      fine_gap[i] = !fine[i] && (i == 0 || fine[(i + 31) % 32]);
-      if (fine_top[i])
+    for (int i = 0; i < 32; i++)
+      if (summed_fine[i] && (i == 31 || !summed_fine[(i + 1) % 32]))
         fine_low |= 4'(i + 1);
-    end
   end
 
   // The top two bits are read from the thermometer directly, because they
   // enter the burst sum ahead of its carry chain.
-  assign fine_count = {fine[31], fine[15] && !fine[31], fine_low};
+  assign fine_count = {summed_fine[31], summed_fine[15] && !summed_fine[31], fine_low};
 
   // code limits
-  logic coarse_full, coarse_empty, fine_full, fine_empty;
+  logic coarse_full, coarse_empty, fine_full, fine_empty, fine_at_end;
   logic can_rise, can_fall;
 
   assign coarse_full  = coarse_bits[63];
@@ -128,6 +144,24 @@ module weirlane_ctrl #(
   assign fine_empty   = !fine[0];
   assign can_rise     = !(coarse_full && fine_full);
   assign can_fall     = !(coarse_empty && fine_empty);
+  assign fine_at_end  = fine_full || fine_empty;
+
+  // fine register clock enables, by bit and by group
+  // On a fine step only the two bits at the thermometer edge are clocked,
+  // and every bit in wake, in burst and at the ends of the fine code. The
+  // enables come from the fine bits and the mode registers, which change
+  // only on edges where the fine clock pulses, so they fall only while it is
+  // high. No comparator output reaches them.
+  logic        fine_all;
+  logic [31:0] fine_bit_enable;
+  logic [3:0]  fine_group_enable;
+
+  assign fine_all        = !fine_phase || fine_at_end;
+  assign fine_bit_enable = {32{fine_all}} | fine_edge;
+
+  for (genvar group = 0; group < 4; group++) begin : fine_enable_group
+    assign fine_group_enable[group] = |fine_bit_enable[8*group +: 8];
+  end
 
   // average of 64 array codes, split so FINE sits near mid-range
   // The sum covers the 64 cycles before the last one, so the last edge
@@ -188,13 +222,13 @@ module weirlane_ctrl #(
     if (coarse_sum > 10'sd65)
       rolled_fine_bits = '1;
     else if (coarse_sum == 10'sd65)
-      rolled_fine_bits = (fine << 16) | 32'h0000_ffff;
+      rolled_fine_bits = (summed_fine << 16) | 32'h0000_ffff;
     else if (coarse_sum < -10'sd1)
       rolled_fine_bits = '0;
     else if (coarse_sum == -10'sd1)
-      rolled_fine_bits = fine >> 16;
+      rolled_fine_bits = summed_fine >> 16;
     else
-      rolled_fine_bits = fine;
+      rolled_fine_bits = summed_fine;
   end
 
   // parallel load values
@@ -212,9 +246,11 @@ module weirlane_ctrl #(
   assign fine_load = burst_final ? 32'(thermometer({1'b0, settled_fine})) : rolled_fine_bits;
 
   // decision table
-  // The captured comparator bits settle half a period before the next edge.
-  // The decision is therefore made for all eight values of the three late
-  // bits from registers alone, and the late bits only select a row.
+  // The comparator bits arrive about a third of the way into the cycle.
+  // The decision is therefore made for all four values of the window bit and
+  // UP from registers alone, and the two late bits only select a row. In
+  // guard and fine tuning every row takes the fine step, because those
+  // registers are clocked on the fine-step edge alone.
   typedef enum logic [2:0] {
     COUNT_HOLD, COUNT_CLEAR, COUNT_UP, COUNT_DOWN, COUNT_SET_UP, COUNT_SET_DOWN
   } count_move_t;
@@ -229,23 +265,26 @@ module weirlane_ctrl #(
     logic         excursion;
     logic         ready;
     logic         wake_tick;
-    logic         direction;
     logic         prop_on;
+    logic         jump;
   } plan_t;
 
-  plan_t      plans [8];
+  plan_t      plans [4];
   plan_t      plan;
-  logic       window_out, late_window;
-  logic [2:0] late_row;
+  logic       outside;
+  logic [1:0] late_row;
+
+  // UP selects a row only where the rows differ, so that it stays out of
+  // the table through the fine steps.
+  logic up_row;
 
   always_comb
-    for (int row = 0; row < 8; row++) begin : decide
+    for (int row = 0; row < 4; row++) begin : decide
       plan_t entry;
-      logic  outside, rise, step, take_step, moves;
+      logic  row_outside, rise, take_step, moves;
 
       // in wake the window bit is LOW alone
-      {outside, rise, step} = 3'(row);
-      step      = step && fine_due;
+      {row_outside, rise} = 2'(row);
       take_step = 1'b0;
       moves     = rise ? can_rise : can_fall;
 
@@ -257,17 +296,16 @@ module weirlane_ctrl #(
       entry.excursion = excursion;
       entry.ready     = ready;
       entry.wake_tick = 1'b0;
-      entry.direction = direction;
       entry.prop_on   = state == BURST ? 1'b0 : prop_on;
+      entry.jump      = 1'b0;
 
       case (state)
         WAKE:
-          if (!outside) begin
+          if (!row_outside) begin
             entry.coarse    = COARSE_LOAD;
             entry.state     = BURST;
             entry.count     = COUNT_CLEAR;
             entry.excursion = 1'b0;
-            entry.direction = rise;
           end else begin
             entry.wake_tick = 1'b1;
             if (wake_timer == '0 && !coarse_full)
@@ -283,52 +321,49 @@ module weirlane_ctrl #(
             entry.fine   = FINE_LOAD;
             entry.state  = GUARD;
             entry.guard  = GUARD_CLEAR;
-          end else begin
-            entry.direction = rise;
-            if (outside) begin
-              take_step       = 1'b1;
-              entry.excursion = 1'b1;
-              if (moves && rise)
-                entry.count = COUNT_UP;
-              else if (moves)
-                entry.count = COUNT_DOWN;
-            end else if (excursion) begin
-              // first cycle back inside: roll back in place of a step
-              entry.coarse    = COARSE_LOAD;
-              entry.fine      = FINE_LOAD;
-              entry.count     = COUNT_CLEAR;
-              entry.excursion = 1'b0;
-            end
+          end else if (row_outside) begin
+            take_step       = 1'b1;
+            entry.excursion = 1'b1;
+            if (moves && rise)
+              entry.count = COUNT_UP;
+            else if (moves)
+              entry.count = COUNT_DOWN;
+          end else if (excursion) begin
+            // first cycle back inside: roll back in place of a step
+            entry.coarse    = COARSE_LOAD;
+            entry.fine      = FINE_LOAD;
+            entry.count     = COUNT_CLEAR;
+            entry.excursion = 1'b0;
           end
 
         GUARD, TUNE:
-          if (state == TUNE && outside) begin
+          if (state == TUNE && row_outside) begin
             take_step       = 1'b1;
             entry.state     = BURST;
             entry.excursion = 1'b1;
-            entry.direction = rise;
             if (!moves)
               entry.count = COUNT_CLEAR;
             else if (rise)
               entry.count = COUNT_SET_UP;
             else
               entry.count = COUNT_SET_DOWN;
-          end else if (step) begin
-            entry.direction = rise;
-            entry.prop_on   = 1'b1;
+          end else begin
+            entry.prop_on = 1'b1;
 
             // fine step, carrying into coarse at either end
-            if (rise) begin
-              if (!fine_full) begin
-                entry.fine = FINE_RAISE;
-              end else if (!coarse_full) begin
+            // Away from the ends both rows take the same step move, whose
+            // value follows UP at the thermometer edge only.
+            entry.fine = FINE_STEP;
+            if (rise && fine_full) begin
+              entry.fine = FINE_HOLD;
+              if (!coarse_full) begin
                 entry.coarse = COARSE_RAISE;
                 entry.fine   = FINE_CARRY_UP;
               end
-            end else begin
-              if (!fine_empty) begin
-                entry.fine = FINE_LOWER;
-              end else if (!coarse_empty) begin
+            end
+            if (!rise && fine_empty) begin
+              entry.fine = FINE_HOLD;
+              if (!coarse_empty) begin
                 entry.coarse = COARSE_LOWER;
                 entry.fine   = FINE_CARRY_DOWN;
               end
@@ -359,19 +394,25 @@ module weirlane_ctrl #(
           else if (!fine_empty)
             entry.fine = FINE_JUMP_DOWN;
         end
+        if (state == TUNE && entry.fine != FINE_HOLD) begin
+          entry.fine = FINE_HOLD;
+          entry.jump = 1'b1;
+        end
       end
 
       plans[row] = entry;
     end
 
-  assign window_out  = high_q || low_q;
-  assign late_window = state == WAKE ? low_q : window_out;
-  assign late_row    = {late_window, up_q, fine_q};
-  assign plan        = plans[late_row];
+  assign outside  = state == WAKE ? low : window_out;
+
+  weirlane_isolate up_row_gate (
+    .signal(up), .enable(window_out || fine_at_end || !fine_phase), .isolated(up_row));
+  assign late_row = {outside, up_row};
+  assign plan     = plans[late_row];
 
   // register updates from the selected row
   state_t            state_next;
-  logic              burst_next, ready_next, excursion_next, direction_next, prop_on_next;
+  logic              burst_next, ready_next, excursion_next, prop_on_next, jump_next;
   logic [2:0]        wake_timer_next;
   logic [4:0]        guard_count_next;
   logic signed [8:0] step_count_next, rollback_next;
@@ -384,8 +425,8 @@ module weirlane_ctrl #(
   assign burst_next     = plan.state == BURST;
   assign ready_next     = plan.ready;
   assign excursion_next = plan.excursion;
-  assign direction_next = plan.direction;
   assign prop_on_next   = plan.prop_on;
+  assign jump_next      = plan.jump;
   assign count_move     = plan.count;
   assign guard_move     = plan.guard;
 
@@ -421,37 +462,34 @@ module weirlane_ctrl #(
   // The burst timer wraps to zero on the last cycle and the sum clears
   // there, so a new burst needs neither clocked on its first edge.
   always_comb begin
-    burst_timer_next = burst_timer;
+    burst_timer_next = burst_timer + 7'd1;
     code_sum_next    = code_sum;
-    if (state == BURST) begin
-      burst_timer_next = burst_timer + 7'd1;
-      if (burst_final)
-        code_sum_next = '0;
-      else if (burst_timer >= 7'(BURST_CYCLES - AVERAGE_CYCLES - 1))
-        code_sum_next = code_sum + 17'(array_code);
-    end
+    if (burst_final)
+      code_sum_next = '0;
+    else if (burst_timer >= 7'(BURST_CYCLES - AVERAGE_CYCLES - 1))
+      code_sum_next = code_sum + 17'(array_code);
   end
 
   // thermometer shift registers
-  // Each move has its own select bit, taken from the eight rows by the late
+  // Each move has its own select bit, taken from the four rows by the late
   // bits. The late bits then pass one mux and one AND-OR on their way to the
   // codes, and the move is never decoded after them. The rows and the select
   // bits are kept through synthesis, because ABC does not see the late
   // arrival and otherwise folds the mux deep into the row logic.
-  (* keep *) logic [3:0] coarse_rows [8];
-  (* keep *) logic [7:0] fine_rows [8];
+  (* keep *) logic [3:0] coarse_rows [4];
+  (* keep *) logic [6:0] fine_rows [4];
   (* keep *) logic [3:0] coarse_take;
-  (* keep *) logic [7:0] fine_take;
+  (* keep *) logic [6:0] fine_take;
   logic [63:0] coarse_next;
   logic [6:0]  coarse_count_next;
-  logic [31:0] fine_next;
+  logic [31:0] fine_stepped, fine_next;
 
-  for (genvar row = 0; row < 8; row++) begin : row_moves
+  for (genvar row = 0; row < 4; row++) begin : row_moves
     plan_t option;
 
     assign option           = plans[row];
     assign coarse_rows[row] = 4'b1 << option.coarse;
-    assign fine_rows[row]   = 8'b1 << option.fine;
+    assign fine_rows[row]   = 7'b1 << option.fine;
   end
 
   assign coarse_take = coarse_rows[late_row];
@@ -467,67 +505,87 @@ module weirlane_ctrl #(
                            | {7{coarse_take[COARSE_LOWER]}} & (coarse_count - 7'd1)
                            | {7{coarse_take[COARSE_LOAD]}} & coarse_load_count;
 
+  // one fine unit toward UP: the top bit clears or the gap bit sets
+  // UP reaches only the groups that are clocked.
+  logic [3:0] up_group;
+
+  for (genvar group = 0; group < 4; group++) begin : fine_step
+    weirlane_isolate up_gate (
+      .signal(up), .enable(fine_group_enable[group]), .isolated(up_group[group]));
+
+    assign fine_stepped[8*group +: 8] = fine_edge[8*group +: 8] & {8{up_group[group]}}
+                                      | ~fine_edge[8*group +: 8] & fine_stored[8*group +: 8];
+  end
+
   assign fine_next = {32{fine_take[FINE_HOLD]}} & fine
-                   | {32{fine_take[FINE_RAISE]}} & ((fine << 1) | 32'd1)
-                   | {32{fine_take[FINE_LOWER]}} & (fine >> 1)
-                   | {32{fine_take[FINE_JUMP_UP]}} & ((fine << 16) | 32'h0000_ffff)
-                   | {32{fine_take[FINE_JUMP_DOWN]}} & (fine >> 16)
+                   | {32{fine_take[FINE_STEP]}} & fine_stepped
+                   | {32{fine_take[FINE_JUMP_UP]}} & ((summed_fine << 16) | 32'h0000_ffff)
+                   | {32{fine_take[FINE_JUMP_DOWN]}} & (summed_fine >> 16)
                    | {32{fine_take[FINE_CARRY_UP]}} & 32'h0001_ffff
                    | {32{fine_take[FINE_CARRY_DOWN]}} & 32'h0000_7fff
                    | {32{fine_take[FINE_LOAD]}} & fine_load;
 
-  // gated clocks
-  // Each enable covers every cycle on which its registers can change. The
-  // captured comparator bits settle half a period before the gate closes,
-  // so they enter each enable through one or two gates only.
-  logic       fine_phase, tune_exit;
-  logic [3:0] fine_edge_group, carry_group, fine_enable;
-  logic       mode_enable, direction_enable, coarse_enable, burst_enable;
-  logic       mode_clk, direction_clk, coarse_clk, burst_clk;
-  logic [3:0] fine_clk;
+  // clock gates on CLK_FAST
+  // Apart from the synchronizer and the marker, only the busy gate and the
+  // fine gate sit on the free-running clock. Each enable covers every edge
+  // on which its registers can change. Window exits reach the busy gate from
+  // the comparator latches directly, which hold them until the next edge.
+  // The fine gate's enable comes from registers alone, so it holds the clock
+  // high while shut, which costs no latch on the free-running clock.
+  logic busy_enable, fine_enable, coarse_enable, burst_enable;
+  logic busy_clk, fine_clk, coarse_clk, burst_clk;
+  logic tune_exit;
 
-  assign fine_phase = state == GUARD || state == TUNE;
-  assign tune_exit  = state == TUNE && window_out;
+  assign tune_exit = state == TUNE && window_out;
 
-  for (genvar group = 0; group < 4; group++) begin : edge_group
-    assign fine_edge_group[group] = |{fine_top[8*group +: 8], fine_gap[8*group +: 8]};
-  end
+  assign busy_enable = state == WAKE || state == BURST || tune_exit
+                       || step_due && (state == GUARD || fine_at_end);
+  assign fine_enable = !fine_phase || step_due;
 
-  assign carry_group = {{2{fine_full && !coarse_full}}, {2{fine_empty && !coarse_empty}}};
+  weirlane_clock_gate busy_gate (.clk, .enable(busy_enable), .gated_clk(busy_clk));
+  weirlane_clock_hold fine_gate (.clk, .enable(fine_enable), .gated_clk(fine_clk));
 
-  assign mode_enable      = state != TUNE || window_out;
-  assign direction_enable = fine_phase && fine_due || state == BURST || state == WAKE || tune_exit;
-  assign coarse_enable    = state == WAKE || state == BURST || tune_exit
-                            || fine_phase && fine_due && (fine_full || fine_empty);
-  assign burst_enable     = state == BURST;
-  assign fine_enable      = {4{state == BURST}}
-                            | {4{fine_phase && fine_due}} & (fine_edge_group | carry_group)
-                            | {4{tune_exit && (coarse_full || coarse_empty)}};
+  // gates behind the busy gate
+  // Their clock stays low in steady fine tuning, so they draw nothing there.
+  assign coarse_enable = state == WAKE || state == BURST || tune_exit || fine_at_end;
+  assign burst_enable  = state == BURST;
 
-  weirlane_clock_gate mode_gate (.clk, .enable(mode_enable), .gated_clk(mode_clk));
-  weirlane_clock_gate direction_gate (.clk, .enable(direction_enable), .gated_clk(direction_clk));
-  weirlane_clock_gate coarse_gate (.clk, .enable(coarse_enable), .gated_clk(coarse_clk));
-  weirlane_clock_gate burst_gate (.clk, .enable(burst_enable), .gated_clk(burst_clk));
+  weirlane_clock_gate coarse_gate (.clk(busy_clk), .enable(coarse_enable), .gated_clk(coarse_clk));
+  weirlane_clock_gate burst_gate (.clk(busy_clk), .enable(burst_enable), .gated_clk(burst_clk));
 
-  // Only the group holding the thermometer edge is clocked on a fine step,
-  // with its neighbour when the edge sits on a group boundary.
+  // fine register, clocked by group and by bit
+  (* keep *) logic [3:0] fine_group_clk;
+
   for (genvar group = 0; group < 4; group++) begin : fine_group
-    logic [7:0] bits;
+    weirlane_clock_hold gate (
+      .clk(fine_clk), .enable(fine_group_enable[group]), .gated_clk(fine_group_clk[group]));
 
-    weirlane_clock_gate gate (
-      .clk, .enable(fine_enable[group]), .gated_clk(fine_clk[group]));
+    for (genvar index = 0; index < 8; index++) begin : fine_bit
+      (* keep *) logic bit_clk;
+      logic            stored;
 
-    always_ff @(posedge fine_clk[group] or negedge rst_sync_n)
-      if (!rst_sync_n)
-        bits <= '0;
-      else
-        bits <= fine_next[8*group +: 8];
+      weirlane_clock_hold gate (
+        .clk(fine_group_clk[group]), .enable(fine_bit_enable[8*group + index]), .gated_clk(bit_clk));
 
-    assign fine[8*group +: 8] = bits;
+      always_ff @(posedge bit_clk or negedge rst_sync_n)
+        if (!rst_sync_n)
+          stored <= 1'b0;
+        else
+          stored <= fine_next[8*group + index];
+
+      assign fine_stored[8*group + index] = stored;
+    end
   end
+
+  // direction of the latest fine step, for the proportional term
+  always_ff @(posedge fine_clk or negedge rst_sync_n)
+    if (!rst_sync_n)
+      direction <= 1'b0;
+    else
+      direction <= up;
 
   // mode and rollback count
-  always_ff @(posedge mode_clk or negedge rst_sync_n)
+  always_ff @(posedge busy_clk or negedge rst_sync_n)
     if (!rst_sync_n) begin
       state          <= WAKE;
       burst          <= 1'b0;
@@ -537,6 +595,9 @@ module weirlane_ctrl #(
       step_count     <= '0;
       rollback_units <= '0;
       excursion      <= 1'b0;
+      prop_on        <= 1'b0;
+      jump_pending   <= 1'b0;
+      burst_up       <= 1'b0;
     end else begin
       state          <= state_next;
       burst          <= burst_next;
@@ -546,16 +607,9 @@ module weirlane_ctrl #(
       step_count     <= step_count_next;
       rollback_units <= rollback_next;
       excursion      <= excursion_next;
-    end
-
-  // direction of the latest fine step
-  always_ff @(posedge direction_clk or negedge rst_sync_n)
-    if (!rst_sync_n) begin
-      direction <= 1'b0;
-      prop_on   <= 1'b0;
-    end else begin
-      direction <= direction_next;
-      prop_on   <= prop_on_next;
+      prop_on        <= prop_on_next;
+      jump_pending   <= jump_next;
+      burst_up       <= up;
     end
 
   // coarse
@@ -581,17 +635,28 @@ module weirlane_ctrl #(
   // array view of the coarse code
   // In burst the array sees one more coarse unit while the latest UP is
   // high, which damps the burst around the held code.
-  assign boost  = burst && direction && !coarse_full;
+  assign boost  = burst && burst_up && !coarse_full;
   assign coarse = boost ? (coarse_bits << 1) | 64'd1 : coarse_bits;
 
   // array view of the fine code
-  // prop_on clears during a burst, and BURST hides it from the first edge
-  always_comb
-    if (!prop_on || burst)
-      fine_array = fine;
-    else if (direction)
-      fine_array = (fine << PROP) | 32'((64'd1 << PROP) - 64'd1);
-    else
-      fine_array = fine >> PROP;
+  // FINE + PROP toward up is FINE - PROP with the bits below FINE + PROP set,
+  // so direction reaches only the bits around the thermometer edge.
+  // prop_on clears during a burst, and BURST hides it from the first edge.
+  // direction also reaches only the groups where the two differ.
+  logic [31:0] fine_less, fine_more, fine_around;
+  logic [3:0]  direction_group;
+
+  assign fine_less   = fine_stored >> PROP;
+  assign fine_more   = (fine_stored << PROP) | 32'((64'd1 << PROP) - 64'd1);
+  assign fine_around = fine_more & ~fine_less;
+
+  for (genvar group = 0; group < 4; group++) begin : fine_view
+    weirlane_isolate direction_gate (
+      .signal(direction), .enable(|fine_around[8*group +: 8]), .isolated(direction_group[group]));
+
+    assign fine_array[8*group +: 8] = !prop_on || burst ? fine[8*group +: 8]
+                                    : fine_less[8*group +: 8]
+                                      | {8{direction_group[group]}} & fine_more[8*group +: 8];
+  end
 
 endmodule
