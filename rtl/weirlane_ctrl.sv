@@ -147,17 +147,15 @@ module weirlane_ctrl #(
   assign fine_at_end  = fine_full || fine_empty;
 
   // fine register clock enables, by bit and by group
-  // On a fine step only the two bits at the thermometer edge are clocked,
-  // and every bit in wake, in burst and at the ends of the fine code. The
-  // enables come from the fine bits and the mode registers, which change
-  // only on edges where the fine clock pulses, so they fall only while it is
-  // high. No comparator output reaches them.
-  logic        fine_all;
+  // On a fine step only the two bits at the thermometer edge are clocked.
+  // Every bit is clocked in burst, and the half that a carry rewrites when
+  // the fine code is at an end. The enables come from the fine bits and the
+  // mode registers, which change only on edges where the fine clock pulses,
+  // so they fall only while it is high. No comparator output reaches them.
   logic [31:0] fine_bit_enable;
   logic [3:0]  fine_group_enable;
 
-  assign fine_all        = !fine_phase || fine_at_end;
-  assign fine_bit_enable = {32{fine_all}} | fine_edge;
+  assign fine_bit_enable = {32{!fine_phase}} | {{16{fine_full}}, {16{fine_empty}}} | fine_edge;
 
   for (genvar group = 0; group < 4; group++) begin : fine_enable_group
     assign fine_group_enable[group] = |fine_bit_enable[8*group +: 8];
@@ -540,7 +538,7 @@ module weirlane_ctrl #(
 
   assign busy_enable = state == WAKE || state == BURST || tune_exit
                        || step_due && (state == GUARD || fine_at_end);
-  assign fine_enable = !fine_phase || step_due;
+  assign fine_enable = state == BURST || step_due;
 
   weirlane_clock_gate busy_gate (.clk, .enable(busy_enable), .gated_clk(busy_clk));
   weirlane_clock_hold fine_gate (.clk, .enable(fine_enable), .gated_clk(fine_clk));

@@ -10,7 +10,6 @@ module weirlane_ctrl_tb;
   localparam real RINGING = 20.0;
 
   logic clk = 1'b0;
-  logic clk_fine = 1'b0;
   logic rst_n = 1'b1;
   logic up = 1'b0;
   logic high = 1'b0;
@@ -18,21 +17,20 @@ module weirlane_ctrl_tb;
 
   logic [63:0] coarse, coarse_weak;
   logic [31:0] fine_array, fine_array_weak;
-  logic        ready, burst, main_en;
-  logic        ready_weak, burst_weak, main_en_weak;
+  logic        ready, burst, main_en, awake;
+  logic        ready_weak, burst_weak, main_en_weak, awake_weak;
 
   weirlane_ctrl #(.PROP(PROP)) dut (
-    .clk, .clk_fine, .rst_n, .up, .high, .low,
-    .coarse, .fine_array, .ready, .burst, .main_en);
+    .clk, .rst_n, .up, .high, .low,
+    .coarse, .fine_array, .ready, .burst, .main_en, .awake);
 
   // same inputs, proportional term of one unit
   weirlane_ctrl #(.PROP(1)) dut_weak (
-    .clk, .clk_fine, .rst_n, .up, .high, .low,
+    .clk, .rst_n, .up, .high, .low,
     .coarse(coarse_weak), .fine_array(fine_array_weak), .ready(ready_weak),
-    .burst(burst_weak), .main_en(main_en_weak));
+    .burst(burst_weak), .main_en(main_en_weak), .awake(awake_weak));
 
   always #2 clk = !clk;
-  always @(posedge clk) clk_fine <= !clk_fine;
 
   // helpers
   function automatic logic [63:0] thermometer(input int count);
@@ -50,7 +48,7 @@ module weirlane_ctrl_tb;
   endfunction
 
   function automatic int fine_code();
-    return $countones(dut.fine);
+    return $countones(dut.fine_stored);
   endfunction
 
   // the registers, without the proportional terms of either loop
@@ -73,6 +71,7 @@ module weirlane_ctrl_tb;
   real     vout = 0.0;
   real     load = 0.0;
   real     gain = 0.12;
+  bit      late_decisions = 0;
 
   // The plant is an integrator in mV per ns per fine unit of array code
   // above the load. The main comparator holds its last decision while
@@ -84,7 +83,10 @@ module weirlane_ctrl_tb;
       vout = vout + gain * 4.0 * (array_code() - load);
     if (vout < -900.0)
       vout = -900.0;
-    #0.3;
+    if (late_decisions)
+      #3.2;
+    else
+      #0.3;
     case (source)
       PLANT: begin
         if (decide)
@@ -112,7 +114,7 @@ module weirlane_ctrl_tb;
 
   mode_t m_mode;
   int    m_release, m_coarse, m_fine, m_wake, m_timer, m_count, m_sum, m_guard;
-  bit    m_excursion, m_ready, m_dir, m_prop, m_main_en, m_up;
+  bit    m_excursion, m_ready, m_dir, m_prop, m_main_en, m_up, m_marker;
   bit    cap_up, cap_high, cap_low, cap_fine;
 
   task automatic model_reset();
@@ -131,6 +133,7 @@ module weirlane_ctrl_tb;
     m_prop      = 0;
     m_main_en   = 1;
     m_up        = 0;
+    m_marker    = 0;
     cap_up      = 0;
     cap_high    = 0;
     cap_low     = 0;
@@ -261,21 +264,27 @@ module weirlane_ctrl_tb;
 
   always @(negedge rst_n) model_reset();
 
+  // The comparator bits are taken just before the rising edge that acts on
+  // them, and the marker is high in the cycle before each fine step. Its
+  // phase is set by the reset release.
   always @(negedge clk)
     if (rst_n && m_release == 2) begin
-      cap_up    = up;
-      cap_high  = high;
-      cap_low   = low;
-      cap_fine  = clk_fine;
-      m_main_en = !((m_mode == M_GUARD || m_mode == M_TUNE) && clk_fine);
+      #1.9;
+      cap_up   = up;
+      cap_high = high;
+      cap_low  = low;
+      cap_fine = m_marker;
     end
 
   always @(posedge clk)
     if (rst_n) begin
-      if (m_release < 2)
+      if (m_release < 2) begin
         m_release++;
-      else
+      end else begin
         model_step();
+        m_marker  = !m_marker;
+        m_main_en = !((m_mode == M_GUARD || m_mode == M_TUNE) && m_marker);
+      end
     end
 
   // output checks
@@ -290,22 +299,23 @@ module weirlane_ctrl_tb;
     logic [31:0] fine_expected, fine_weak_expected;
     bit          same;
 
-    if (unknown(256'({coarse, fine_array, ready, burst, main_en,
-                      coarse_weak, fine_array_weak, ready_weak, burst_weak, main_en_weak}))) begin
+    if (unknown(256'({coarse, fine_array, ready, burst, main_en, awake,
+                      coarse_weak, fine_array_weak, ready_weak, burst_weak, main_en_weak,
+                      awake_weak}))) begin
       unknown_outputs++;
       return;
     end
 
     if (coarse != thermometer($countones(coarse))
         || fine_array != 32'(thermometer($countones(fine_array)))
-        || dut.fine != 32'(thermometer($countones(dut.fine))))
+        || dut.fine_stored != 32'(thermometer($countones(dut.fine_stored))))
       bubbles++;
 
     coarse_expected    = thermometer(model_coarse());
     fine_expected      = 32'(thermometer(model_view(PROP)));
     fine_weak_expected = 32'(thermometer(model_view(1)));
     same = coarse == coarse_expected && fine_array == fine_expected && ready == m_ready
-           && burst == (m_mode == M_BURST) && main_en == m_main_en
+           && burst == (m_mode == M_BURST) && main_en == m_main_en && awake == (m_release == 2)
            && coarse_weak == coarse_expected && fine_array_weak == fine_weak_expected
            && ready_weak == m_ready && burst_weak == (m_mode == M_BURST)
            && main_en_weak == m_main_en;
@@ -332,14 +342,16 @@ module weirlane_ctrl_tb;
     end
 
   // main_en timing
+  // main_en comes from registers, so it changes just after a rising edge,
+  // while the main comparator's clock gate holds its latch shut.
   int main_en_changes = 0;
-  int main_en_early = 0;
+  int main_en_late = 0;
 
   always @(main_en)
     if (checking && rst_n === 1'b1) begin
       main_en_changes++;
-      if (clk !== 1'b0)
-        main_en_early++;
+      if (clk !== 1'b1)
+        main_en_late++;
     end
 
   // burst length and the average of the 64 codes before the last, from the
@@ -421,39 +433,60 @@ module weirlane_ctrl_tb;
   int main_rate_errors = 0;
 
   // clock gating in fine tuning
+  int fine_bit_pulses = 0;
   int fine_group_pulses = 0;
   int coarse_pulses = 0;
+  int busy_pulses = 0;
 
-  always @(posedge dut.fine_clk[0]) if (fine_watch) fine_group_pulses++;
-  always @(posedge dut.fine_clk[1]) if (fine_watch) fine_group_pulses++;
-  always @(posedge dut.fine_clk[2]) if (fine_watch) fine_group_pulses++;
-  always @(posedge dut.fine_clk[3]) if (fine_watch) fine_group_pulses++;
+  for (genvar group = 0; group < 4; group++) begin : group_watch
+    always @(posedge dut.fine_group_clk[group]) if (fine_watch) fine_group_pulses++;
+
+    for (genvar index = 0; index < 8; index++) begin : bit_watch
+      always @(posedge dut.fine_group[group].fine_bit[index].bit_clk)
+        if (fine_watch)
+          fine_bit_pulses++;
+    end
+  end
+
   always @(posedge dut.coarse_clk) if (fine_watch) coarse_pulses++;
+  always @(posedge dut.busy_clk) if (fine_watch) busy_pulses++;
 
   int gating_errors = 0;
   int gating_checks = 0;
   int gated_pulses = 0;
+  string gating_detail = "";
 
   always @(posedge clk)
     if (fine_watch) begin : step_watch
-      int code_before, code_after, fine_before, expected, offset;
-      bit step_edge, rise, fine_rising;
+      int code_before, code_after, fine_before, expected, offset, bits, groups, carries;
+      bit step_edge, rise, at_end;
       code_before = combined_code();
       fine_before = fine_code();
       step_edge   = cap_fine;
       rise        = cap_up;
-      fine_rising = !clk_fine;
-      if (main_en != fine_rising)
+      at_end      = fine_before == 0 || fine_before == 32;
+      if (main_en != !step_edge)
         main_rate_errors++;
       #0.1;
-      if (fine_group_pulses > (step_edge ? 2 : 0))
+
+      // exactly the top and gap bits on a step, and the half that a carry rewrites at the ends
+      bits    = !step_edge ? 0 : at_end ? 16 : 2;
+      groups  = !step_edge ? 0 : at_end ? 2 : fine_before % 8 == 0 ? 2 : 1;
+      carries = step_edge && at_end ? 1 : 0;
+      if (fine_bit_pulses != bits || fine_group_pulses != groups || coarse_pulses > carries
+          || busy_pulses > carries) begin
         gating_errors++;
-      if (coarse_pulses > (step_edge && (fine_before == 0 || fine_before == 32) ? 1 : 0))
-        gating_errors++;
+        if (gating_detail.len() == 0)
+          $sformat(gating_detail, "FINE %0d, step %b: %0d bit, %0d group, %0d coarse, %0d busy pulses",
+                   fine_before, step_edge, fine_bit_pulses, fine_group_pulses, coarse_pulses,
+                   busy_pulses);
+      end
       gating_checks++;
-      gated_pulses += fine_group_pulses;
+      gated_pulses += fine_bit_pulses;
+      fine_bit_pulses = 0;
       fine_group_pulses = 0;
       coarse_pulses = 0;
+      busy_pulses = 0;
       code_after = combined_code();
       if (step_edge) begin
         step_edges++;
@@ -468,7 +501,7 @@ module weirlane_ctrl_tb;
         prop_checks++;
         if ($countones(fine_array) != clamp(fine_code() + offset, 32))
           prop_errors++;
-        if ($countones(fine_array_weak) != clamp($countones(dut_weak.fine) + (rise ? 1 : -1), 32))
+        if ($countones(fine_array_weak) != clamp($countones(dut_weak.fine_stored) + (rise ? 1 : -1), 32))
           prop_errors++;
         if (fine_code() + offset > 32)
           clamps_top++;
@@ -552,7 +585,7 @@ module weirlane_ctrl_tb;
 
   // cases
   initial begin : cases
-    int    code, code_before, rises[$], expect_delta[$], delta_errors, settled;
+    int    code, code_before, rises[$], expect_delta[$], delta_errors, settled, awake_edge;
     bit    pattern[4];
     real   loads[3], gains[3], step_gains[2], step_loads[4], lowest, highest;
     bit    ok;
@@ -565,22 +598,27 @@ module weirlane_ctrl_tb;
     // reset
     #1 rst_n = 1'b0;
     #0.2 checking = 1;
-    ok = !unknown(256'({coarse, fine_array, ready, burst, main_en}))
-         && coarse == '0 && fine_array == '0 && !ready && !burst && main_en;
+    ok = !unknown(256'({coarse, fine_array, ready, burst, main_en, awake}))
+         && coarse == '0 && fine_array == '0 && !ready && !burst && main_en && !awake;
     tick(4);
-    ok &= !unknown(256'({coarse, fine_array, ready, burst, main_en}));
+    ok &= !unknown(256'({coarse, fine_array, ready, burst, main_en, awake})) && !awake;
     report("reset clears every output", ok);
 
     // wake ramp
     decide(1, 0, 1);
     @(posedge clk);
     #1.3 rst_n = 1'b1;
+    awake_edge = 0;
     for (int edge_count = 1; edge_count <= 40 && $countones(coarse) < 5; edge_count++) begin
       code = $countones(coarse);
       tick();
+      if (awake && awake_edge == 0)
+        awake_edge = edge_count;
       if ($countones(coarse) != code)
         rises.push_back(edge_count);
     end
+    report("R2-5 AWAKE rises on the second edge after the release", awake_edge == 2,
+           $sformatf("edge %0d", awake_edge));
     ok = rises.size() == 5 && rises[0] == 3 && rises[1] == 11 && rises[2] == 19
          && rises[3] == 27 && rises[4] == 35 && !burst;
     report("wake adds a coarse unit on the first active edge and every 8 cycles", ok);
@@ -688,8 +726,9 @@ module weirlane_ctrl_tb;
     track(14, 1);
     for (int k = 0; combined_code() != 14 && k < 400; k++)
       tick();
+    // main_en low after an edge means that the main comparator decided on it
     track(20, 1);
-    for (int k = 0; !(combined_code() == 20 && main_en) && k < 100; k++)
+    for (int k = 0; !(combined_code() == 20 && !main_en) && k < 100; k++)
       tick();
     ok = $countones(coarse) == 0 && fine_code() == 20 && !burst;
     decide(0, 1, 0);
@@ -702,6 +741,29 @@ module weirlane_ctrl_tb;
     tick(2);
     finish_burst(200);
     report("DR-5 READY holds through a later burst", ready && ready_drops == 0);
+
+    // the same exit between two fine steps, on the edge after a step down
+    track(14, 1);
+    for (int k = 0; combined_code() != 14 && k < 800; k++)
+      tick();
+    track(14, 2 * 32 + 8);
+    track(20, 1);
+    for (int k = 0; !(combined_code() == 20 && !main_en) && k < 100; k++)
+      tick();
+    ok = $countones(coarse) == 0 && fine_code() == 20 && !burst;
+    decide(0, 0, 0);
+    tick();
+    ok &= fine_code() == 19 && main_en;
+    decide(0, 1, 0);
+    tick();
+    ok &= burst && $countones(coarse) == 0 && $countones(fine_array) == 3;
+    tick();
+
+    ok &= burst && $countones(coarse) == 0 && $countones(fine_array) == 0;
+    report("DR-2 FINE takes the burst step at an exit on either phase of the marker", ok);
+    decide(1, 0, 0);
+    tick(2);
+    finish_burst(200);
 
     // DR-6 and DR-3: steps, carries and the proportional term
     track(combined_code(), 70);
@@ -724,19 +786,19 @@ module weirlane_ctrl_tb;
     report("DR-3 the array sees FINE plus the proportional term, clamped",
            prop_checks == RISING_STEPS + FALLING_STEPS && prop_errors == 0 && clamps_top > 0
            && clamps_bottom > 0, detail);
-    report("main_en enables only the decision before CLK_FINE rises in fine tuning",
+    report("main_en enables only the decision on the edge before each fine step",
            main_rate_errors == 0);
-    $sformat(detail, "%0d of %0d edges clocked more than they need", gating_errors,
-             gating_checks);
-    report("DR-9 fine steps clock only the edge group and coarse only at a carry",
-           gating_errors == 0 && gated_pulses >= RISING_STEPS + FALLING_STEPS, detail);
+    $sformat(detail, "%0d of %0d edges clocked otherwise, first: %s", gating_errors,
+             gating_checks, gating_detail);
+    report("DR-9 fine steps clock only the two bits at the thermometer edge, coarse only at a carry",
+           gating_errors == 0 && gated_pulses >= 2 * (RISING_STEPS + FALLING_STEPS), detail);
 
     // reset clears READY without a clock edge
     @(posedge clk);
     #1.0 rst_n = 1'b0;
     #0.2;
-    ok = !ready && !burst && coarse == '0 && fine_array == '0 && main_en;
-    report("DR-5 reset clears READY at once", ok);
+    ok = !ready && !burst && coarse == '0 && fine_array == '0 && main_en && !awake;
+    report("DR-5 reset clears READY and AWAKE at once", ok);
     tick(2);
 
     // DR-4 and ringing: the burst against a plant
@@ -791,11 +853,30 @@ module weirlane_ctrl_tb;
     end
     source = FORCED;
 
+    // the comparator latches hold a decision until the next edge, so one that
+    // lands after the falling edge is taken on the next rising edge
+    restart();
+    decide(0, 0, 0);
+    tick(4);
+    late_decisions = 1;
+    tick();
+    code = combined_code();
+    decide(1, 0, 1);
+    tick();
+    ok = burst && combined_code() == code + 16;
+    decide(0, 0, 0);
+    tick();
+    ok &= burst && combined_code() == code;
+    late_decisions = 0;
+    tick();
+    report("a decision landing after the falling edge is taken on the next rising edge", ok,
+           $sformatf("code %0d from %0d", combined_code(), code));
+
     // whole-run checks
     report("every burst lasts exactly 128 cycles", burst_length_errors == 0 && bursts_checked >= 6);
     report("every burst ends on the average of the 64 codes before its last cycle",
            average_errors == 0);
-    report("main_en changes only while clk is low", main_en_changes > 100 && main_en_early == 0);
+    report("main_en changes only just after a rising edge", main_en_changes > 100 && main_en_late == 0);
     report("thermometer codes have no bubbles", bubbles == 0);
     report("outputs match the cycle model", mismatches == 0, first_mismatch);
     report("no unknown output after reset", unknown_outputs == 0);

@@ -18,11 +18,11 @@ module weirlane_logic_tb;
 
   logic [63:0] coarse;
   logic [31:0] fine_array;
-  logic        ready, burst, main_en;
+  logic        ready, burst, main_en, awake;
 
   weirlane_ctrl #(.PROP(PROP)) dut (
-    .clk, .clk_fine, .rst_n(en), .up, .high, .low,
-    .coarse, .fine_array, .ready, .burst, .main_en);
+    .clk, .rst_n(en), .up, .high, .low,
+    .coarse, .fine_array, .ready, .burst, .main_en, .awake);
 
   always #2 clk = !clk;
   always @(posedge clk) clk_fine <= !clk_fine;
@@ -37,7 +37,7 @@ module weirlane_logic_tb;
   endfunction
 
   function automatic int fine_units();
-    return $countones(dut.fine);
+    return $countones(dut.fine_stored);
   endfunction
 
   function automatic int code();
@@ -55,7 +55,7 @@ module weirlane_logic_tb;
 
   function automatic bit at_reset();
     return coarse === '0 && fine_array === '0 && ready === 1'b0 && burst === 1'b0
-           && main_en === 1'b1;
+           && main_en === 1'b1 && awake === 1'b0;
   endfunction
 
   // one unit of the combined code in burst, FINE taking the step at the COARSE ends
@@ -91,29 +91,55 @@ module weirlane_logic_tb;
     end
   endtask
 
-  // comparator bits as the controller captures them
+  // fine-step marker, from EN alone
+  // The synchronizer takes two edges after EN, and the marker is high after
+  // every second active edge from the first, so the fine steps may fall on
+  // the second, fourth and later active edges.
+  int en_edges = 0;
+  bit marker = 0;
+
+  always @(posedge clk)
+    if (en !== 1'b1) begin
+      en_edges = 0;
+      marker   = 0;
+    end else begin
+      en_edges++;
+      if (en_edges >= 3)
+        marker = !marker;
+    end
+
+  // comparator bits and marker as the controller takes them, just before
+  // the rising edge
   bit cap_up, cap_high, cap_low, cap_fine;
 
   // gated clock pulses of one rising edge
   // The gated clocks rise in the same time step as clk, so the counts are
   // cleared on the falling edge.
   int group_pulses[4];
+  int bit_pulses[32];
   int coarse_pulses = 0;
 
   always @(negedge clk) begin
+    for (int group = 0; group < 4; group++)
+      group_pulses[group] = 0;
+    for (int index = 0; index < 32; index++)
+      bit_pulses[index] = 0;
+    coarse_pulses = 0;
+    #1.9;
     cap_up   = up;
     cap_high = high;
     cap_low  = low;
-    cap_fine = clk_fine;
-    for (int group = 0; group < 4; group++)
-      group_pulses[group] = 0;
-    coarse_pulses = 0;
+    cap_fine = marker;
   end
 
-  always @(posedge dut.fine_clk[0]) group_pulses[0]++;
-  always @(posedge dut.fine_clk[1]) group_pulses[1]++;
-  always @(posedge dut.fine_clk[2]) group_pulses[2]++;
-  always @(posedge dut.fine_clk[3]) group_pulses[3]++;
+  for (genvar group = 0; group < 4; group++) begin : group_watch
+    always @(posedge dut.fine_group_clk[group]) group_pulses[group]++;
+
+    for (genvar index = 0; index < 8; index++) begin : bit_watch
+      always @(posedge dut.fine_group[group].fine_bit[index].bit_clk) bit_pulses[8 * group + index]++;
+    end
+  end
+
   always @(posedge dut.coarse_clk) coarse_pulses++;
 
   // rule monitor
@@ -152,6 +178,7 @@ module weirlane_logic_tb;
   int ready_errors = 0, ready_rises = 0;
   string ready_detail = "";
   int gating_errors = 0, gated_steps = 0, group_pulses_total = 0, coarse_carry_pulses = 0;
+  int bit_pulses_total = 0;
   string gating_detail = "";
   int main_rate_errors = 0, main_fast_periods = 0, main_slow_periods = 0;
   int main_en_glitches = 0, main_en_changes = 0;
@@ -170,7 +197,7 @@ module weirlane_logic_tb;
     int     coarse_before, fine_before, code_before, array_before, pulses;
     int     coarse_after, fine_after, code_after, expected_units, expected_fine, rollback;
     int     allowed, low_edge, high_edge, sum, average;
-    bit     burst_before, ready_before, rise, outside, step, moved;
+    bit     burst_before, ready_before, rise, outside, step, moved, wanted;
     phase_t phase_before;
 
     phase_before  = phase;
@@ -327,7 +354,8 @@ module weirlane_logic_tb;
             first_guard = 1'b0;
           end
 
-          // clock gating, with a spare group or coarse pulse where a carry could come
+          // clock gating: the top and gap bits of FINE, or the half that a carry rewrites at its
+          // ends, with their groups and a coarse pulse where a carry could come
           gated_steps++;
           low_edge  = fine_before == 0 ? 0 : (fine_before - 1) / 8;
           high_edge = fine_before == 32 ? 3 : fine_before / 8;
@@ -345,6 +373,17 @@ module weirlane_logic_tb;
               gating_errors++;
           end
           group_pulses_total += pulses;
+          for (int index = 0; index < 32; index++) begin
+            if (fine_before == 32)
+              wanted = index >= 16;
+            else if (fine_before == 0)
+              wanted = index < 16;
+            else
+              wanted = index == fine_before - 1 || index == fine_before;
+            if (bit_pulses[index] != (wanted ? 1 : 0))
+              gating_errors++;
+            bit_pulses_total += bit_pulses[index];
+          end
           if (coarse_pulses > 0 && fine_before != 0 && fine_before != 32)
             gating_errors++;
           if (coarse_pulses > 0)
@@ -356,8 +395,12 @@ module weirlane_logic_tb;
         end else begin
           if (code_after != code_before)
             quiet_errors++;
-          if (group_pulses[0] + group_pulses[1] + group_pulses[2] + group_pulses[3] > 0
-              || coarse_pulses > 0)
+          pulses = coarse_pulses;
+          for (int group = 0; group < 4; group++)
+            pulses += group_pulses[group];
+          for (int index = 0; index < 32; index++)
+            pulses += bit_pulses[index];
+          if (pulses > 0)
             gating_errors++;
         end
       end
@@ -400,18 +443,19 @@ module weirlane_logic_tb;
         if (main_en !== 1'b1)
           main_rate_errors++;
       end else begin
-        // the main comparator decides only on the CLK_FAST edge where CLK_FINE rises
+        // the main comparator decides only on the edge before each fine step
         main_slow_periods++;
-        if (main_en !== !clk_fine)
+        if (main_en !== !marker)
           main_rate_errors++;
       end
     end
   end
 
+  // main_en comes from registers and changes just after a rising edge
   always @(main_en)
     if (en === 1'b1) begin
       main_en_changes++;
-      if (clk !== 1'b0)
+      if (clk !== 1'b1)
         main_en_glitches++;
     end
 
@@ -439,7 +483,9 @@ module weirlane_logic_tb;
   // model rule monitor, from its outputs alone
   // The codes reach the model's units 0.35 ns after the edge, so they are
   // read 0.5 ns after it.
-  bit     model_cap_up, model_cap_low;
+  bit     model_cap_up, model_cap_low, model_cap_step;
+  int     model_en_edges = 0;
+  bit     model_marker = 0;
   phase_t model_phase = OFF;
   int     model_wake_edges = 0, model_last_rise = 0, model_burst_period = 0, model_guard_steps = 0;
   bit     model_first_guard = 0, model_ready_due = 0;
@@ -448,9 +494,21 @@ module weirlane_logic_tb;
   int     model_ready_errors = 0, model_ready_rises = 0, model_rate_errors = 0;
   int     model_tune_bursts = 0;
 
+  always @(posedge clk)
+    if (model_en !== 1'b1) begin
+      model_en_edges = 0;
+      model_marker   = 0;
+    end else begin
+      model_en_edges++;
+      if (model_en_edges >= 3)
+        model_marker = !model_marker;
+    end
+
   always @(negedge clk) begin
-    model_cap_up  = model_up;
-    model_cap_low = model_low;
+    #1.9;
+    model_cap_up   = model_up;
+    model_cap_low  = model_low;
+    model_cap_step = model_marker;
   end
 
   always @(posedge model_en) begin
@@ -472,7 +530,7 @@ module weirlane_logic_tb;
     ready_before = model_ready;
     units_before = $countones(model_coarse);
     rise         = model_cap_up;
-    step         = cap_fine;
+    step         = model_cap_step;
     #0.5;
     units_after = $countones(model_coarse);
 
@@ -535,7 +593,7 @@ module weirlane_logic_tb;
   always @(negedge clk) begin : model_rate
     #0.5;
     if (model_en === 1'b1 && model_phase != OFF)
-      if ((model_phase == FINE ? !clk_fine : 1'b1) !== model_main_en)
+      if ((model_phase == FINE ? !model_marker : 1'b1) !== model_main_en)
         model_rate_errors++;
   end
 
@@ -600,7 +658,9 @@ module weirlane_logic_tb;
     model_cycles(4);
     check("model: every controller output at its reset value while EN is low", model_at_reset());
 
-    model_en = 1'b1;
+    // EN rises while CLK_FAST is low, so the gated clock starts on a whole period
+    @(negedge clk);
+    #1.0 model_en = 1'b1;
     for (cycle = 0; !model_ready && cycle < 500; cycle++)
       model_cycles(1);
     check("model: READY within 2 us of EN at 1 mA", model_ready === 1'b1 && cycle < 500,
@@ -647,7 +707,8 @@ module weirlane_logic_tb;
           ok && model_at_reset());
     load = 1.0e-3;
     model_cycles(100);
-    model_en = 1'b1;
+    @(negedge clk);
+    #1.0 model_en = 1'b1;
     for (cycle = 0; !model_ready && cycle < 500; cycle++)
       model_cycles(1);
     check("model: READY again after a second EN", model_ready === 1'b1);
@@ -873,14 +934,17 @@ module weirlane_logic_tb;
           prop_errors == 0, $sformatf("%0d errors", prop_errors));
     check("READY: rises when the first guard after EN ends and stays until EN falls",
           ready_errors == 0 && ready_rises >= 3, ready_detail);
-    check("gating: only the fine group holding the edge, coarse only in burst and on carries",
+    check("gating: only the top and gap bits of FINE and their groups, coarse only in burst and on carries",
           gating_errors == 0 && gated_steps > 150 && group_pulses_total < 2 * gated_steps
-          && coarse_carry_pulses > 0, $sformatf("%0d errors in %0d steps, %0d pulses, %0d carry pulses, %s",
-          gating_errors, gated_steps, group_pulses_total, coarse_carry_pulses, gating_detail));
+          && bit_pulses_total >= 2 * gated_steps && coarse_carry_pulses > 0,
+          $sformatf("%0d errors in %0d steps, %0d group and %0d bit pulses, %0d carry pulses, %s",
+          gating_errors, gated_steps, group_pulses_total, bit_pulses_total, coarse_carry_pulses,
+          gating_detail));
     check("MAIN_EN: 250 MHz in wake and burst, 125 MHz in guard and fine tuning",
           main_rate_errors == 0 && main_fast_periods > 500 && main_slow_periods > 300,
           $sformatf("%0d errors, %0d and %0d periods", main_rate_errors, main_fast_periods, main_slow_periods));
-    check("MAIN_EN: changes only while CLK_FAST is low", main_en_glitches == 0 && main_en_changes > 100);
+    check("MAIN_EN: changes only while CLK_FAST is high, after a rising edge",
+          main_en_glitches == 0 && main_en_changes > 100);
     check("outputs: thermometer codes without bubbles", bubbles == 0);
 
     wait (model_done);

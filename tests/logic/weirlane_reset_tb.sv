@@ -12,11 +12,11 @@ module weirlane_reset_tb;
 
   logic [63:0] coarse;
   logic [31:0] fine_array;
-  logic        ready, burst, main_en;
+  logic        ready, burst, main_en, awake;
 
   weirlane_ctrl dut (
-    .clk, .clk_fine, .rst_n(en), .up, .high, .low,
-    .coarse, .fine_array, .ready, .burst, .main_en);
+    .clk, .rst_n(en), .up, .high, .low,
+    .coarse, .fine_array, .ready, .burst, .main_en, .awake);
 
   real         vout;
   logic [63:0] model_coarse;
@@ -34,13 +34,13 @@ module weirlane_reset_tb;
   always @(posedge clk) clk_fine <= !clk_fine;
 
   // unknown bits by output, counted from the moment EN falls
-  localparam int OUTPUTS = 14;
+  localparam int OUTPUTS = 15;
 
   bit    after_reset = 0;
   int    unknown_samples[OUTPUTS];
   string names[OUTPUTS] = '{
     "weirlane_ctrl.coarse", "weirlane_ctrl.fine_array", "weirlane_ctrl.ready",
-    "weirlane_ctrl.burst", "weirlane_ctrl.main_en", "weirlane_model.vout",
+    "weirlane_ctrl.burst", "weirlane_ctrl.main_en", "weirlane_ctrl.awake", "weirlane_model.vout",
     "weirlane_model.coarse", "weirlane_model.fine", "weirlane_model.ready",
     "weirlane_model.burst", "weirlane_model.main_en", "weirlane_model.up",
     "weirlane_model.high", "weirlane_model.low"};
@@ -57,15 +57,16 @@ module weirlane_reset_tb;
     flags[2]  = unknown(64'(ready));
     flags[3]  = unknown(64'(burst));
     flags[4]  = unknown(64'(main_en));
-    flags[5]  = vout != vout;
-    flags[6]  = unknown(model_coarse);
-    flags[7]  = unknown(64'(model_fine));
-    flags[8]  = unknown(64'(model_ready));
-    flags[9]  = unknown(64'(model_burst));
-    flags[10] = unknown(64'(model_main_en));
-    flags[11] = unknown(64'(model_up));
-    flags[12] = unknown(64'(model_high));
-    flags[13] = unknown(64'(model_low));
+    flags[5]  = unknown(64'(awake));
+    flags[6]  = vout != vout;
+    flags[7]  = unknown(model_coarse);
+    flags[8]  = unknown(64'(model_fine));
+    flags[9]  = unknown(64'(model_ready));
+    flags[10] = unknown(64'(model_burst));
+    flags[11] = unknown(64'(model_main_en));
+    flags[12] = unknown(64'(model_up));
+    flags[13] = unknown(64'(model_high));
+    flags[14] = unknown(64'(model_low));
     foreach (flags[k])
       if (flags[k])
         unknown_samples[k]++;
