@@ -68,71 +68,17 @@ puts $channel $report
 close $channel
 if {[catch {power_groups [file join $folder power.log]} groups]} { fail $groups }
 
-# instance groups: registers by name, and logic by the registers and outputs it feeds
+# current by group
 set channel [open $netlist]
-set text [regsub -all {\(\*.*?\*\)} [read $channel] {}]
+set text [read $channel]
 close $channel
-set register {\$_D}
-foreach statement [split $text {;}] {
-    if {![regexp {^\s*sg13g2_\w+\s+(\S+)\s*\((.*)\)\s*$} $statement -> instance pins]} continue
-    set instance [string trimleft $instance \\]
-    set inputs($instance) {}
-    foreach {-> pin net} [regexp -all -inline {\.(\w+)\(([^()]*)\)} $pins] {
-        set net [string trim $net]
-        if {$pin in {X Y Q Q_N L_HI L_LO}} { set driver($net) $instance } else { lappend inputs($instance) $net }
-    }
+if {[catch {current_lines [group_power [file join $folder instances.txt] \
+        [current_groups [netlist_cells $text] [netlist_outputs $text]]] [dict get $groups Total]} table]} {
+    fail $table
 }
-proc group_of {name} {
-    regsub {\\?\[.*} $name {} name
-    regsub {\$.*} $name {} name
-    return $name
-}
-foreach instance [array names inputs] {
-    if {[regexp $register $instance]} { lappend seeds([group_of $instance]) {*}$inputs($instance) }
-}
-foreach net [array names driver] {
-    if {[regexp {^(coarse|fine_array|ready|burst|main_en)\M} $net -> port]} { lappend seeds(output_$port) $net }
-}
-foreach group [array names seeds] {
-    array unset seen
-    set queue $seeds($group)
-    while {[llength $queue]} {
-        set net [lindex $queue end]
-        set queue [lrange $queue 0 end-1]
-        if {![info exists driver($net)]} continue
-        set instance $driver($net)
-        if {[info exists seen($instance)] || [regexp $register $instance]} continue
-        set seen($instance) 1
-        lappend feeds($instance) $group
-        lappend queue {*}$inputs($instance)
-    }
-}
-set channel [open [file join $folder instances.txt]]
-set sums [dict create]
-foreach line [split [read $channel] \n] {
-    if {[llength $line] != 5 || ![string is double -strict [lindex $line 3]]} continue
-    set instance [string map {\\ {}} [lindex $line 4]]
-    if {[regexp $register $instance]} {
-        set group "register [group_of $instance]"
-    } elseif {[info exists feeds($instance)]} {
-        set group "logic to [join [lsort -unique $feeds($instance)] {, }]"
-    } else {
-        set group "logic to no register"
-    }
-    if {![dict exists $sums $group]} { dict set sums $group 0.0; dict set counts $group 0 }
-    dict incr counts $group
-    dict set sums $group [expr {[dict get $sums $group] + [lindex $line 3] * 1e6}]
-}
-close $channel
-set channel [open [file join $folder groups.txt] w]
-puts $channel "# uW cells group"
-foreach {group value} [lsort -stride 2 -index 1 -real -decreasing $sums] {
-    puts $channel "[format %9.2f $value] [format %5d [dict get $counts $group]] $group"
-}
-close $channel
 
 set channel [open [file join $run power.txt] w]
 puts $channel "# [file tail $netlist], typical library, ideal clocks, $replay(recorded_cycles) cycles of fine tuning at 1 mA from the model"
-foreach line [power_lines $groups] { puts $channel $line; puts $line }
+foreach line [concat [power_lines $groups] $table] { puts $channel $line; puts $line }
 close $channel
 puts "ready_cycle = $replay(ready_cycle), recorded_cycles = $replay(recorded_cycles), up_changes = $replay(up_changes)"

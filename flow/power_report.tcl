@@ -38,3 +38,132 @@ proc power_lines {groups} {
         "controller_sequential_uw = [format %.2f [dict get $groups Sequential]]" \
         "controller_combinational_uw = [format %.2f [dict get $groups Combinational]]"]
 }
+
+# cells of a synthesised netlist: dict instance -> {cell {pin net ...}}, names without escapes
+proc netlist_cells {text} {
+    set text [regsub -all {\(\*.*?\*\)} $text {}]
+    set cells [dict create]
+    foreach statement [split $text {;}] {
+        if {![regexp {^\s*(sg13g2_\w+)\s+(\S+)\s*\((.*)\)\s*$} $statement -> cell instance pins]} continue
+        set connections {}
+        foreach {-> pin net} [regexp -all -inline {\.(\w+)\(([^()]*)\)} $pins] {
+            lappend connections $pin [string map {\\ {} { } {}} [string trim $net]]
+        }
+        dict set cells [string trimleft $instance \\] [list $cell $connections]
+    }
+    if {![dict size $cells]} { error "no cells in the netlist" }
+    return $cells
+}
+
+# output bits of a synthesised netlist
+proc netlist_outputs {text} {
+    set bits {}
+    foreach {-> high low names} [regexp -all -inline {\moutput\s+(?:\[(\d+):(\d+)\]\s*)?([^;]+);} $text] {
+        foreach name [split [string map {" " ""} $names] ,] {
+            if {$high eq ""} { lappend bits $name; continue }
+            for {set bit $low} {$bit <= $high} {incr bit} { lappend bits "$name\[$bit\]" }
+        }
+    }
+    return $bits
+}
+
+# group of every instance for the current table
+# Registers and clock gates are grouped by name. Logic takes the group of the sinks that it feeds
+# through logic alone, and logic that feeds more than one group counts with the rest.
+proc current_groups {cells outputs} {
+    set sinks {
+        marker        {{^marker\$} {D}}          marker {{^fine_gate\.} {B}}
+        window_exit   {{^busy_gate\.} {GATE}}
+        fine_edge     {{^fine_group\[\d+\]\.fine_bit\[\d+\]\.stored\$} {D}} fine_edge {{^direction\$} {D}}
+        fine_edge     {{^fine_group\[\d+\]\.(fine_bit\[\d+\]\.)?gate\.} {B}}
+        rest          {{^(?!marker\$|direction\$|fine_group\[).*\$_D} {D}}
+        rest          {{^(sync|coarse|burst)_gate\.} {GATE}}
+    }
+    set named {
+        {^marker\$} marker
+        {^busy_gate\.} window_exit
+        {^(sync|fine|coarse|burst)_gate\.} clock_gates
+        {^fine_group\[\d+\]\.} fine_edge
+        {^direction\$} fine_edge
+    }
+    # registers and clock gates end a cone
+    set boundary {\$_D|^((sync|busy|fine|coarse|burst)_gate|fine_group\[\d+\]\.(fine_bit\[\d+\]\.)?gate)\.}
+    set driver [dict create]
+    dict for {instance entry} $cells {
+        foreach {pin net} [lindex $entry 1] {
+            if {$pin in {X Y Q Q_N GCLK}} { dict set driver $net $instance }
+        }
+    }
+    set feeds [dict create]
+    foreach {group sink} $sinks {
+        lassign $sink pattern pins
+        set queue {}
+        dict for {instance entry} $cells {
+            if {![regexp $pattern $instance]} continue
+            foreach {pin net} [lindex $entry 1] { if {$pin in $pins} { lappend queue $net } }
+        }
+        if {$group eq "marker"} { lappend queue main_en }
+        if {$group eq "rest"} { lappend queue {*}[lsearch -all -inline -not -exact $outputs main_en] }
+        array unset seen
+        while {[llength $queue]} {
+            set net [lindex $queue end]
+            set queue [lrange $queue 0 end-1]
+            if {![dict exists $driver $net]} continue
+            set instance [dict get $driver $net]
+            if {[info exists seen($instance)]} continue
+            set seen($instance) 1
+            set cell [lindex [dict get $cells $instance] 0]
+            if {[regexp $boundary $instance]} continue
+            dict lappend feeds $instance $group
+            foreach {pin net} [lindex [dict get $cells $instance] 1] {
+                if {$pin ni {X Y Q Q_N GCLK}} { lappend queue $net }
+            }
+        }
+    }
+    set groups [dict create]
+    dict for {instance entry} $cells {
+        set group rest
+        foreach {pattern name} $named {
+            if {[regexp $pattern $instance]} { set group $name; break }
+        }
+        if {$group eq "rest" && [dict exists $feeds $instance]} {
+            set targets [lsort -unique [dict get $feeds $instance]]
+            if {[llength $targets] == 1} { set group [lindex $targets 0] }
+        }
+        dict set groups $instance $group
+    }
+    return $groups
+}
+
+# microwatts by group from the instance table of report_power
+proc group_power {path groups} {
+    if {![file isfile $path]} { error "no instance power report: $path" }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set sums [dict create clock_gates 0.0 fine_edge 0.0 window_exit 0.0 marker 0.0 rest 0.0]
+    set count 0
+    foreach line $lines {
+        if {[llength $line] != 5 || ![string is double -strict [lindex $line 3]]} continue
+        set instance [string map {\\ {}} [lindex $line 4]]
+        if {![dict exists $groups $instance]} { error "instance $instance of $path is not in the netlist" }
+        set group [dict get $groups $instance]
+        dict set sums $group [expr {[dict get $sums $group] + [lindex $line 3] * 1e6}]
+        incr count
+    }
+    if {$count != [dict size $groups]} { error "$count instances in $path for [dict size $groups] in the netlist" }
+    return $sums
+}
+
+# lines of the current table at the 1.2 V of the typical library, which must add up to the total
+proc current_lines {sums total} {
+    set lines {}
+    set sum 0.0
+    foreach group {clock_gates fine_edge window_exit marker rest} {
+        set watts [dict get $sums $group]
+        set sum [expr {$sum + $watts}]
+        lappend lines "controller_${group}_ua = [format %.2f [expr {$watts / 1.2}]]"
+    }
+    if {$total <= 0 || abs($sum - $total) > 1e-3 * $total} { error "the groups add up to $sum uW against $total uW" }
+    return $lines
+}

@@ -68,5 +68,26 @@ check power_no_activity {[catch {power_groups $cases/power_report_no_activity.tx
 check power_groups_exceed_total {[catch {power_groups $cases/power_report_groups_exceed_total.txt}]}
 check power_no_report {[catch {power_groups $cases/power_report_none.txt}]}
 
+# current by group, from a hand-written netlist of 48 uW
+proc known_netlist {} {
+    set channel [open [file join $::cases current_groups_known.v]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+proc current_table {report total} {
+    set text [known_netlist]
+    return [current_lines [group_power [file join $::cases $report] \
+        [current_groups [netlist_cells $text] [netlist_outputs $text]]] $total]
+}
+check current_known {![catch {current_table current_groups_known.txt 48.0} lines]
+    && [join $lines |] eq [join {{controller_clock_gates_ua = 2.00} {controller_fine_edge_ua = 16.00}
+        {controller_window_exit_ua = 4.00} {controller_marker_ua = 14.00} {controller_rest_ua = 4.00}} |]}
+check current_total_doubled {[catch {current_table current_groups_known.txt 96.0}]}
+check current_missing_instance {[catch {current_table current_groups_missing_instance.txt 46.8}]}
+check current_unknown_instance {[catch {current_table current_groups_unknown_instance.txt 49.2}]}
+check current_no_report {[catch {current_table current_groups_none.txt 48.0}]}
+check current_no_cells {[catch {netlist_cells "module weirlane_ctrl (clk); input clk; endmodule"}]}
+
 puts "flow_test_failures = $failures"
 exit [expr {$failures > 0}]
