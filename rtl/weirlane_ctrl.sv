@@ -104,23 +104,18 @@ module weirlane_ctrl #(
   assign main_en = !step_due;
 
   // fine code in binary, from its thermometer edge
-  logic [31:0] fine_top, fine_gap, fine_edge;
+  // The sum covers the second half of a burst, where jump_pending is low, so
+  // it reads the register. The rollback and the loads read the fine code.
+  // Both read it only in burst, so that their logic stays still through the
+  // fine steps.
   logic [3:0]  fine_low;
   logic [5:0]  fine_count;
-  logic [31:0] summed_fine;
+  logic [31:0] summed_fine, burst_fine;
 
-  always_comb
-    for (int i = 0; i < 32; i++) begin
-      fine_top[i] = fine_stored[i] && (i == 31 || !fine_stored[(i + 1) % 32]);
-      fine_gap[i] = !fine_stored[i] && (i == 0 || fine_stored[(i + 31) % 32]);
-    end
-
-  assign fine_edge = fine_top | fine_gap;
-
-  // The burst sum, the rollback and the loads read FINE only in burst, so
-  // that their logic stays still through the fine steps.
-  for (genvar i = 0; i < 32; i++) begin : summed_bit
-    weirlane_isolate gate (.signal(fine[i]), .enable(state == BURST), .isolated(summed_fine[i]));
+  for (genvar i = 0; i < 32; i++) begin : burst_bit
+    weirlane_isolate summed_gate (
+      .signal(fine_stored[i]), .enable(state == BURST), .isolated(summed_fine[i]));
+    weirlane_isolate burst_gate (.signal(fine[i]), .enable(state == BURST), .isolated(burst_fine[i]));
   end
 
   always_comb begin
@@ -152,13 +147,23 @@ module weirlane_ctrl #(
   // the fine code is at an end. The enables come from the fine bits and the
   // mode registers, which change only on edges where the fine clock pulses,
   // so they fall only while it is high. No comparator output reaches them.
-  logic [31:0] fine_bit_enable;
+  // A bit is the top or the gap where its two neighbours differ, and a group
+  // holds one where the bits beside the group differ.
+  logic [31:0] fine_edge, fine_bit_enable;
   logic [3:0]  fine_group_enable;
+  logic [33:0] fine_padded;
 
-  assign fine_bit_enable = {32{!fine_phase}} | {{16{fine_full}}, {16{fine_empty}}} | fine_edge;
+  assign fine_padded = {1'b0, fine_stored, 1'b1};
+
+  for (genvar i = 0; i < 32; i++) begin : fine_edge_bit
+    assign fine_edge[i] = fine_padded[i] && !fine_padded[i + 2];
+    assign fine_bit_enable[i] = !fine_phase || (i < 16 ? !fine_stored[0] : fine_stored[31])
+                                || fine_edge[i];
+  end
 
   for (genvar group = 0; group < 4; group++) begin : fine_enable_group
-    assign fine_group_enable[group] = |fine_bit_enable[8*group +: 8];
+    assign fine_group_enable[group] = !fine_phase || (group < 2 ? !fine_stored[0] : fine_stored[31])
+                                      || fine_padded[8*group] && !fine_padded[8*group + 9];
   end
 
   // average of 64 array codes, split so FINE sits near mid-range
@@ -220,13 +225,13 @@ module weirlane_ctrl #(
     if (coarse_sum > 10'sd65)
       rolled_fine_bits = '1;
     else if (coarse_sum == 10'sd65)
-      rolled_fine_bits = (summed_fine << 16) | 32'h0000_ffff;
+      rolled_fine_bits = (burst_fine << 16) | 32'h0000_ffff;
     else if (coarse_sum < -10'sd1)
       rolled_fine_bits = '0;
     else if (coarse_sum == -10'sd1)
-      rolled_fine_bits = summed_fine >> 16;
+      rolled_fine_bits = burst_fine >> 16;
     else
-      rolled_fine_bits = summed_fine;
+      rolled_fine_bits = burst_fine;
   end
 
   // parallel load values
@@ -517,8 +522,8 @@ module weirlane_ctrl #(
 
   assign fine_next = {32{fine_take[FINE_HOLD]}} & fine
                    | {32{fine_take[FINE_STEP]}} & fine_stepped
-                   | {32{fine_take[FINE_JUMP_UP]}} & ((summed_fine << 16) | 32'h0000_ffff)
-                   | {32{fine_take[FINE_JUMP_DOWN]}} & (summed_fine >> 16)
+                   | {32{fine_take[FINE_JUMP_UP]}} & ((burst_fine << 16) | 32'h0000_ffff)
+                   | {32{fine_take[FINE_JUMP_DOWN]}} & (burst_fine >> 16)
                    | {32{fine_take[FINE_CARRY_UP]}} & 32'h0001_ffff
                    | {32{fine_take[FINE_CARRY_DOWN]}} & 32'h0000_7fff
                    | {32{fine_take[FINE_LOAD]}} & fine_load;
