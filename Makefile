@@ -10,7 +10,7 @@ COSIM_RTL := rtl/weirlane_cosim.sv $(CONTROLLER_RTL)
 CONTROLLER_BENCH := tests/controller/weirlane_ctrl_tb.sv
 CONTROLLER_BUILD := build/controller
 
-.PHONY: all test test-controller test-flow flow flow-report test-logic test-measure test-model model-tables model-step model-records wake check crossings plots layout extract layout-plot clean
+.PHONY: all test test-controller test-flow flow flow-report controller-power-check test-logic test-measure test-model model-tables model-step model-records wake check crossings plots layout extract layout-plot clean
 
 all: build/weirlane_ctrl.so
 
@@ -69,6 +69,11 @@ flow:
 # place and route of the flow bench, by hand
 flow-report: flow
 	tclsh flow/report.tcl build/flow_bench
+
+# the flow's power in fine tuning against the synthesised netlist in the kit's cell SPICE, outside CI
+# (see doc/controller_power.rst)
+controller-power-check: flow
+	tclsh flow/spice_power.tcl build/flow
 
 # flow scripts against inputs with known answers
 test-flow:
