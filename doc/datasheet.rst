@@ -123,10 +123,12 @@ The controller holds a coarse code of 64 units and a fine code of 32 units in
 thermometer shift registers. A coarse unit is exactly 16 fine units. Three
 StrongARM comparators decide on the rising edge of CLK_FAST: the main
 comparator compares VOUT with VREF (UP), and the window comparators flag VOUT
-more than about 20 mV above (HIGH) or below (LOW) VREF. Each comparator output
-is captured on the falling edge, and the codes move on the next rising edge.
+more than about 20 mV above (HIGH) or below (LOW) VREF. Each comparator's SR
+latch holds its decision until the next edge, and the codes move on that next
+rising edge, one CLK_FAST period after the decision.
 
-In fine tuning the fine code moves one unit on every CLK_FINE cycle toward UP,
+In fine tuning the fine code moves one unit toward UP on every second CLK_FAST
+edge (125 MHz),
 and the array sees the fine code plus two fine units in the direction of the
 latest decision. A fine code at its end carries into the coarse code in the
 same clock edge, so the combined code 16 COARSE + FINE moves by exactly one.
@@ -139,8 +141,8 @@ from zero. Inside the window the code holds, and the array sees one coarse
 unit more while UP is high, so it dithers between adjacent coarse codes
 instead of ringing across the window. The burst ends
 on the average combined code of its last 64 cycles, which equals the load
-current within a few fine units. A guard of 32 CLK_FINE cycles follows, in
-which only the fine loop acts. A load step within 256 ns of the end of a burst
+current within a few fine units. A guard of 32 fine steps (256 ns) follows,
+in which only the fine loop acts. A load step within 256 ns of the end of a burst
 is therefore met by the fine loop alone.
 
 When EN rises, the controller leaves reset after a two-flop synchronizer and

@@ -488,3 +488,79 @@ commit 24388b9 completed at every corner, but the bench then failed on the
 table run, so no step figure was taken. The table run now wires the pin, and
 the table and model runs were repeated by hand on that run's headers and
 cells at every corner.
+
+Fine register clocked whole at the operating point
+--------------------------------------------------
+
+In the first cut of the revised clocking every fine bit was clocked on each
+fine step while COARSE sat at an end, because a window exit there moves
+FINE by 16 on the exit edge and the bit clock enables may not depend on a
+comparator output. At 1 mA and tt the burst ends with COARSE at 0 and FINE
+near 15, so all 32 fine flops were clocked at 125 MHz and the flow's figure
+was 461 uW (384 uA). The jump is now held for one cycle in ``jump_pending``,
+whose view of FINE the array sees on the exit edge, and the first burst edge,
+which clocks every fine bit, writes it into the register. The figure fell to
+166 uW.
+
+Isolation folded back into the logic
+------------------------------------
+
+UP, the direction of the proportional term and the fine code reached much
+of the next-state and output logic, so that one UP change toggled about 40
+gate inputs. ANDs that let UP and the direction reach only the groups at the
+thermometer edge, and the fine code reach the burst sum only in burst, saved
+nothing with the ``keep`` attribute on their outputs (134 against 132 uW),
+because ABC kept the nets but fed the cones from the signals themselves.
+They are now cells of their own (``weirlane_isolate``), which ABC cannot see
+through, and the figure fell from 128 to 115 uW.
+
+Held-high clock gate on the synchronizer in the power figure
+------------------------------------------------------------
+
+A synchronizer gate built as an OR with the released flop (held high once
+shut) saves the 4 uW of the integrated clock gate on CLK_FAST, but OpenSTA
+then charged both release flops as clocked at 250 MHz (32 uW), because it
+gives a pin that only the clock reaches the clock's activity. The
+synchronizer keeps its integrated clock gate. The fine bit gates are not
+affected, because their enables are reached from the fine register as well.
+
+Setup after the revised clocking
+--------------------------------
+
+The first flow bench run of the revised controller missed setup by 0.264 ns
+at the slow library, from a fine bit through the fine code's view, an
+isolation AND and the burst sum's adder into ``code_sum``. The fine bits sit
+behind three gates and four buffers of 16 drive, 1.26 ns from the clock
+pin. The sum now reads the fine register directly (``jump_pending`` is low
+in the second half of a burst), the bit and group clock enables are taken
+from the two bits beside each bit or group, and the tree uses buffers of 4
+drive. The worst path was then the rollback from the coarse count into a
+fine bit, at -0.105 ns, with the coarse register 0.47 ns later on its clock
+than the fine bits. With buffers of 4 and 8 drive the flow bench gives
++0.0075 ns of setup at the slow library and +0.065 ns of hold at the fast
+library, with no routing violation (``tclsh flow/report.tcl
+build/flow_bench``, run by hand on 1 core).
+
+EN inside a high phase of CLK_FAST in the logic bench
+-----------------------------------------------------
+
+The model cases of the logic bench raised EN 0.6 ns after a rising edge.
+The model gates CLK_FAST with EN, so the controller saw a clock edge in the
+same time step as its reset release, and whether the synchronizer counted it
+was a race. The fine-step marker then fell on the other phase from the one
+that the bench expects from EN. EN now rises in a low phase, as in the
+model's power record.
+
+MAIN_EN against the power-down block's plain clock gate
+-------------------------------------------------------
+
+MAIN_EN now changes just after a rising edge. The power-down block in this
+tree still gates the main comparator with a plain AND, so the comparator
+gets a short pulse on the edge before a fine step and a late, full pulse on
+the step edge. In the wake run at tt (``signoff sim signoff/weirlane.toml
+wake --corner tt -j 1``, extracted array, schematic blocks) the analog
+current at 1 mA was 200.7 uA against 175.1 uA in the last sign-off run,
+about what a main comparator clocked on every edge adds, while the final
+error (5.9 mV) and the wake-up (0.30 us) stayed within their rows. The
+block's gate is to become a latch open while CLK_FAST is low, which takes
+MAIN_EN as intended.

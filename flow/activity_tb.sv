@@ -80,7 +80,9 @@ module activity_tb #(
       cycle++;
     end
 
-    $dumpoff;
+    // No $dumpoff: it writes every net as unknown, which OpenSTA counts as one more transition of
+    // each net.
+    $dumpflush;
     $fclose(record);
     $display("replayed_cycles = %0d", cycle);
     $display("ready_cycle = %0d", ready_cycle);

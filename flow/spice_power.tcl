@@ -268,41 +268,57 @@ append deck ".endc
 spit [file join $folder window.sp] $deck
 
 # the still cells' leakage, at the window's levels
-# Every net of these cells is held at its level, and the flops' slave latches are started from Q,
-# so the operating point has no chain of cells to solve. The same operating point with the nets
-# free had not converged after half an hour of gmin stepping.
+# Cells of one type with the same pin levels leak alike, so each such case is solved once, alone
+# between sources at its levels, and counted as often as it occurs. An operating point of all
+# these cells together did not converge in half an hour of gmin stepping.
+set cases [dict create]
+foreach entry $still {
+    lassign $entry instance cell pins nets
+    set key [list $cell]
+    foreach pin $pins net $nets {
+        if {$pin in {VDD VSS}} continue
+        if {![dict exists $levels $net]} { fail "no level for $net" }
+        lappend key $pin [dict get $levels $net]
+    }
+    dict incr cases $key
+}
 set leak "Weirlane controller leakage of the cells that stay still in fine tuning
 .lib $models mos_tt
 .include $cells_spice
 .temp 27
 .option num_threads=1 klu
 vsupply vdd 0 $vdd
-vmeter vdd vdd_meter 0
 "
-set seen [dict create]
-foreach entry $still {
-    lassign $entry instance cell pins nets
-    set row [list $instance]
-    foreach pin $pins net $nets {
-        if {$pin eq "VDD"} { lappend row vdd_meter; continue }
+set index 0
+dict for {key count} $cases {
+    incr index
+    set cell [lindex $key 0]
+    set row [list Xcase$index]
+    set pin_levels [lrange $key 1 end]
+    foreach pin [dict get $order $cell] {
+        if {$pin eq "VDD"} { lappend row case${index}_vdd; continue }
         if {$pin eq "VSS"} { lappend row 0; continue }
-        lappend row $net
-        if {[dict exists $seen $net]} continue
-        dict set seen $net 1
-        if {![dict exists $levels $net]} { fail "no level for $net" }
-        append leak "vhold_$net $net 0 [expr {[dict get $levels $net] ? $vdd : 0}]\n"
+        set level [expr {[dict get $pin_levels $pin] ? $vdd : 0}]
+        append leak "vcase${index}_$pin case${index}_$pin 0 $level\n"
+        lappend row case${index}_$pin
     }
-    append leak "[join $row] $cell\n"
+    append leak "vmeter$index vdd case${index}_vdd 0\n[join $row] $cell\n"
     if {[string match sg13g2_dfrbpq_* $cell]} {
-        set q [dict get $levels [lindex $nets [lsearch $pins Q]]]
-        append leak ".nodeset v($instance.net5)=[expr {$q ? $vdd : 0}]" \
-            " v($instance.net2)=[expr {$q ? 0 : $vdd}] v($instance.net1)=[expr {$q ? 0 : $vdd}]\n"
+        set q [dict get $pin_levels Q]
+        append leak ".nodeset v(Xcase$index.net5)=[expr {$q ? $vdd : 0}]" \
+            " v(Xcase$index.net2)=[expr {$q ? 0 : $vdd}] v(Xcase$index.net1)=[expr {$q ? 0 : $vdd}]\n"
     }
 }
 append leak ".control
 op
-let leakage = i(vmeter)
-echo spice_leakage_amps = \$&leakage
+let leakage = 0
+"
+set index 0
+dict for {key count} $cases {
+    incr index
+    append leak "let leakage = leakage + $count * i(vmeter$index)\n"
+}
+append leak "echo spice_leakage_amps = \$&leakage
 .endc
 .end
 "
@@ -355,4 +371,4 @@ foreach group {clock_gates fine_edge window_exit marker rest leakage} {
 puts "spice_current_ua = [format %.2f $total]"
 foreach line $table { puts "sta_[string range $line [string length controller_] end]" }
 puts "sta_current_ua = [format %.2f [expr {[dict get $sta Total] / 1.2}]]"
-puts "simulated_cells = [dict get $counts active], transistors = [dict get $counts transistors], still_cells = [dict get $counts still], held_nets = $held"
+puts "simulated_cells = [dict get $counts active], transistors = [dict get $counts transistors], still_cells = [dict get $counts still], held_nets = $held, leakage_cases = [dict size $cases]"
