@@ -185,8 +185,8 @@ Blocks
        switch, and a 200 um PMOS header that switches the controller's
        supply, with 33 pF of cap_cmim on the switched supply.
    * - controller
-     - SystemVerilog, one clock domain on gated CLK_FAST, with the fine
-       register clock-gated in groups of eight, synthesised, placed and
+     - SystemVerilog, every register on rising edges of gated CLK_FAST, with
+       the fine register clocked by group and by bit, synthesised, placed and
        routed by the kit's stock OpenROAD flow.
 
 Power array layout
@@ -209,14 +209,128 @@ capacitance (``signoff run signoff/power_array.toml``, extracted layout).
 Controller
 ----------
 
+The controller clocks every register on rising edges of CLK_FAST and takes
+UP, HIGH and LOW without capture flops. Each comparator's SR latch holds a
+decision from about 0.2 to 1.0 ns after a rising edge until the same time
+after the next one, and the registers take it on that next edge. A fine step
+falls on every second edge, marked by a flop that toggles from the release of
+reset, so the controller does not use CLK_FINE. MAIN_EN comes from the marker
+and the mode register, changes just after a rising edge, and lets the main
+comparator decide on the edge before each fine step. AWAKE is the
+synchronizer's second flop and rises on the second CLK_FAST edge after RST_N
+is released.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - gated CLK_FAST from the power-down block
+   * - rst_n
+     - input
+     - asynchronous reset, released through a two-flop synchronizer
+   * - up, high, low
+     - input
+     - comparator outputs, taken on the next rising edge
+   * - coarse[63:0], fine_array[31:0]
+     - output
+     - thermometer codes as the array's drivers see them
+   * - ready, burst
+     - output
+     - READY and BURST
+   * - main_en
+     - output
+     - enable of the main comparator's clock gate, for the next rising edge
+   * - awake
+     - output
+     - high once the controller is out of reset
+
+In steady fine tuning the free-running clock reaches four cells only: the
+synchronizer's clock gate, the marker, the busy gate and the fine gate. The
+busy gate opens on a window exit, on a fine step in the guard and on a carry,
+and the gates of the coarse register and of the burst timer and sum hang
+behind it. The fine gate passes the fine-step edge, and behind it each group
+of eight fine bits and each bit has a gate of its own, so a fine step clocks
+the direction register and the two bits at the thermometer edge (the top bit
+and the gap bit). Every fine bit is clocked in burst, and the half that a
+carry rewrites while the fine code sits at an end. The gates behind the fine
+gate hold their clock high while shut, so their enables, which come from the
+fine register and the mode registers, may change only while it is high; no
+comparator output reaches them. A window exit with COARSE at an end moves
+FINE by 16 on the exit edge through a one-cycle view of the code, which the
+first burst edge writes into the register.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate
+     - Clock
+     - Type
+     - Clocked in steady fine tuning
+   * - sync_gate
+     - CLK_FAST
+     - integrated clock gate
+     - never after AWAKE
+   * - marker flop
+     - CLK_FAST
+     -
+     - every edge
+   * - busy_gate
+     - CLK_FAST
+     - integrated clock gate
+     - on a window exit or a carry
+   * - coarse_gate, burst_gate
+     - busy gate
+     - integrated clock gate
+     - on a window exit or a carry (coarse)
+   * - fine_gate
+     - CLK_FAST
+     - OR, held high while shut
+     - every second edge
+   * - fine group and bit gates
+     - fine gate
+     - OR, held high while shut
+     - the two bits at the thermometer edge and their groups
+
 The controller is synthesised, placed and routed by the kit's stock
 OpenROAD flow (``flow/``), with the slow and fast libraries as its corners
-and a 5% derate. Its power is taken from the synthesised netlist at the
-typical library, with the switching activity of fine tuning at 1 mA replayed
-from the model (``flow/power.tcl``), and its power-down leakage from the same
-netlist in the kit's cell SPICE behind the supply switch, at each corner
-(``flow/leakage.tcl``, run inside the power-down bench). The figures are in
-the results table.
+and a 5% derate. The comparator inputs count from the clock edge at the
+port, because the comparators share the controller's clock net, so the
+insertion delay of the tree stays in the hold checks. The flow bench gives
++0.0075 ns of setup slack at the slow library, +0.065 ns of hold slack at the
+fast library and no routing violation.
+
+Its power is taken from the synthesised netlist at the typical library, with
+ideal clocks and no wires, and with the switching activity of 2,048 cycles of
+fine tuning at 1 mA replayed from the model (``flow/power.tcl``, ``make
+flow``). By group it draws:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Current at 1.2 V, uA
+   * - clock gates (synchronizer, fine, coarse and burst gates)
+     - 6.7
+   * - fine edge group (fine bits, direction, their gates and logic)
+     - 43.3
+   * - window exit (busy gate and its enable)
+     - 4.5
+   * - marker and MAIN_EN
+     - 25.4
+   * - the rest
+     - 12.4
+   * - total
+     - 92.2
+
+A run of the same netlist in the kit's cell SPICE over 64 fine steps of the
+same activity draws less, mostly in the flops (``doc/controller_power.rst``).
+The power-down leakage comes from the same netlist in the kit's cell SPICE
+behind the supply switch, at each corner (``flow/leakage.tcl``, run inside
+the power-down bench).
 
 Area
 ----
@@ -315,10 +429,11 @@ files of the same run and of those model runs.
 
 Each comparator draws 40 to 59 uA at 250 MHz, against the 11 uA planned, so
 the analog blocks alone draw 175 uA of quiescent current at 1 mA at tt. The
-synthesised controller draws 481 uA more at the typical library, against
-50 uA planned, so the quiescent row is missed by a wide margin (see the
-design failures). The controller also misses setup at the slow library by
-0.07 ns.
+synthesised controller of that run drew 481 uA more at the typical library.
+With the revised clocking it draws 92.2 uA (``make flow``), against the
+60 uA of its budget, so the quiescent row is still missed (see the design
+failures), and it meets setup and hold at the slow and fast libraries in
+the flow bench run by hand.
 
 Not run
 -------

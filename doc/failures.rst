@@ -564,3 +564,43 @@ about what a main comparator clocked on every edge adds, while the final
 error (5.9 mV) and the wake-up (0.30 us) stayed within their rows. The
 block's gate is to become a latch open while CLK_FAST is low, which takes
 MAIN_EN as intended.
+
+Closing dumpoff in the power replay
+-----------------------------------
+
+The netlist replay of ``flow/power.tcl`` ended its VCD with ``$dumpoff``,
+which writes every net as unknown, and OpenSTA counted that as one more
+transition of each of some 2,700 nets. Over the 2,048 cycles this added
+2.3 uW to the flow's figure, and over the 128 cycles of the SPICE check it
+added 37 uW. The replay now ends without it, and the figure fell from
+112.9 to 110.7 uW (92.2 uA).
+
+Leakage operating point of the still cells
+------------------------------------------
+
+The SPICE check of the flow's power first took the leakage of the cells
+that stay still in fine tuning from an operating point of all 2,544 of them
+at their levels. With the flops out of reset it had not converged after
+half an hour of gmin stepping, with every net held by a source as well, and
+a transient from those levels measured how the cells' inner nodes charge,
+not their leakage (1.8 mA after 200 ps). Each cell type with one set of pin
+levels is now solved alone, 178 cases in one operating point that converges
+at once, and counted as often as it occurs (0.22 uA).
+
+Controller power after the revised clocking
+-------------------------------------------
+
+With every register on CLK_FAST rising edges, no capture flops, the marker,
+the busy and fine gates and the fine register clocked by bit, the flow's
+figure in fine tuning at 1 mA is 110.7 uW (92.2 uA) against the 60 uA of
+the budget. In the order they were tried: the fine register clocked at its
+thermometer edge with the window-exit jump held in ``jump_pending`` (461 to
+166 uW), the fine gate held high from register enables instead of an
+integrated clock gate, the boost's direction in the busy group and the
+burst sum read only in burst (166 to 132 uW), and isolation cells on UP, the
+proportional term's direction and the fine code (128 to 115 uW). What is
+left is structural: the marker flop and MAIN_EN (25.4 uA), and on each fine
+step the direction flop, the two edge flops and their gates and next-state
+logic (43.3 uA). The kit's cell SPICE gives 70.1 uA for the same activity
+(``doc/controller_power.rst``), most of the difference being OpenSTA's
+charge for the flops' clock pins, so the row stays open on either figure.
