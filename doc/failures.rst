@@ -581,9 +581,10 @@ Leakage operating point of the still cells
 The SPICE check of the flow's power first took the leakage of the cells
 that stay still in fine tuning from an operating point of all 2,544 of them
 at their levels. With the flops out of reset it had not converged after
-half an hour of gmin stepping, with every net held by a source as well, and
-a transient from those levels measured how the cells' inner nodes charge,
-not their leakage (1.8 mA after 200 ps). Each cell type with one set of pin
+half an hour of gmin stepping, the same with every net held by a source was
+still stepping after ten minutes, and a transient from those levels
+measured how the cells' inner nodes charge, not their leakage (1.8 mA after
+200 ps). Each cell type with one set of pin
 levels is now solved alone, 178 cases in one operating point that converges
 at once, and counted as often as it occurs (0.22 uA).
 
