@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # Power of the synthesised controller at the typical library in fine tuning at 1 mA, written to
-# build/flow/power.txt. The comparator outputs and CLK_FINE come from the model of the macro with the
-# RTL in the loop (flow/fine_record_tb.sv), and are replayed on the netlist (flow/activity_tb.sv).
+# build/flow/power.txt, with the current by group. The comparator outputs come from the model of the
+# macro with the RTL in the loop (flow/fine_record_tb.sv), and are replayed on the netlist
+# (flow/activity_tb.sv).
 # usage: tclsh flow/power.tcl [RUN_FOLDER], default build/flow
 
 set root [file normalize [file join [file dirname [info script]] ..]]
