@@ -23,7 +23,7 @@ xwindow vref vout_window ladder_en range0 range1 clk vin_window vss high low vre
 
 * main comparator
 xmain vref_main vout_main clk_main up up_b vin_main vss strongarm
-cup_capture up vss 5f
+cup_inputs up vss 5f $ the controller gate inputs that take UP
 cup_wire up vss 10f
 cupb_wire up_b vss 15f
 
