@@ -29,15 +29,23 @@ cburst burst 0 15f
 
 xdut vin 0 vout vref clk_fast clk_fine en range0 range1 ready burst weirlane
 
-* step control at the main comparator's decisions
+* step control at the comparators' decisions
 * The latch nodes hold a few fC, under the charge tolerance, so the truncation error control let
-* steps of two to three regeneration time constants through a metastable decision. Newton then ran
-* away to NaN and every shorter retry started from it ("timestep too small"). This probe copies the
-* latch difference onto a bench node whose 2 pF charge the error control does see. It loads no node
-* of the macro and adds about 12% of Newton iterations to the step run at tt.
+* steps of two to three regeneration time constants through a decision. Newton then ran away to NaN
+* and every shorter retry started from it ("timestep too small"). Each probe copies a latch
+* difference onto a bench node whose 2 pF charge the error control does see, and loads no node of
+* the macro. The window comparators need theirs on the edges where the main comparator is idle in
+* fine tuning: at VREF 0.7 V and ss_cold their inputs sit near 0.63 V during a decision and
+* regenerate slowly.
 gregen_main 0 regen_main xdut.xmain.lp xdut.xmain.ln 1
 rregen_main regen_main 0 1
 cregen_main regen_main 0 2p
+gregen_high 0 regen_high xdut.xwindow.xhigh.lp xdut.xwindow.xhigh.ln 1
+rregen_high regen_high 0 1
+cregen_high regen_high 0 2p
+gregen_low 0 regen_low xdut.xwindow.xlow.lp xdut.xwindow.xlow.ln 1
+rregen_low regen_low 0 1
+cregen_low regen_low 0 2p
 .include ../cells/window.spice
 .include ../cells/weirlane.spice
 
