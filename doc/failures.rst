@@ -653,3 +653,28 @@ step the direction flop, the two edge flops and their gates and next-state
 logic (43.3 uA). The kit's cell SPICE gives 70.1 uA for the same activity
 (``doc/controller_power.rst``), most of the difference being OpenSTA's
 charge for the flops' clock pins, so the row stays open on either figure.
+
+Timestep failure at VREF 0.7 V and ss_cold
+------------------------------------------
+
+The regulation run with VREF at 0.7 V (range code 00) stopped at ss_cold
+with "timestep too small" at 2.98157 us, in the burst after the 4 to 8 mA
+edge; at tt the same run regulated. Rerun alone with the latch nodes
+saved, it stopped at the same point, 0.57 ns after a rising edge of
+CLK_FAST on which the main comparator was idle (fine tuning clocks it on
+every second edge). Both window comparators were still regenerating,
+with their latch nodes at 0.67 and 0.29 V (HIGH) and 0.87 and 0.14 V
+(LOW), while VOUT sat 8.4 mV above VREF, well inside the window, so
+neither decision was marginal. At VREF 0.7 V their inputs rest at 0.65 to
+0.70 V and the kickback took them down to about 0.63 V, where the input
+pair at ss_cold is barely on and the latch regenerates slowly. This is the
+runaway of the earlier section: the latch nodes hold too little charge
+for the truncation error control, a step of several regeneration time
+constants is taken, and Newton diverges. The main comparator's probe does
+not help on its idle edges.
+
+The window comparators now carry the same probes as the main comparator
+(``benches/lane.spice``). The same deck with the three probes completed
+its 3.4 us (1821 s of analysis, against 1292 s to the stop at 2.98 us
+without them, both runs alone on one core with the earlier comparators).
+VREF 0.7 V at every corner is part of ``make crossings``.
