@@ -96,6 +96,7 @@ let coarse = i(vcoarse) - i(voff)
 set wr_singlescale
 set wr_vecnames
 wrdata @OUT@ vds fine coarse off
+rusage time
 .endc
 .end
 }]
@@ -170,6 +171,7 @@ foreach step @STEPS@
   end
   echo "delay_row $&overdrive_mv $&delay_ns"
 end
+rusage time
 .endc
 .end
 }]"
@@ -207,6 +209,7 @@ echo "ladder_row 0 $&v(out_dn0) $&v(ref_lo0)"
 echo "ladder_row 1 $&v(out_dn1) $&v(ref_lo1)"
 echo "ladder_row 2 $&v(out_dn2) $&v(ref_lo2)"
 echo "ladder_row 3 $&v(out_dn3) $&v(ref_lo3)"
+rusage time
 .endc
 .end
 }]
@@ -233,6 +236,7 @@ xbank vout 0 output_cap_bank
 tran 10p 14n 0 10p
 meas tran bank_current avg i(vout) from=3n to=11n
 echo "bank_current_a $&bank_current"
+rusage time
 .endc
 .end
 }]
@@ -262,6 +266,7 @@ let sink = -i(vout)
 set wr_singlescale
 set wr_vecnames
 wrdata @OUT@ sink
+rusage time
 .endc
 .end
 }]

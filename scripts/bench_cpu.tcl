@@ -5,16 +5,30 @@
 set total_budget_min 220.0
 set run_budget_min 25.0
 
-proc run_logs {folder} {
+# every ngspice log below a folder; a command bench names its decks' logs itself
+proc ngspice_logs {folder} {
     set found {}
-    foreach entry [glob -nocomplain -directory $folder *] {
+    foreach entry [lsort [glob -nocomplain -directory $folder *]] {
         if {[file isdirectory $entry]} {
-            lappend found {*}[run_logs $entry]
-        } elseif {[file tail $entry] eq "run.log"} {
+            lappend found {*}[ngspice_logs $entry]
+        } elseif {[file extension $entry] eq ".log" && [file tail $entry] ne "command.log"} {
             lappend found $entry
         }
     }
-    return [lsort $found]
+    return $found
+}
+
+# run folders: those holding a run.log of a deck bench or a command.log of a command bench
+proc run_folders {folder} {
+    set found {}
+    foreach entry [lsort [glob -nocomplain -type d -directory $folder *]] {
+        if {[file exists [file join $entry run.log]] || [file exists [file join $entry command.log]]} {
+            lappend found $entry
+        } else {
+            lappend found {*}[run_folders $entry]
+        }
+    }
+    return $found
 }
 
 if {$argc != 1} {
@@ -36,29 +50,35 @@ foreach bench_folder [lsort [glob -nocomplain -type d -directory $spec *]] {
     set longest 0.0
     set longest_run ""
     set runs 0
-    foreach log [run_logs $bench_folder] {
-        set channel [open $log]
-        set text [read $channel]
-        close $channel
-        set seen 0
+    foreach run_folder [run_folders $bench_folder] {
         set seconds_of_run 0.0
-        foreach {- seconds} [regexp -all -inline {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text] {
-            if {![string is double -strict $seconds]} {
-                puts "$bench: unreadable time figure '$seconds' in $log"
-                set failed 1
+        foreach log [ngspice_logs $run_folder] {
+            set channel [open $log]
+            set text [read $channel]
+            close $channel
+            # a log that ngspice did not write (a flow's, a testbench's) holds no analysis time
+            if {![regexp {Circuit: |ngspice-[0-9]} $text]} {
                 continue
             }
-            set seconds_of_run [expr {$seconds_of_run + $seconds}]
-            set seen 1
-        }
-        if {!$seen} {
-            puts "$bench: no time figure in $log"
-            set failed 1
+            set seen 0
+            foreach {- seconds} [regexp -all -inline {Total analysis time \(seconds\) = (\S+)} $text] {
+                if {![string is double -strict $seconds]} {
+                    puts "$bench: unreadable time figure '$seconds' in $log"
+                    set failed 1
+                    continue
+                }
+                set seconds_of_run [expr {$seconds_of_run + $seconds}]
+                set seen 1
+            }
+            if {!$seen} {
+                puts "$bench: no time figure in $log"
+                set failed 1
+            }
         }
         set analysis [expr {$analysis + $seconds_of_run}]
         if {$seconds_of_run > $longest} {
             set longest $seconds_of_run
-            set longest_run [file tail [file dirname $log]]
+            set longest_run [file tail $run_folder]
         }
         incr runs
     }

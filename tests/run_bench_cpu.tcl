@@ -5,11 +5,13 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases bench_cpu]
 set script [file join $root scripts bench_cpu.tcl]
 
-# case, expected failure, expected lines (bench, runs, cpu min, longest min)
+# case, expected failure, expected lines (bench, runs, cpu min, longest min); a command bench's
+# own deck logs and its table runs count, a flow's logs do not
 set table {
-    known         0 {{wake 2 3.0 2.0} {step 1 10.0 10.0} {total {} 13.0 10.0}}
-    known_swapped 0 {{wake 2 3.0 2.0} {step 1 10.0 10.0} {total {} 13.0 10.0}}
-    no_time       1 {}
+    known           0 {{wake 2 3.0 2.0} {step 2 16.0 10.0} {flow 1 0.0 0.0} {total {} 19.0 10.0}}
+    known_swapped   0 {{wake 2 3.0 2.0} {step 2 16.0 10.0} {flow 1 0.0 0.0} {total {} 19.0 10.0}}
+    no_time         1 {}
+    no_time_command 1 {}
     garbled       1 {}
     empty         1 {}
     missing       1 {}
@@ -30,7 +32,7 @@ foreach {name expect_failure rows} $table {
             lappend problems "no line '$bench $runs $minutes $longest'"
         }
     }
-    if {[llength $rows] && ![regexp -line {^budget: total 13\.0 of 220 cpu min \(within\)} $output]} {
+    if {[llength $rows] && ![regexp -line {^budget: total 19\.0 of 220 cpu min \(within\)} $output]} {
         lappend problems "no budget line"
     }
     if {[llength $problems]} {
