@@ -1,78 +1,60 @@
 .subckt strongarm inp inn clk outp outn vin vss
 
-* evaluation tail
-xtail tail clk vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 $ weak, keeps the pair near moderate inversion for gain
-xboost tail boost tailmid vss sg13_lv_nmos w=3u l=0.13u $ strong second tail for regeneration
-xboostclk tailmid clk vss vss sg13_lv_nmos w=3u l=0.13u $ holds the second tail off in reset
+* clock phases
+xclkbp clkb clk vin vin sg13_lv_pmos w=0.5u l=0.13u $ minimum, drives only the tail reset and the delay stage
+xclkbn clkb clk vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum
+xclkdp clkd clkb vin vin sg13_lv_pmos w=0.3u l=0.4u $ long on purpose, holds the latch tail off while the preamplifier gains
+xclkdn clkd clkb vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum
 
-* the second tail turns on once either drain falls, after the pair has integrated
-xbstp1 boost fp vin vin sg13_lv_pmos w=2u l=0.13u $ early trip point on the falling drain
-xbstp2 boost fn vin vin sg13_lv_pmos w=2u l=0.13u $ same
-xbstn1 boost fp bst1 vss sg13_lv_nmos w=0.3u l=0.13u $ two swapped stacks load fp and fn alike
-xbstn2 bst1 fn vss vss sg13_lv_nmos w=0.3u l=0.13u $ same
-xbstn3 boost fn bst2 vss sg13_lv_nmos w=0.3u l=0.13u $ same
-xbstn4 bst2 fp vss vss sg13_lv_nmos w=0.3u l=0.13u $ same
+* preamplifier
+* The pair discharges its drains into the tail capacitor until its own gate-source voltage falls to
+* about a threshold, so each decision takes the capacitor's charge and not the pair's channel charge.
+* Each side is two separate devices because the kit draws length mismatch once per device.
+xinp0 ap inp src vss sg13_lv_nmos w=12u l=0.4u ng=4 $ 9.6 um2 a side, about 1.8 mV of the offset sigma; wide for gm/id
+xinp1 ap inp src vss sg13_lv_nmos w=12u l=0.4u ng=4 $ same
+xinn0 an inn src vss sg13_lv_nmos w=12u l=0.4u ng=4 $ same
+xinn1 an inn src vss sg13_lv_nmos w=12u l=0.4u ng=4 $ same
+xtail src clk ct vss sg13_lv_nmos w=2u l=0.13u $ low resistance, so the drains start to fall at the edge
+xct ct vss cap_cmim w=5u l=5u $ 38 fF, about 21 fC a decision at tt and 0.3 to 0.5 V of drain fall
+xctrst ct clkb vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum, empties the capacitor within the low phase
+xpreap ap clk vin vin sg13_lv_pmos w=0.3u l=0.13u $ minimum, light on the drains
+xprean an clk vin vin sg13_lv_pmos w=0.3u l=0.13u $ same
 
-* input pair
-* Each side is four separate devices because the kit draws length mismatch once per device,
-* as it will for each drawn finger.
-xinp0 fp inp tail vss sg13_lv_nmos w=4u l=0.4u ng=2 $ 6.4 um2 a side, about 2.2 mV of the offset sigma
-xinp1 fp inp tail vss sg13_lv_nmos w=4u l=0.4u ng=2 $ same
-xinp2 fp inp tail vss sg13_lv_nmos w=4u l=0.4u ng=2 $ same
-xinp3 fp inp tail vss sg13_lv_nmos w=4u l=0.4u ng=2 $ same
-xinn0 fn inn tail vss sg13_lv_nmos w=4u l=0.4u ng=2 $ same
-xinn1 fn inn tail vss sg13_lv_nmos w=4u l=0.4u ng=2 $ same
-xinn2 fn inn tail vss sg13_lv_nmos w=4u l=0.4u ng=2 $ same
-xinn3 fn inn tail vss sg13_lv_nmos w=4u l=0.4u ng=2 $ same
-
-* regenerative latch
-xlatnp0 lp ln fp vss sg13_lv_nmos w=1.5u l=0.4u $ 1.2 um2 a side, an offset term as large as the pair
-xlatnp1 lp ln fp vss sg13_lv_nmos w=1.5u l=0.4u $ same
-xlatnn0 ln lp fn vss sg13_lv_nmos w=1.5u l=0.4u $ same
-xlatnn1 ln lp fn vss sg13_lv_nmos w=1.5u l=0.4u $ same
-xlatpp lp ln vin vin sg13_lv_pmos w=3u l=0.15u $ short for regeneration at the slow corners, above minimum for matching
-xlatpn ln lp vin vin sg13_lv_pmos w=3u l=0.15u $ same
-
-* precharge while clk is low
-xprelp lp clk vin vin sg13_lv_pmos w=0.5u l=0.13u $ small, recharges within the 2 ns low phase
-xpreln ln clk vin vin sg13_lv_pmos w=0.5u l=0.13u $ same
-xprefp fp clk vin vin sg13_lv_pmos w=0.5u l=0.13u $ same
-xprefn fn clk vin vin sg13_lv_pmos w=0.5u l=0.13u $ same
-
-* equalizers
-* Both pairs are shorted in reset so the two sides recover alike and the reset kickback does not
-* depend on the last decision.
-xeqlat lp clk ln vin sg13_lv_pmos w=0.5u l=0.13u $ small, only equalizes
-xeqdrn fp clk fn vin sg13_lv_pmos w=0.5u l=0.13u $ same
+* latch
+xtail2 tl clkd vss vss sg13_lv_nmos w=0.6u l=0.13u $ small, the latch draws little beyond its own node charge
+xlp fp an tl vss sg13_lv_nmos w=2u l=0.3u $ 0.6 um2, its offset is divided by the preamplifier gain of about 4
+xln fn ap tl vss sg13_lv_nmos w=2u l=0.3u $ same
+xlatnp lp ln fp vss sg13_lv_nmos w=0.8u l=0.3u $ 0.3 um has a lower threshold than the minimum length at ss
+xlatnn ln lp fn vss sg13_lv_nmos w=0.8u l=0.3u $ same
+xlatpp lp ln vin vin sg13_lv_pmos w=0.4u l=0.13u $ small, only restores the high side
+xlatpn ln lp vin vin sg13_lv_pmos w=0.4u l=0.13u $ same
+xprelp lp clk vin vin sg13_lv_pmos w=0.3u l=0.13u $ minimum
+xpreln ln clk vin vin sg13_lv_pmos w=0.3u l=0.13u $ same
+xprefp fp clk vin vin sg13_lv_pmos w=0.3u l=0.13u $ precharged drains let the latch pair integrate before regeneration
+xprefn fn clk vin vin sg13_lv_pmos w=0.3u l=0.13u $ same
 
 * isolation inverters
-* The sr latch hangs on these and not on lp and ln, because its input load depends on the held
+* The output stage hangs on these and not on lp and ln, because its input load depends on the held
 * state and gave the latch nodes a state-dependent imbalance (hysteresis up to 17 mV).
-xisopp sp lp vin vin sg13_lv_pmos w=1u l=0.13u $ light load on the latch node, switches near mid-rail
-xisopn sp lp vss vss sg13_lv_nmos w=0.5u l=0.13u $ same
-xisonp sn ln vin vin sg13_lv_pmos w=1u l=0.13u $ same
-xisonn sn ln vss vss sg13_lv_nmos w=0.5u l=0.13u $ same
+xisopp sp lp vin vin sg13_lv_pmos w=0.6u l=0.13u $ light load on the latch node
+xisopn sp lp vss vss sg13_lv_nmos w=0.3u l=0.13u $ weak, keeps the threshold below the common level where both latch nodes stall
+xisonp sn ln vin vin sg13_lv_pmos w=0.6u l=0.13u $ same
+xisonn sn ln vss vss sg13_lv_nmos w=0.3u l=0.13u $ same
 
-* nor sr latch
-xqbp1 qbmid sp vin vin sg13_lv_pmos w=1u l=0.13u $ stacked pull-up, twice the nmos
-xqbp2 qb q qbmid vin sg13_lv_pmos w=1u l=0.13u $ same
-xqbn1 qb sp vss vss sg13_lv_nmos w=0.5u l=0.13u $ minimum drive, light load
-xqbn2 qb q vss vss sg13_lv_nmos w=0.5u l=0.13u $ same
-xqp1 qmid sn vin vin sg13_lv_pmos w=1u l=0.13u $ stacked pull-up, twice the nmos
-xqp2 q qb qmid vin sg13_lv_pmos w=1u l=0.13u $ same
-xqn1 q sn vss vss sg13_lv_nmos w=0.5u l=0.13u $ minimum drive, light load
-xqn2 q qb vss vss sg13_lv_nmos w=0.5u l=0.13u $ same
-
-* output gates
-* Each output is a NOR of the latch and of the opposite isolated input, so the output that must
-* fall follows sp or sn directly and does not wait for the latch to flip.
-xoutpp1 outpmid sn vin vin sg13_lv_pmos w=2u l=0.13u $ series pair, drives about 15 fF of flop and wire
-xoutpp2 outp qb outpmid vin sg13_lv_pmos w=2u l=0.13u $ same, latest input next to the output
-xoutpn1 outp qb vss vss sg13_lv_nmos w=0.5u l=0.13u $ same
-xoutpn2 outp sn vss vss sg13_lv_nmos w=0.5u l=0.13u $ same
-xoutnp1 outnmid sp vin vin sg13_lv_pmos w=2u l=0.13u $ same
-xoutnp2 outn q outnmid vin sg13_lv_pmos w=2u l=0.13u $ same
-xoutnn1 outn q vss vss sg13_lv_nmos w=0.5u l=0.13u $ same
-xoutnn2 outn sp vss vss sg13_lv_nmos w=0.5u l=0.13u $ same
+* output stage
+* Each output is pulled up by its own side and down by the other, and a weak cross-coupled pair holds
+* both through the reset phase until the next decision. A falling output follows sp or sn directly.
+xspbp spb sp vin vin sg13_lv_pmos w=0.4u l=0.13u $ minimum, drives one pull-up
+xspbn spb sp vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum
+xsnbp snb sn vin vin sg13_lv_pmos w=0.4u l=0.13u $ same
+xsnbn snb sn vss vss sg13_lv_nmos w=0.3u l=0.13u $ same
+xoutpu outp spb vin vin sg13_lv_pmos w=1u l=0.13u $ drives about 15 fF of wire and capture
+xoutpd outp sn vss vss sg13_lv_nmos w=0.6u l=0.13u $ overpowers the keeper
+xoutnu outn snb vin vin sg13_lv_pmos w=1u l=0.13u $ same as outp
+xoutnd outn sp vss vss sg13_lv_nmos w=0.6u l=0.13u $ same as outp
+xkeeppp outp outn vin vin sg13_lv_pmos w=0.3u l=0.3u $ weak keeper
+xkeeppn outp outn vss vss sg13_lv_nmos w=0.3u l=0.3u $ weak keeper
+xkeepnp outn outp vin vin sg13_lv_pmos w=0.3u l=0.3u $ weak keeper
+xkeepnn outn outp vss vss sg13_lv_nmos w=0.3u l=0.3u $ weak keeper
 
 .ends strongarm
