@@ -3,7 +3,7 @@
 * clock phases
 xclkbp clkb clk vin vin sg13_lv_pmos w=0.5u l=0.13u $ minimum, drives only the tail reset and the delay stage
 xclkbn clkb clk vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum
-xclkdp clkd clkb vin vin sg13_lv_pmos w=0.3u l=0.4u $ long on purpose, holds the latch tail off while the preamplifier gains
+xclkdp clkd clkb vin vin sg13_lv_pmos w=0.15u l=0.36u $ weak on purpose, holds the latch tail off while the preamplifier gains
 xclkdn clkd clkb vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum
 
 * preamplifier
@@ -15,7 +15,7 @@ xinp1 ap inp src vss sg13_lv_nmos w=12u l=0.4u ng=4 $ same
 xinn0 an inn src vss sg13_lv_nmos w=12u l=0.4u ng=4 $ same
 xinn1 an inn src vss sg13_lv_nmos w=12u l=0.4u ng=4 $ same
 xtail src clk ct vss sg13_lv_nmos w=2u l=0.13u $ low resistance, so the drains start to fall at the edge
-xct ct vss cap_cmim w=5u l=5u $ 38 fF, about 21 fC a decision at tt and 0.3 to 0.5 V of drain fall
+xct ct vss cap_cmim w=5.5u l=5.5u $ 46 fF, about 25 fC a decision at tt and 0.3 to 0.5 V of drain fall
 xctrst ct clkb vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum, empties the capacitor within the low phase
 xpreap ap clk vin vin sg13_lv_pmos w=0.3u l=0.13u $ minimum, light on the drains
 xprean an clk vin vin sg13_lv_pmos w=0.3u l=0.13u $ same

@@ -76,7 +76,7 @@ xcap out vss cap_cmim w=11.5u l=11.5u $ 0.2 pF holds the tap against kickback
 * lowers the tap impedance at kickback frequencies. It is set for the 0.4 um input pair, and a 5%
 * change moves every threshold by about 1.5 mV.
 .subckt window_filter in out rail vss
-xres in mid vss rppd w=1u l=20.88u $ 5436 ohm
+xres in mid vss rppd w=1u l=20u $ 5207 ohm
 xgaten mid rail out vss sg13_lv_nmos w=1u l=0.13u $ always on, matches a selected tap gate
 xgatep mid vss out in sg13_lv_pmos w=2u l=0.13u $ always on, matches a selected tap gate
 xdummyn mid vss out vss sg13_lv_nmos w=3u l=0.13u $ off, the junctions of three idle tap gates
