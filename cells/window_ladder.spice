@@ -72,11 +72,12 @@ xgate0p t0 sel0_n out top sg13_lv_pmos w=2u l=0.13u $ same as gate 3
 xcap out vss cap_cmim w=11.5u l=11.5u $ 0.2 pF holds the tap against kickback
 .ends window_tap
 
-* The filter resistor is 2% below the 5551 ohm of a tap path, because the string capacitance
-* lowers the tap impedance at kickback frequencies. It is set for the 0.4 um input pair, and a 5%
-* change moves every threshold by about 1.5 mV.
+* The filter resistor equals the 5551 ohm of a tap path. Behind the capacitor-tail preamplifier the
+* kickback hardly moves the thresholds (an 18% change moves them by about 1 mV at VREF 0.9 V and
+* 0.6 mV at 0.7 V). A lower value centres the window on the string's ratios but takes the LOW
+* threshold at VREF 0.7 V and ff_hot towards its 19.5 mV floor.
 .subckt window_filter in out rail vss
-xres in mid vss rppd w=1u l=20u $ 5207 ohm
+xres in mid vss rppd w=1u l=21.32u $ 5551 ohm
 xgaten mid rail out vss sg13_lv_nmos w=1u l=0.13u $ always on, matches a selected tap gate
 xgatep mid vss out in sg13_lv_pmos w=2u l=0.13u $ always on, matches a selected tap gate
 xdummyn mid vss out vss sg13_lv_nmos w=3u l=0.13u $ off, the junctions of three idle tap gates

@@ -169,9 +169,11 @@ Blocks
        fed by its code bit and ENA. L is above the minimum to hold the off
        leakage at ff_hot.
    * - strongarm
-     - StrongARM latch with an NMOS input pair of 16 um by 0.4 um a side, a
-       second tail that turns on once a drain falls, equalizers in reset, an
-       SR latch and NOR output gates.
+     - capacitor-tail preamplifier (NMOS input pair of 24 um by 0.4 um a
+       side, 46 fF of cap_cmim as its tail), a small StrongARM latch whose
+       tail turns on about 0.1 ns after the clock edge, isolation inverters
+       and an output stage held by a weak cross-coupled keeper until the
+       next decision.
    * - window_ladder
      - two matched rppd strings of about 200 kOhm on VREF and VOUT with four
        taps each, chosen by RANGE, and matched rppd and cap_cmim filters of
