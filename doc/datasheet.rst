@@ -171,13 +171,13 @@ Blocks
    * - strongarm
      - capacitor-tail preamplifier (NMOS input pair of 24 um by 0.4 um a
        side, 46 fF of cap_cmim as its tail), a small StrongARM latch whose
-       tail turns on about 0.1 ns after the clock edge, isolation inverters
-       and an output stage held by a weak cross-coupled keeper until the
-       next decision.
+       tail turns on about 0.13 ns after the clock edge at tt, isolation
+       inverters and an output stage held by a weak cross-coupled keeper
+       until the next decision.
    * - window_ladder
      - two matched rppd strings of about 200 kOhm on VREF and VOUT with four
        taps each, chosen by RANGE, and matched rppd and cap_cmim filters of
-       about 4.4 kOhm and 0.2 pF on every comparator input, so that kickback
+       about 5.5 kOhm and 0.2 pF on every comparator input, so that kickback
        is common mode.
    * - powerdown
      - NAND2 clock gates held by EN, the main comparator's clock gate on

@@ -488,3 +488,134 @@ commit 24388b9 completed at every corner, but the bench then failed on the
 table run, so no step figure was taken. The table run now wires the pin, and
 the table and model runs were repeated by hand on that run's headers and
 cells at every corner.
+
+Comparator charge per decision
+------------------------------
+
+The StrongARM above spent about 190 fC a decision, mostly in the channel of
+its input pair, because the tail node fell to ground in every decision and
+the pair's channel filled and emptied from VIN. The comparator is now a
+capacitor-tail preamplifier ahead of a small StrongARM latch. The input pair
+discharges its precharged drains into a 46 fF cap_cmim tail until its own
+gate-source voltage falls to about a threshold, so it ends every decision
+nearly off, and the charge taken from VIN is that of the tail capacitor,
+whatever the pair's area. The latch tail turns on through a weak delay stage
+about 0.13 ns after the clock edge at tt, when the preamplifier has a gain
+of about 4, and the latch offset is divided by that gain.
+
+The charge a decision at tt, with the inputs 20 mV apart at 0.9 V as in the
+bench's supply window, was worked out by hand and then measured by a hand
+run of the comparator deck whose cell had each group on its own supply
+source:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - By hand
+     - Measured
+   * - preamplifier: 46 fF tail capacitor charged to about 0.54 V (VCM less
+       a threshold), returned through the drain precharge
+     - 25 fC
+     - 25.7 fC
+   * - latch: one latch node of about 7 fF from 0 to 1.2 V, a dip of about
+       0.3 V on the other, both precharged drains of about 2 fF from 0
+     - 16 fC
+     - 18.8 fC
+   * - two clock phase inverters (about 3.5 fF switched)
+     - 4 fC
+     - 5.6 fC
+   * - isolation inverter and pull-up driver of the deciding side (about
+       5 fF switched)
+     - 6 fC
+     - 6.9 fC
+   * - total
+     - 51 fC
+     - 57.0 fC (14.2 uA)
+
+The rest is short-circuit current while the latch nodes pass mid-rail. The
+tail capacitor and the latch nodes dominate. The clock's own charge is not
+in these figures: the clock input capacitance is 6.9 fF (charge drawn from
+the clock source over a rising edge at tt, divided by VIN).
+
+``signoff sim`` of the comparator bench gives 14.09, 11.70, 12.53 and
+16.54 uA at tt, ss_cold, ss_hot and ff_hot, decisions at 1 mV of 0.565,
+0.916, 0.949 and 0.416 ns, and an offset sigma of 2.84 mV with a mean plus
+three sigma of 7.65 mV over the 30 fixed-seed samples at tt. No part is
+self-biased: every node is precharged or reset by the clock, so there is no
+start-up to show.
+
+Comparator attempts
+-------------------
+
+At 1.08 V and -20 C the latch's cross-coupled inverters meet at about
+0.5 V, where the lv nmos and the lv pmos are both below threshold, and a
+difference of a few millivolts takes 0.3 to 0.5 ns to resolve there. A
+0.3 um lv nmos carries about five times the current of a 0.13 um one at
+that gate voltage (reverse short-channel effect), so the latch nmos are
+0.3 um long. Each attempt below was a hand run of the comparator deck on
+the kit's corner models (offsets from up to 30 fixed-seed samples at tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+   * - preamplifier with a 31 fF tail, a 1 um by 0.3 um latch pair, the
+       latch tail on two plain inverters
+     - 13.3 uA at tt, 0.99 ns at ss_cold, offset sigma 5.9 mV (12 samples):
+       the latch fired at a preamplifier gain of 2.9
+   * - tail capacitor of 43 fF and more with the same latch
+     - the drains fell to 0.6 V and starved the latch pair, 1.2 to 1.8 ns
+       at ss_cold
+   * - latch on the pair's drains with the capacitor as its only tail
+     - the capacitor filled before the latch nodes parted (0.78 and 0.80 V
+       after 2 ns at tt); with a grounded second tail the pair's channel
+       charge came back (24 uA)
+   * - second capacitor-tail stage between preamplifier and latch
+     - both stages' drains fell to their sources, 0.94 ns at tt
+   * - cascode on the preamplifier drains
+     - the latch pair starved, 1.3 to 1.6 ns at ss_cold
+   * - output pull-ups driven from the latch nodes, one gate fewer
+     - 0.89 ns at ss_cold but 1.9 mV of hysteresis: a pull-up pmos turns
+       on while both latch nodes stall near 0.5 V and loads the side whose
+       output is low
+   * - NOR SR latch and NOR outputs of the old cell behind the new latch
+     - 0.96 to 0.98 ns at ss_cold, with the outputs' 15 fF on a pmos stack
+   * - weak latch tail on the clock and no delay stage
+     - 12.5 uA and a sigma estimate of 2.8 mV, but 1.04 ns at ss_cold; a
+       second tail on a delay stage or on a drain detector gave 0.80 to
+       0.94 ns at 3 uA more (a reset crowbar in the detector, and the
+       latch pair's channel charge under the stronger tail)
+   * - continuous-time preamplifier, worked by hand
+     - 4 uA a side gives about 120 uS; with 15 fF of load a gain of 5 leaves
+       a 0.6 ns time constant, and the preamplifier would draw its current
+       in power-down, where the inputs stay near VREF, with no enable pin on
+       the cell
+   * - delay stage pmos of 0.3 um by 0.4 um
+     - met every comparator row (3.26 mV, 14.1 uA), but its gate on the
+       inverted clock cost 0.6 uA; a 0.15 um by 0.36 um pmos gives a later
+       tail for less charge
+
+The offset of 30 samples came out 13 to 17% above the sum of the devices'
+threshold terms found by putting 10 mV in series with one gate, so the cell
+was sized until that sum was near 2.9 mV.
+
+Window margin at VREF 0.7 V
+---------------------------
+
+With the first cut of the new comparator (a 38 fF tail and a delay stage
+pmos of 0.3 um by 0.4 um), the window bench under mismatch missed
+``window.margin_hi_07_mv`` at 3.81 mV against 5 mV (30 samples at tt). At
+VREF 0.7 V the tail capacitor charges only to about 0.3 V, the
+preamplifier's gain at the latch's start falls, and the latch nmos offset
+rose from 1.35 to 2.14 mV of the sigma. The tail capacitor was raised to
+46 fF and the latch tail delayed a little more through a narrower delay
+pmos, which kept the supply at 14.1 uA and brought the estimate at 0.7 V
+from 3.46 to 2.86 mV.
+
+The window filter resistor then had little to do: from 5000 to 6000 Ohm
+the thresholds move by about 1 mV at VREF 0.9 V and 0.6 mV at 0.7 V, where
+the old pair moved them by 1.5 mV for 5%. It now equals the tap path
+(5551 Ohm), which keeps the LOW threshold at VREF 0.7 V at least 0.7 mV
+above its 19.5 mV floor at every corner.
