@@ -1,12 +1,14 @@
 weirlane reset release on the switched supply, and the power-down block's clock current
 .option num_threads=1 method=gear
 
-* supply, clock and enable
+* supply, clocks and enable
 * EN rises 1.2 ns ahead of a CLK_FAST edge, so that the first gated edge meets the switched
 * supply on its way up, and falls after the current's window.
 vin vin 0 {vdd}
 vfast_source clk_fast_ideal 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
 rfast_source clk_fast_ideal clk_fast 50
+vfine_source clk_fine_ideal 0 pulse(0 {vdd} 1n 50p 50p 3.95n 8n)
+rfine_source clk_fine_ideal clk_fine 50
 ven_source en_ideal 0 pwl(0 0 3.775n 0 3.875n {vdd} 74n {vdd} 74.1n 0)
 ren_source en_ideal en 50
 
@@ -20,11 +22,14 @@ vmain_source main_ideal 0 pwl(0 0 1.250n 0 1.300n {vdd} 5.550n {vdd} 5.600n 0 9.
 + {vdd} 62.150n {vdd} 62.200n 0 66.450n 0 66.500n {vdd} 70.750n {vdd} 70.800n 0)
 rmain_source main_ideal main_en 50
 
-xpd en clk_fast main_en awake vout vin 0 clk clk_main ena rst_n ladder_en vctrl powerdown
+xpd en clk_fast main_en awake vout vin 0 clk clk_main ena rst_n ladder_en vctrl clk_fine clk_fine_g
++ powerdown
 
-* loads: the window comparators' clocks, the main comparator's clock, the array's nand2 inputs and
-* a parked output; the controller's clock root is among its lifted cells
+* loads: the window comparators' clocks, the main comparator's clock, the controller's clk_fine
+* input, the array's nand2 inputs and a parked output; the controller's clock root is among its
+* lifted cells
 cwindow_clocks clk 0 20f
+cfine_input clk_fine_g 0 3f
 cmain_clock clk_main 0 10f
 carray_enable ena 0 0.4p
 vout_parked vout 0 0

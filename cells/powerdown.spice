@@ -1,4 +1,5 @@
 .subckt powerdown en clk_fast main_en awake vout vin vss clk clk_main ena rst_n ladder_en vctrl
++ clk_fine clk_fine_g
 
 * en inverted
 xpenb en_b en vin vin sg13_lv_pmos w=2u l=0.13u ng=1 ; drives two inverters, the discharge gate and the release clear
@@ -41,6 +42,17 @@ xnclken clk_stack en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; same as the top de
 xpclk clk clk_b vin vin sg13_lv_pmos w=6u l=0.13u ng=2 ; 45 fF and its own drains within about 110 ps at ss_cold
 xnclk clk clk_b vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ; half the pmos
 cwire_clk clk vss 20f ; estimated route to the controller, the window comparators and the main clock gate
+
+* fine clock gate
+* The controller takes clk_fine_g only through latches and gates that close on its clock, so its
+* edges follow those of clk within the flow's input delay, at a fifth of the load.
+xpfinefast fine_b clk_fine vin vin sg13_lv_pmos w=0.4u l=0.13u ng=1 ; sized for the 1.2 um inverter below
+xpfineen fine_b en vin vin sg13_lv_pmos w=0.4u l=0.13u ng=1 ; holds fine_b high while en is low
+xnfinefast fine_b clk_fine fine_stack vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; clock on top because en is static
+xnfineen fine_stack en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; same as the top device of the stack
+xpfine clk_fine_g fine_b vin vin sg13_lv_pmos w=1.2u l=0.13u ng=1 ; 13 fF of route and controller input
+xnfine clk_fine_g fine_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; half the pmos
+cwire_fine clk_fine_g vss 10f ; estimated route to the controller
 
 * main comparator clock gate
 * main_en comes from a rising-edge flop and changes in the high phase, so it passes a latch that

@@ -10,7 +10,8 @@ vsense_drivers vss_array vss 0
 vsense_string vout vout_window 0
 
 * power-down and clock gating
-xpd en clk_fast main_en awake vout vin_clocks vss clk clk_main ena rst_n ladder_en vctrl powerdown
+xpd en clk_fast main_en awake vout vin_clocks vss clk clk_main ena rst_n ladder_en vctrl clk_fine
++ clk_fine_g powerdown
 cclock_root clk vss 5f $ the controller's clock root buffer and its route, which the bridge does not load
 
 * controller cells on the switched supply
@@ -30,9 +31,13 @@ cupb_wire up_b vss 15f
 * controller
 * The input bridges switch at 40 and 60% of VIN. With one threshold at mid-supply a latch output
 * resolving slowly chattered across it, and the burst of events stopped the transient.
-* The delays stand for the input buffers and the controller's clock tree.
+* The delays stand for the input buffers and the controller's clock tree. CLK_FINE's bridge is
+* slower by the delay that the flow's hold repair puts on it, so that the latches and gates that
+* take it close on the clock first, as in the routed controller.
 aclock_in [clk rst_n up high low] [clk_d rst_n_d up_d high_d low_d] bridge_in
-acontrol [clk_d rst_n_d up_d high_d low_d]
+afine_in [clk_fine_g] [clk_fine_d] bridge_fine
+cfine_input clk_fine_g vss 3f $ the controller's clk_fine input, which the bridge does not load
+acontrol [clk_d clk_fine_d rst_n_d up_d high_d low_d]
 + [c0_d c1_d c2_d c3_d c4_d c5_d c6_d c7_d c8_d c9_d c10_d c11_d c12_d c13_d c14_d c15_d c16_d c17_d c18_d c19_d c20_d c21_d c22_d c23_d c24_d c25_d c26_d c27_d c28_d c29_d c30_d c31_d c32_d c33_d c34_d c35_d c36_d c37_d c38_d c39_d c40_d c41_d c42_d c43_d c44_d c45_d c46_d c47_d c48_d c49_d c50_d c51_d c52_d c53_d c54_d c55_d c56_d c57_d c58_d c59_d c60_d c61_d c62_d c63_d
 + f0_d f1_d f2_d f3_d f4_d f5_d f6_d f7_d f8_d f9_d f10_d f11_d f12_d f13_d f14_d f15_d f16_d f17_d f18_d f19_d f20_d f21_d f22_d f23_d f24_d f25_d f26_d f27_d f28_d f29_d f30_d f31_d
 + ready_d burst_d main_en_d awake_d] controller
@@ -44,6 +49,7 @@ acode_out [c0_d c1_d c2_d c3_d c4_d c5_d c6_d c7_d c8_d c9_d c10_d c11_d c12_d c
 + ready burst main_en awake] bridge_out
 cawake_wire awake vss 5f
 .model bridge_in adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=60p fall_delay=60p
+.model bridge_fine adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=300p fall_delay=300p
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=80p t_fall=80p
 .model controller d_cosim simulation="$ROOT/build/weirlane_ctrl.so" delay=150p
 

@@ -8,6 +8,7 @@ module activity_tb #(
 );
 
   logic clk = 1'b0;
+  logic clk_fine = 1'b0;
   logic rst_n = 1'b0;
   logic up = 1'b0;
   logic high = 1'b0;
@@ -17,23 +18,33 @@ module activity_tb #(
   logic ready, burst, main_en, awake;
 
   weirlane_ctrl dut (
-    .clk, .rst_n, .up, .high, .low,
+    .clk, .clk_fine, .rst_n, .up, .high, .low,
     .coarse, .fine_array, .ready, .burst, .main_en, .awake);
 
   always #2 clk = !clk;
 
-  // one recorded cycle: the inputs that its rising edge takes, then the outputs expected at its
-  // falling edge
-  logic        record_up, record_high, record_low;
+  // one recorded cycle: the CLK_FINE level that its rising edge takes, then the comparator outputs
+  // and the controller's outputs at its falling edge
+  logic        record_fine, record_up, record_high, record_low;
   logic [63:0] record_coarse;
   logic [31:0] record_fine_array;
   logic        record_ready, record_burst, record_main_en, record_awake;
+  logic [99:0] expected;
+  logic [2:0]  decided;
+
+  function automatic int read_cycle(input int handle);
+    return $fscanf(handle, "%b %b %b %b %h %h %b %b %b %b\n", record_fine, record_up, record_high,
+                   record_low, record_coarse, record_fine_array, record_ready, record_burst,
+                   record_main_en, record_awake);
+  endfunction
 
   int record, fields, cycle, ready_cycle, dumped, mismatches, up_changes;
   logic last_up;
 
   // The record starts at the first falling edge after EN, so the reset is released in a low
-  // phase with one rising edge to go, as in the model.
+  // phase with one rising edge to go, as in the model. After each rising edge CLK_FINE changes at
+  // 0.3 ns, as the flow's hold repair delays it behind the clock tree, and the comparator outputs
+  // at 0.6 ns, where their latches take a decision.
   initial begin
     record = $fopen(RECORD, "r");
     if (record == 0) $fatal(1, "cannot read %s", RECORD);
@@ -46,19 +57,19 @@ module activity_tb #(
     repeat (3) @(posedge clk);
     #1 rst_n = 1'b1;
 
-    forever begin
-      fields = $fscanf(record, "%b %b %b %h %h %b %b %b %b\n", record_up, record_high, record_low,
-                       record_coarse, record_fine_array, record_ready, record_burst, record_main_en,
-                       record_awake);
-      if (fields != 9) break;
-
-      // the inputs that the next rising edge takes, as the comparator latches hold them
-      #0.5 {up, high, low} = {record_up, record_high, record_low};
+    fields = read_cycle(record);
+    clk_fine = record_fine;
+    while (fields == 10) begin
       @(posedge clk);
+      expected = {record_coarse, record_fine_array, record_ready, record_burst, record_main_en,
+                  record_awake};
+      decided = {record_up, record_high, record_low};
+      fields = read_cycle(record);
+      #0.3 if (fields == 10) clk_fine = record_fine;
+      #0.3 {up, high, low} = decided;
 
       @(negedge clk);
-      if ({coarse, fine_array, ready, burst, main_en, awake} !== {record_coarse, record_fine_array,
-          record_ready, record_burst, record_main_en, record_awake}) begin
+      if ({coarse, fine_array, ready, burst, main_en, awake} !== expected) begin
         if (mismatches < 5)
           $display("mismatch at cycle %0d: coarse %h fine %h ready %b burst %b main_en %b awake %b",
                    cycle, coarse, fine_array, ready, burst, main_en, awake);

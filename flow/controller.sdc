@@ -9,7 +9,7 @@ set_timing_derate -late 1.05
 
 # port environment
 set_driving_cell -lib_cell sg13g2_buf_8 -pin X [get_ports clk]
-set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports {rst_n up high low}]
+set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports {clk_fine rst_n up high low}]
 set_load 0.01 [all_outputs]
 
 source /opt/signoff/sdc.tcl
@@ -20,6 +20,20 @@ set outside [at_mean_arrival clk_fast]
 # lands within 1.0 ns at 1 mV overdrive, with 0.1 ns of bridge and wire, and never before 0.15 ns.
 set_input_delay -clock clk_fast -max 1.1 [get_ports {up high low}]
 set_input_delay -clock clk_fast -min 0.15 [get_ports {up high low}]
+
+# CLK_FINE passes a gate of the power-down block that matches the clock's, so it reaches its port
+# within -0.05 to +0.15 ns of the clock's edge there. It changes on that edge and is taken by the
+# latches of the fine and busy gates, which close only after the tree's insertion delay, so the
+# hold repair delays it behind the tree.
+set_input_delay -clock clk_fast -max 0.15 [get_ports clk_fine]
+set_input_delay -clock clk_fast -min -0.05 [get_ports clk_fine]
+
+# The fine gate and the fine group and bit gates hold their clock high while shut, so their enables
+# change while the clock is high and must change only after the rising edge that ends the low
+# phase. OpenSTA pairs the hold check that it infers on such a gate with the rising edge one period
+# before the one that launches the enable, which no path can violate. A hold multiplier of -1 puts
+# the check on the launching edge.
+set_multicycle_path -hold -1 -to [get_pins {fine_gate.gate/B fine_group[*].gate.gate/B}]
 
 # the codes, READY, BURST and AWAKE reach the array's NAND2 drivers and the power-down block through
 # 0.3 ns of bridge and gate

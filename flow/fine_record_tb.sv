@@ -42,10 +42,10 @@ module fine_record_tb #(
   // EN rises while CLK_FAST is low, so the gated clock starts on a whole period
   initial #12000 en = 1'b1;
 
-  // one line a CLK_FAST cycle: the comparator outputs that the rising edge takes, then the
-  // controller's outputs at the falling edge after it
+  // one line a CLK_FAST cycle: the CLK_FINE level that the rising edge takes, then the comparator
+  // outputs and the controller's outputs at the falling edge after it
   int record;
-  logic taken_up, taken_high, taken_low;
+  logic taken_fine;
 
   initial begin
     record = $fopen(RECORD, "w");
@@ -53,9 +53,9 @@ module fine_record_tb #(
     @(posedge en);
     repeat (CYCLES) begin
       @(posedge clk_fast);
-      {taken_up, taken_high, taken_low} = {dut.up, dut.high, dut.low};
+      taken_fine = dut.controller.clk_fine;
       @(negedge clk_fast);
-      $fwrite(record, "%b %b %b %h %h %b %b %b %b\n", taken_up, taken_high, taken_low,
+      $fwrite(record, "%b %b %b %b %h %h %b %b %b %b\n", taken_fine, dut.up, dut.high, dut.low,
               dut.controller.coarse, dut.controller.fine_array, ready, burst, main_en,
               dut.controller.awake);
     end

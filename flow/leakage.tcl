@@ -53,7 +53,7 @@ if {$macro_cells eq ""} {
     set supply "vmeter vdd vctrl_in 0"
 } else {
     set supply ".include [file normalize $macro_cells]
-xpd 0 0 main_en awake 0 vdd 0 clk_gated main_gated ena rst_gated ladder_en vctrl powerdown
+xpd 0 0 main_en awake 0 vdd 0 clk_gated main_gated ena rst_gated ladder_en vctrl 0 fine_gated powerdown
 vmeter vctrl vctrl_in 0"
 }
 puts $deck "Weirlane controller leakage in power-down

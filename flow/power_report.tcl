@@ -72,15 +72,14 @@ proc netlist_outputs {text} {
 # through logic alone, and logic that feeds more than one group counts with the rest.
 proc current_groups {cells outputs} {
     set sinks {
-        marker        {{^marker\$} {D}}          marker {{^fine_gate\.} {B}}
+        fine_clock    {{^fine_gate\.} {B GATE}}
         window_exit   {{^busy_gate\.} {GATE}}
         fine_edge     {{^fine_group\[\d+\]\.fine_bit\[\d+\]\.stored\$} {D}} fine_edge {{^direction\$} {D}}
         fine_edge     {{^fine_group\[\d+\]\.(fine_bit\[\d+\]\.)?gate\.} {B}}
-        rest          {{^(?!marker\$|direction\$|fine_group\[).*\$_D} {D}}
+        rest          {{^(?!direction\$|fine_group\[).*\$_D} {D}}
         rest          {{^(sync|coarse|burst)_gate\.} {GATE}}
     }
     set named {
-        {^marker\$} marker
         {^busy_gate\.} window_exit
         {^(sync|fine|coarse|burst)_gate\.} clock_gates
         {^fine_group\[\d+\]\.} fine_edge
@@ -102,7 +101,7 @@ proc current_groups {cells outputs} {
             if {![regexp $pattern $instance]} continue
             foreach {pin net} [lindex $entry 1] { if {$pin in $pins} { lappend queue $net } }
         }
-        if {$group eq "marker"} { lappend queue main_en }
+        if {$group eq "fine_clock"} { lappend queue main_en }
         if {$group eq "rest"} { lappend queue {*}[lsearch -all -inline -not -exact $outputs main_en] }
         array unset seen
         while {[llength $queue]} {
@@ -141,7 +140,7 @@ proc group_power {path groups} {
     set channel [open $path]
     set lines [split [read $channel] \n]
     close $channel
-    set sums [dict create clock_gates 0.0 fine_edge 0.0 window_exit 0.0 marker 0.0 rest 0.0]
+    set sums [dict create clock_gates 0.0 fine_edge 0.0 window_exit 0.0 fine_clock 0.0 rest 0.0]
     set count 0
     foreach line $lines {
         if {[llength $line] != 5 || ![string is double -strict [lindex $line 3]]} continue
@@ -159,7 +158,7 @@ proc group_power {path groups} {
 proc current_lines {sums total} {
     set lines {}
     set sum 0.0
-    foreach group {clock_gates fine_edge window_exit marker rest} {
+    foreach group {clock_gates fine_edge window_exit fine_clock rest} {
         set watts [dict get $sums $group]
         set sum [expr {$sum + $watts}]
         lappend lines "controller_${group}_ua = [format %.2f [expr {$watts / 1.2}]]"

@@ -106,7 +106,7 @@ module levels_tb;
   wire \[31:0\] fine_array;
   wire ready, burst, main_en, awake;
   integer levels;
-  weirlane_ctrl dut (.clk(low), .rst_n(low), .up(low), .high(low), .low(low),
+  weirlane_ctrl dut (.clk(low), .clk_fine(low), .rst_n(low), .up(low), .high(low), .low(low),
     .coarse(coarse), .fine_array(fine_array), .ready(ready), .burst(burst), .main_en(main_en),
     .awake(awake));
   initial begin

@@ -185,7 +185,7 @@ if {![llength $active]} { fail "no cell toggles in the window" }
 set vdd 1.2
 set stop [expr {($settle_cycles + $window_cycles) * $period}]
 set from [expr {$settle_cycles * $period}]
-set inputs {clk rst_n up high low}
+set inputs {clk clk_fine rst_n up high low}
 set deck "Weirlane controller supply current in fine tuning, cells that toggle
 .lib $models mos_tt
 .include $cells_spice
@@ -194,7 +194,7 @@ set deck "Weirlane controller supply current in fine tuning, cells that toggle
 vsupply vdd 0 $vdd
 vdrive vdrive 0 $vdd
 "
-foreach group {clock_gates fine_edge window_exit marker rest} {
+foreach group {clock_gates fine_edge window_exit fine_clock rest} {
     append deck "vmeter_$group vdd vdd_$group 0\n"
 }
 
@@ -256,7 +256,7 @@ append deck ".tran 10p ${stop}n 0 50p
 .control
 run
 "
-foreach group {clock_gates fine_edge window_exit marker rest} {
+foreach group {clock_gates fine_edge window_exit fine_clock rest} {
     append deck "let current_$group = -1
 meas tran current_$group avg i(vmeter_$group) from=${from}n to=${stop}n
 echo spice_${group}_amps = \$&current_$group
@@ -361,7 +361,7 @@ if {[catch {current_lines [group_power [file join $folder instances.txt] $groups
 # figures in uA from the 1.2 V supply
 # The simulated cells' own leakage is in the window run, and the still cells' in the leakage run.
 set total 0.0
-foreach group {clock_gates fine_edge window_exit marker rest leakage} {
+foreach group {clock_gates fine_edge window_exit fine_clock rest leakage} {
     if {![dict exists $figures $group]} { fail "no current of $group from ngspice" }
     set value [dict get $figures $group]
     if {$value < 0} { fail "$group draws $value uA, which is no supply current" }

@@ -252,10 +252,12 @@ weirlane model tables: vout discharge with en low
 vin vin 0 {vdd}
 ven en 0 0
 vclk clk_fast 0 0
+vfine clk_fine 0 0
 vmain main_en 0 0
 vawake awake 0 0
 vout vout 0 0
-xpd en clk_fast main_en awake vout vin 0 clk clk_main ena rst_n ladder_en vctrl powerdown
+xpd en clk_fast main_en awake vout vin 0 clk clk_main ena rst_n ladder_en vctrl clk_fine clk_fine_g
++ powerdown
 .control
 dc vout 0 @VDD@ @STEP@
 let sink = -i(vout)

@@ -254,12 +254,16 @@ module weirlane_model #(
   end
 
   // power-down block
-  // EN gates the clock and holds the controller in reset, and the array is enabled once the
+  // EN gates both clocks and holds the controller in reset, and the array is enabled once the
   // controller is awake. MAIN_EN gates the main comparator's clock through a latch that is open
-  // while CLK_FAST is low. CLK_FINE is a pin of the macro that nothing inside takes.
-  logic clk, clk_main, main_open, awake, ena;
+  // while CLK_FAST is low. CLK_FINE reaches the controller FINE_LAG_PS after CLK_FAST, as the hold
+  // repair on its input delays it behind the clock tree.
+  localparam int FINE_LAG_PS = 300;
+
+  logic clk, clk_fine_gated, clk_main, main_open, awake, ena;
 
   assign clk = clk_fast & en;
+  assign #(FINE_LAG_PS) clk_fine_gated = clk_fine & en;
 
   always_latch
     if (!clk)
@@ -287,6 +291,7 @@ module weirlane_model #(
 
   weirlane_ctrl controller (
     .clk        (clk),
+    .clk_fine   (clk_fine_gated),
     .rst_n      (rst_n),
     .up         (up),
     .high       (high),

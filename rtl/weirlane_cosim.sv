@@ -1,5 +1,5 @@
 module weirlane_cosim (
-  input  logic [4:0]  inputs,
+  input  logic [5:0]  inputs,
   output logic [24:0] outputs_a,
   output logic [24:0] outputs_b,
   output logic [24:0] outputs_c,
@@ -12,7 +12,8 @@ module weirlane_cosim (
   logic [99:0] listed;
 
   weirlane_ctrl controller (
-    .clk       (inputs[4]),
+    .clk       (inputs[5]),
+    .clk_fine  (inputs[4]),
     .rst_n     (inputs[3]),
     .up        (inputs[2]),
     .high      (inputs[1]),

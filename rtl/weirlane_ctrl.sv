@@ -2,6 +2,7 @@ module weirlane_ctrl #(
   parameter int PROP = 2
 ) (
   input  logic        clk,
+  input  logic        clk_fine,
   input  logic        rst_n,
   input  logic        up,
   input  logic        high,
@@ -47,18 +48,6 @@ module weirlane_ctrl #(
   assign rst_sync_n = release_sync[1];
   assign awake      = release_sync[1];
 
-  // fine-step marker
-  // The marker is high in the cycle before each fine-step edge. Its phase
-  // is set by the reset release, so the first fine step can fall on the
-  // second active edge.
-  logic marker;
-
-  always_ff @(posedge clk or negedge rst_sync_n)
-    if (!rst_sync_n)
-      marker <= 1'b0;
-    else
-      marker <= !marker;
-
   // registers
   state_t            state;
   logic [2:0]        wake_timer;
@@ -95,8 +84,14 @@ module weirlane_ctrl #(
     else
       fine = fine_stored >> 16;
 
+  // fine-step edges
+  // CLK_FINE is high in the cycle before each fine-step edge. No flop
+  // samples it. It reaches only the latches of the fine and busy gates,
+  // which take it in the low phase of CLK_FAST, and MAIN_EN. It changes on
+  // the rising edge, so it must reach those latches after the clock tree
+  // has closed them, which the flow's hold repair provides.
   assign fine_phase = state == GUARD || state == TUNE;
-  assign step_due   = fine_phase && marker;
+  assign step_due   = fine_phase && clk_fine;
   assign window_out = high || low;
 
   // The main comparator decides on the edge before each fine step and holds
@@ -529,20 +524,23 @@ module weirlane_ctrl #(
                    | {32{fine_take[FINE_LOAD]}} & fine_load;
 
   // clock gates on CLK_FAST
-  // Apart from the synchronizer and the marker, only the busy gate and the
-  // fine gate sit on the free-running clock. Each enable covers every edge
-  // on which its registers can change. Window exits reach the busy gate from
-  // the comparator latches directly, which hold them until the next edge.
-  // The fine gate's enable comes from registers alone, so it holds the clock
-  // high while shut, which costs no latch on the free-running clock.
+  // Apart from the synchronizer, only the busy gate and the fine gate sit
+  // on the free-running clock. Each enable covers every edge on which its
+  // registers can change. Window exits reach the busy gate from the
+  // comparator latches directly, which hold them until the next edge.
+  // The fine gate's enable comes from registers and CLK_FINE, which all
+  // change just after a rising edge, so it holds the clock high while shut
+  // and needs no latch.
   logic busy_enable, fine_enable, coarse_enable, burst_enable;
   logic busy_clk, fine_clk, coarse_clk, burst_clk;
-  logic tune_exit;
+  logic tune_exit, busy_step;
 
   assign tune_exit = state == TUNE && window_out;
 
-  assign busy_enable = state == WAKE || state == BURST || tune_exit
-                       || step_due && (state == GUARD || fine_at_end);
+  weirlane_isolate busy_step_gate (
+    .signal(clk_fine), .enable(state == GUARD || state == TUNE && fine_at_end), .isolated(busy_step));
+
+  assign busy_enable = state == WAKE || state == BURST || tune_exit || busy_step;
   assign fine_enable = state == BURST || step_due;
 
   weirlane_clock_gate busy_gate (.clk, .enable(busy_enable), .gated_clk(busy_clk));

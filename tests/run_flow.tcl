@@ -82,7 +82,7 @@ proc current_table {report total} {
 }
 check current_known {![catch {current_table current_groups_known.txt 48.0} lines]
     && [join $lines |] eq [join {{controller_clock_gates_ua = 2.00} {controller_fine_edge_ua = 16.00}
-        {controller_window_exit_ua = 4.00} {controller_marker_ua = 14.00} {controller_rest_ua = 4.00}} |]}
+        {controller_window_exit_ua = 4.00} {controller_fine_clock_ua = 10.00} {controller_rest_ua = 8.00}} |]}
 check current_total_doubled {[catch {current_table current_groups_known.txt 96.0}]}
 check current_missing_instance {[catch {current_table current_groups_missing_instance.txt 46.8}]}
 check current_unknown_instance {[catch {current_table current_groups_unknown_instance.txt 49.2}]}

@@ -1,17 +1,15 @@
 // hand-written netlist with one cell or more of every current group
-module weirlane_ctrl (clk, rst_n, up, high, low, main_en, coarse);
-  input clk, rst_n, up, high, low;
+module weirlane_ctrl (clk, clk_fine, rst_n, up, high, low, main_en, coarse);
+  input clk, clk_fine, rst_n, up, high, low;
   output main_en, coarse;
-  wire marker_next, marker, state, busy_enable, busy_clk, fine_enable, fine_clk, group_enable;
+  wire state, fine_hold, busy_enable, busy_clk, fine_clk, group_enable;
   wire group_clk, bit_enable, bit_clk, fine_next, fine, shared, up_isolated, coarse_next;
-  sg13g2_dfrbpq_1 \marker$_DFF_PN0_  (.CLK(clk), .D(marker_next), .RESET_B(rst_n), .Q(marker));
-  sg13g2_inv_1 _01_ (.A(marker), .Y(marker_next));
-  sg13g2_nand2_1 _02_ (.A(marker), .B(state), .Y(main_en));
+  sg13g2_nand2_1 _01_ (.A(clk_fine), .B(state), .Y(main_en));
+  sg13g2_and2_1 _02_ (.A(main_en), .B(state), .X(fine_hold));
   sg13g2_or2_1 _03_ (.A(high), .B(low), .X(busy_enable));
   sg13g2_lgcp_1 \busy_gate.gate.latch  (.CLK(clk), .GATE(busy_enable), .GCLK(busy_clk));
   sg13g2_dfrbpq_1 \state$_DFF_PN0_  (.CLK(busy_clk), .D(coarse_next), .RESET_B(rst_n), .Q(state));
-  sg13g2_nor2_1 _04_ (.A(marker), .B(state), .Y(fine_enable));
-  sg13g2_or2_1 \fine_gate.gate  (.A(clk), .B(fine_enable), .X(fine_clk));
+  sg13g2_or2_1 \fine_gate.gate  (.A(clk), .B(fine_hold), .X(fine_clk));
   sg13g2_or2_1 \fine_group[0].gate.gate  (.A(fine_clk), .B(group_enable), .X(group_clk));
   sg13g2_inv_1 _05_ (.A(fine), .Y(group_enable));
   sg13g2_or2_1 \fine_group[0].fine_bit[0].gate.gate  (.A(group_clk), .B(bit_enable), .X(bit_clk));

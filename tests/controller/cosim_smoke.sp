@@ -6,6 +6,7 @@ Weirlane controller through d_cosim, port order smoke test
 
 * clocks and comparator levels
 vclk clk 0 pulse(0 {vdd} 0.5n 50p 50p 1.95n 4n)
+vfine clk_fine 0 pulse(0 {vdd} 4.5n 50p 50p 3.95n 8n)
 vrst rst_n 0 pwl(0 0 21.5n 0 21.55n {vdd})
 vup up 0 pwl(0 {vdd} 440n {vdd} 440.05n 0)
 vhigh high 0 0
@@ -14,7 +15,11 @@ vlow low 0 pwl(0 {vdd} 140n {vdd} 140.05n 0 160n 0 160.05n {vdd} 440n {vdd} 440.
 abridge [clk rst_n up high low] [clk_d rst_n_d up_d high_d low_d] to_digital
 .model to_digital adc_bridge in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p
 
-acontrol [clk_d rst_n_d up_d high_d low_d]
+* CLK_FINE reaches the controller after the clock, as in the macro
+afine [clk_fine] [clk_fine_d] fine_to_digital
+.model fine_to_digital adc_bridge in_low=0.6 in_high=0.6 rise_delay=200p fall_delay=200p
+
+acontrol [clk_d clk_fine_d rst_n_d up_d high_d low_d]
 + [c0_d c1_d c2_d c3_d c4_d c5_d c6_d c7_d c8_d c9_d c10_d c11_d c12_d c13_d c14_d c15_d c16_d
 + c17_d c18_d c19_d c20_d c21_d c22_d c23_d c24_d c25_d c26_d c27_d c28_d c29_d c30_d c31_d c32_d
 + c33_d c34_d c35_d c36_d c37_d c38_d c39_d c40_d c41_d c42_d c43_d c44_d c45_d c46_d c47_d c48_d
@@ -131,7 +136,8 @@ if abs(probe - supply) gt 0.1
 end
 let checks = checks + 2
 
-* fine tuning after the first guard: READY high, main_en at 125 MHz
+* fine tuning after the first guard: READY high, main_en at 125 MHz, read in the low phases where
+* the main comparator's clock gate takes it
 let probe = -1
 meas tran probe find v(ready) at=1000n
 if abs(probe - supply) gt 0.1
@@ -145,20 +151,57 @@ if abs(probe) gt 0.1
   let failures = failures + 1
 end
 let probe = -1
-meas tran probe find v(main_en) at=1001.5n
+meas tran probe find v(main_en) at=1003.5n
 if abs(probe - supply) gt 0.1
-  echo "wrong: main_en at 1001.5 ns"
+  echo "wrong: main_en at 1003.5 ns"
   let failures = failures + 1
 end
 let probe = -1
-meas tran probe find v(main_en) at=1005.5n
+meas tran probe find v(main_en) at=1007.5n
 if abs(probe) gt 0.1
-  echo "wrong: main_en at 1005.5 ns"
+  echo "wrong: main_en at 1007.5 ns"
   let failures = failures + 1
 end
 let checks = checks + 4
 
-if checks ne 406
+* Fine steps fall on the edges where CLK_FINE falls (960.5 and 968.5 ns), and not on the one where
+* it rises (964.5 ns). With UP low the fine view falls by one unit a step, and it is read in the low
+* phase before and after each of these edges.
+let point = 0
+let view_last = -1
+repeat 4
+  let instant = 959e-9 + 4e-9 * point
+  let view = 0
+  let index = 0
+  repeat 32
+    set node = f$&index
+    let probe = -1
+    meas tran probe find v($node) at=$&instant
+    if probe lt 0
+      echo "wrong: no level of $node at $&instant s"
+      let failures = failures + 1
+    end
+    if probe gt supply / 2
+      let view = view + 1
+    end
+    let index = index + 1
+  end
+  if point gt 0
+    let expected = view_last - 1
+    if point = 2
+      let expected = view_last
+    end
+    if view ne expected
+      echo "wrong: fine view $&view at $&instant s after $&view_last"
+      let failures = failures + 1
+    end
+    let checks = checks + 1
+  end
+  let view_last = view
+  let point = point + 1
+end
+
+if checks ne 409
   let failures = failures + 1
 end
 echo "cosim_smoke_checks = $&checks"

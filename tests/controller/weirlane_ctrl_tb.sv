@@ -10,6 +10,7 @@ module weirlane_ctrl_tb;
   localparam real RINGING = 20.0;
 
   logic clk = 1'b0;
+  logic clk_fine = 1'b0;
   logic rst_n = 1'b1;
   logic up = 1'b0;
   logic high = 1'b0;
@@ -21,16 +22,19 @@ module weirlane_ctrl_tb;
   logic        ready_weak, burst_weak, main_en_weak, awake_weak;
 
   weirlane_ctrl #(.PROP(PROP)) dut (
-    .clk, .rst_n, .up, .high, .low,
+    .clk, .clk_fine, .rst_n, .up, .high, .low,
     .coarse, .fine_array, .ready, .burst, .main_en, .awake);
 
   // same inputs, proportional term of one unit
   weirlane_ctrl #(.PROP(1)) dut_weak (
-    .clk, .rst_n, .up, .high, .low,
+    .clk, .clk_fine, .rst_n, .up, .high, .low,
     .coarse(coarse_weak), .fine_array(fine_array_weak), .ready(ready_weak),
     .burst(burst_weak), .main_en(main_en_weak), .awake(awake_weak));
 
+  // CLK_FINE is CLK_FAST divided by two with rising edges aligned. It changes
+  // just after the clock edge, as the hold repair delays it behind the tree.
   always #2 clk = !clk;
+  always @(posedge clk) clk_fine <= #0.05 !clk_fine;
 
   // helpers
   function automatic logic [63:0] thermometer(input int count);
@@ -114,7 +118,7 @@ module weirlane_ctrl_tb;
 
   mode_t m_mode;
   int    m_release, m_coarse, m_fine, m_wake, m_timer, m_count, m_sum, m_guard;
-  bit    m_excursion, m_ready, m_dir, m_prop, m_main_en, m_up, m_marker;
+  bit    m_excursion, m_ready, m_dir, m_prop, m_up;
   bit    cap_up, cap_high, cap_low, cap_fine;
 
   task automatic model_reset();
@@ -131,9 +135,7 @@ module weirlane_ctrl_tb;
     m_ready     = 0;
     m_dir       = 0;
     m_prop      = 0;
-    m_main_en   = 1;
     m_up        = 0;
-    m_marker    = 0;
     cap_up      = 0;
     cap_high    = 0;
     cap_low     = 0;
@@ -264,28 +266,30 @@ module weirlane_ctrl_tb;
 
   always @(negedge rst_n) model_reset();
 
-  // The comparator bits are taken just before the rising edge that acts on
-  // them, and the marker is high in the cycle before each fine step. Its
-  // phase is set by the reset release.
+  // The comparator bits and CLK_FINE are taken just before the rising edge
+  // that acts on them. A fine step falls on the edge after a cycle in which
+  // CLK_FINE is high, which is the edge where CLK_FINE falls.
   always @(negedge clk)
     if (rst_n && m_release == 2) begin
       #1.9;
       cap_up   = up;
       cap_high = high;
       cap_low  = low;
-      cap_fine = m_marker;
+      cap_fine = clk_fine;
     end
 
   always @(posedge clk)
     if (rst_n) begin
-      if (m_release < 2) begin
+      if (m_release < 2)
         m_release++;
-      end else begin
+      else
         model_step();
-        m_marker  = !m_marker;
-        m_main_en = !((m_mode == M_GUARD || m_mode == M_TUNE) && m_marker);
-      end
     end
+
+  // the main comparator decides on the edge before each fine step
+  function automatic bit model_main_en();
+    return !((m_mode == M_GUARD || m_mode == M_TUNE) && clk_fine);
+  endfunction
 
   // output checks
   bit    checking = 0;
@@ -315,16 +319,16 @@ module weirlane_ctrl_tb;
     fine_expected      = 32'(thermometer(model_view(PROP)));
     fine_weak_expected = 32'(thermometer(model_view(1)));
     same = coarse == coarse_expected && fine_array == fine_expected && ready == m_ready
-           && burst == (m_mode == M_BURST) && main_en == m_main_en && awake == (m_release == 2)
+           && burst == (m_mode == M_BURST) && main_en == model_main_en() && awake == (m_release == 2)
            && coarse_weak == coarse_expected && fine_array_weak == fine_weak_expected
            && ready_weak == m_ready && burst_weak == (m_mode == M_BURST)
-           && main_en_weak == m_main_en;
+           && main_en_weak == model_main_en();
     if (!same) begin
       if (mismatches == 0)
         $sformat(first_mismatch,
                  "%0t ps: coarse %0d/%0d fine %0d/%0d ready %b/%b burst %b/%b main_en %b/%b",
                  $time, $countones(coarse), model_coarse(), $countones(fine_array), model_view(PROP),
-                 ready, m_ready, burst, m_mode == M_BURST, main_en, m_main_en);
+                 ready, m_ready, burst, m_mode == M_BURST, main_en, model_main_en());
       mismatches++;
     end
   endtask
@@ -342,8 +346,8 @@ module weirlane_ctrl_tb;
     end
 
   // main_en timing
-  // main_en comes from registers, so it changes just after a rising edge,
-  // while the main comparator's clock gate holds its latch shut.
+  // main_en comes from registers and CLK_FINE, so it changes just after a
+  // rising edge, while the main comparator's clock gate holds its latch shut.
   int main_en_changes = 0;
   int main_en_late = 0;
 
@@ -760,7 +764,7 @@ module weirlane_ctrl_tb;
     tick();
 
     ok &= burst && $countones(coarse) == 0 && $countones(fine_array) == 0;
-    report("DR-2 FINE takes the burst step at an exit on either phase of the marker", ok);
+    report("DR-2 FINE takes the burst step at an exit on either phase of CLK_FINE", ok);
     decide(1, 0, 0);
     tick(2);
     finish_burst(200);
@@ -779,7 +783,7 @@ module weirlane_ctrl_tb;
     report("DR-6 16 COARSE + FINE moves by one per fine step through both carries",
            step_edges == RISING_STEPS + FALLING_STEPS && step_errors == 0 && carries_up >= 2
            && carries_down >= 2, detail);
-    report("fine steps come on every second cycle only",
+    report("fine steps come only on the edges where CLK_FINE falls",
            step_edges == RISING_STEPS + FALLING_STEPS && quiet_changes == 0);
     $sformat(detail, "%0d checks, %0d wrong, %0d top clamps, %0d bottom clamps", prop_checks,
              prop_errors, clamps_top, clamps_bottom);

@@ -21,11 +21,13 @@ module weirlane_logic_tb;
   logic        ready, burst, main_en, awake;
 
   weirlane_ctrl #(.PROP(PROP)) dut (
-    .clk, .rst_n(en), .up, .high, .low,
+    .clk, .clk_fine, .rst_n(en), .up, .high, .low,
     .coarse, .fine_array, .ready, .burst, .main_en, .awake);
 
+  // CLK_FINE is CLK_FAST divided by two with rising edges aligned, and
+  // changes just after the clock edge
   always #2 clk = !clk;
-  always @(posedge clk) clk_fine <= !clk_fine;
+  always @(posedge clk) clk_fine <= #0.05 !clk_fine;
 
   // codes
   function automatic int clamp(input int value, input int top);
@@ -91,25 +93,10 @@ module weirlane_logic_tb;
     end
   endtask
 
-  // fine-step marker, from EN alone
-  // The synchronizer takes two edges after EN, and the marker is high after
-  // every second active edge from the first, so the fine steps may fall on
-  // the second, fourth and later active edges.
-  int en_edges = 0;
-  bit marker = 0;
-
-  always @(posedge clk)
-    if (en !== 1'b1) begin
-      en_edges = 0;
-      marker   = 0;
-    end else begin
-      en_edges++;
-      if (en_edges >= 3)
-        marker = !marker;
-    end
-
-  // comparator bits and marker as the controller takes them, just before
+  // comparator bits and CLK_FINE as the controller takes them, just before
   // the rising edge
+  // A fine step falls on the edge after a cycle in which CLK_FINE is high,
+  // which is the edge where CLK_FINE falls.
   bit cap_up, cap_high, cap_low, cap_fine;
 
   // gated clock pulses of one rising edge
@@ -129,7 +116,7 @@ module weirlane_logic_tb;
     cap_up   = up;
     cap_high = high;
     cap_low  = low;
-    cap_fine = marker;
+    cap_fine = clk_fine;
   end
 
   for (genvar group = 0; group < 4; group++) begin : group_watch
@@ -445,13 +432,14 @@ module weirlane_logic_tb;
       end else begin
         // the main comparator decides only on the edge before each fine step
         main_slow_periods++;
-        if (main_en !== !marker)
+        if (main_en !== !clk_fine)
           main_rate_errors++;
       end
     end
   end
 
-  // main_en comes from registers and changes just after a rising edge
+  // main_en comes from registers and CLK_FINE and changes just after a
+  // rising edge
   always @(main_en)
     if (en === 1'b1) begin
       main_en_changes++;
@@ -484,8 +472,6 @@ module weirlane_logic_tb;
   // The codes reach the model's units 0.35 ns after the edge, so they are
   // read 0.5 ns after it.
   bit     model_cap_up, model_cap_low, model_cap_step;
-  int     model_en_edges = 0;
-  bit     model_marker = 0;
   phase_t model_phase = OFF;
   int     model_wake_edges = 0, model_last_rise = 0, model_burst_period = 0, model_guard_steps = 0;
   bit     model_first_guard = 0, model_ready_due = 0;
@@ -494,21 +480,11 @@ module weirlane_logic_tb;
   int     model_ready_errors = 0, model_ready_rises = 0, model_rate_errors = 0;
   int     model_tune_bursts = 0;
 
-  always @(posedge clk)
-    if (model_en !== 1'b1) begin
-      model_en_edges = 0;
-      model_marker   = 0;
-    end else begin
-      model_en_edges++;
-      if (model_en_edges >= 3)
-        model_marker = !model_marker;
-    end
-
   always @(negedge clk) begin
     #1.9;
     model_cap_up   = model_up;
     model_cap_low  = model_low;
-    model_cap_step = model_marker;
+    model_cap_step = clk_fine;
   end
 
   always @(posedge model_en) begin
@@ -593,7 +569,7 @@ module weirlane_logic_tb;
   always @(negedge clk) begin : model_rate
     #0.5;
     if (model_en === 1'b1 && model_phase != OFF)
-      if ((model_phase == FINE ? !model_marker : 1'b1) !== model_main_en)
+      if ((model_phase == FINE ? !clk_fine : 1'b1) !== model_main_en)
         model_rate_errors++;
   end
 

@@ -15,7 +15,7 @@ module weirlane_reset_tb;
   logic        ready, burst, main_en, awake;
 
   weirlane_ctrl dut (
-    .clk, .rst_n(en), .up, .high, .low,
+    .clk, .clk_fine, .rst_n(en), .up, .high, .low,
     .coarse, .fine_array, .ready, .burst, .main_en, .awake);
 
   real         vout;
@@ -31,7 +31,7 @@ module weirlane_reset_tb;
     .up(model_up), .high(model_high), .low(model_low));
 
   always #2 clk = !clk;
-  always @(posedge clk) clk_fine <= !clk_fine;
+  always @(posedge clk) clk_fine <= #0.05 !clk_fine;
 
   // unknown bits by output, counted from the moment EN falls
   localparam int OUTPUTS = 15;
