@@ -28,12 +28,12 @@ set_input_delay -clock clk_fast -min 0.15 [get_ports {up high low}]
 set_input_delay -clock clk_fast -max 0.15 [get_ports clk_fine]
 set_input_delay -clock clk_fast -min -0.05 [get_ports clk_fine]
 
-# The fine gate and the fine group and bit gates hold their clock high while shut, so their enables
+# The fine gate, the fine group and bit gates and the turn gate hold their clock high while shut, so their enables
 # change while the clock is high and must change only after the rising edge that ends the low
 # phase. OpenSTA pairs the hold check that it infers on such a gate with the rising edge one period
 # before the one that launches the enable, which no path can violate. A hold multiplier of -1 puts
 # the check on the launching edge.
-set_multicycle_path -hold -1 -to [get_pins {fine_gate.gate/B fine_group[*].gate.gate/B}]
+set_multicycle_path -hold -1 -to [get_pins {fine_gate.gate/B fine_group[*].gate.gate/B turn_gate.gate/B}]
 
 # the codes, READY, BURST and AWAKE reach the array's NAND2 drivers and the power-down block through
 # 0.3 ns of bridge and gate

@@ -75,7 +75,7 @@ proc current_groups {cells outputs} {
         fine_clock    {{^fine_gate\.} {B GATE}}
         window_exit   {{^busy_gate\.} {GATE}}
         fine_edge     {{^fine_group\[\d+\]\.fine_bit\[\d+\]\.stored\$} {D}} fine_edge {{^direction\$} {D}}
-        fine_edge     {{^fine_group\[\d+\]\.(fine_bit\[\d+\]\.)?gate\.} {B}}
+        fine_edge     {{^(fine_group\[\d+\]\.(fine_bit\[\d+\]\.)?|turn_)gate\.} {B}}
         rest          {{^(?!direction\$|fine_group\[).*\$_D} {D}}
         rest          {{^(sync|coarse|burst)_gate\.} {GATE}}
     }
@@ -84,9 +84,10 @@ proc current_groups {cells outputs} {
         {^(sync|fine|coarse|burst)_gate\.} clock_gates
         {^fine_group\[\d+\]\.} fine_edge
         {^direction\$} fine_edge
+        {^turn_gate\.} fine_edge
     }
     # registers and clock gates end a cone
-    set boundary {\$_D|^((sync|busy|fine|coarse|burst)_gate|fine_group\[\d+\]\.(fine_bit\[\d+\]\.)?gate)\.}
+    set boundary {\$_D|^((sync|busy|fine|coarse|burst|turn)_gate|fine_group\[\d+\]\.(fine_bit\[\d+\]\.)?gate)\.}
     set driver [dict create]
     dict for {instance entry} $cells {
         foreach {pin net} [lindex $entry 1] {

@@ -137,28 +137,42 @@ module weirlane_ctrl #(
   assign fine_at_end  = fine_full || fine_empty;
 
   // fine register clock enables, by bit and by group
-  // On a fine step only the two bits at the thermometer edge are clocked.
-  // Every bit is clocked in burst, and the half that a carry rewrites when
-  // the fine code is at an end. The enables come from the fine bits and the
-  // mode registers, which change only on edges where the fine clock pulses,
-  // so they fall only while it is high. No comparator output reaches them.
+  // On a fine step only the bit that changes is clocked: the gap bit while
+  // UP is high, the top bit while it is low. Every bit is clocked in burst,
+  // and the half that a carry rewrites when the fine code is at an end.
+  // The gates hold their clocks high while shut, so an enable may change
+  // only while the fine clock is high. The fine bits and the mode registers
+  // change on edges where it pulses. UP changes just after the edges on
+  // which the main comparator decides, and in guard and fine tuning those
+  // are the edges between fine steps, where the fine clock stays high.
   // A bit is the top or the gap where its two neighbours differ, and a group
-  // holds one where the bits beside the group differ.
-  logic [31:0] fine_edge, fine_bit_enable;
-  logic [3:0]  fine_group_enable;
+  // holds one where the bits beside the group differ. UP reaches only the
+  // groups that hold one.
+  logic [31:0] fine_top, fine_gap, fine_bit_enable;
+  logic [3:0]  fine_group_edge, fine_group_enable, up_group;
   logic [33:0] fine_padded;
 
   assign fine_padded = {1'b0, fine_stored, 1'b1};
 
-  for (genvar i = 0; i < 32; i++) begin : fine_edge_bit
-    assign fine_edge[i] = fine_padded[i] && !fine_padded[i + 2];
-    assign fine_bit_enable[i] = !fine_phase || (i < 16 ? !fine_stored[0] : fine_stored[31])
-                                || fine_edge[i];
+  for (genvar group = 0; group < 4; group++) begin : fine_enable_group
+    logic group_gap, group_top;
+
+    assign fine_group_edge[group] = fine_padded[8*group] && !fine_padded[8*group + 9];
+
+    weirlane_isolate up_gate (
+      .signal(up), .enable(fine_group_edge[group]), .isolated(up_group[group]));
+
+    assign group_gap = fine_padded[8*group] && !fine_padded[8*group + 8];
+    assign group_top = fine_padded[8*group + 1] && !fine_padded[8*group + 9];
+    assign fine_group_enable[group] = !fine_phase || (group < 2 ? !fine_stored[0] : fine_stored[31])
+                                      || (up_group[group] ? group_gap : group_top);
   end
 
-  for (genvar group = 0; group < 4; group++) begin : fine_enable_group
-    assign fine_group_enable[group] = !fine_phase || (group < 2 ? !fine_stored[0] : fine_stored[31])
-                                      || fine_padded[8*group] && !fine_padded[8*group + 9];
+  for (genvar i = 0; i < 32; i++) begin : fine_edge_bit
+    assign fine_top[i] = fine_padded[i + 1] && !fine_padded[i + 2];
+    assign fine_gap[i] = fine_padded[i] && !fine_padded[i + 1];
+    assign fine_bit_enable[i] = !fine_phase || (i < 16 ? !fine_stored[0] : fine_stored[31])
+                                || (up_group[i / 8] ? fine_gap[i] : fine_top[i]);
   end
 
   // average of 64 array codes, split so FINE sits near mid-range
@@ -503,17 +517,9 @@ module weirlane_ctrl #(
                            | {7{coarse_take[COARSE_LOWER]}} & (coarse_count - 7'd1)
                            | {7{coarse_take[COARSE_LOAD]}} & coarse_load_count;
 
-  // one fine unit toward UP: the top bit clears or the gap bit sets
-  // UP reaches only the groups that are clocked.
-  logic [3:0] up_group;
-
-  for (genvar group = 0; group < 4; group++) begin : fine_step
-    weirlane_isolate up_gate (
-      .signal(up), .enable(fine_group_enable[group]), .isolated(up_group[group]));
-
-    assign fine_stepped[8*group +: 8] = fine_edge[8*group +: 8] & {8{up_group[group]}}
-                                      | ~fine_edge[8*group +: 8] & fine_stored[8*group +: 8];
-  end
+  // one fine unit toward UP: the gap bit sets or the top bit clears
+  // Only the one that UP selects is clocked, so neither needs UP itself.
+  assign fine_stepped = fine_gap | fine_stored & ~fine_top;
 
   assign fine_next = {32{fine_take[FINE_HOLD]}} & fine
                    | {32{fine_take[FINE_STEP]}} & fine_stepped
@@ -579,7 +585,13 @@ module weirlane_ctrl #(
   end
 
   // direction of the latest fine step, for the proportional term
-  always_ff @(posedge fine_clk or negedge rst_sync_n)
+  // The flop is clocked only when UP differs from it. UP changes while the
+  // fine clock is high, as above, and the flop on an edge where it pulses.
+  logic direction_clk;
+
+  weirlane_clock_hold turn_gate (.clk(fine_clk), .enable(up != direction), .gated_clk(direction_clk));
+
+  always_ff @(posedge direction_clk or negedge rst_sync_n)
     if (!rst_sync_n)
       direction <= 1'b0;
     else

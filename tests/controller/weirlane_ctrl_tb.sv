@@ -455,6 +455,13 @@ module weirlane_ctrl_tb;
   always @(posedge dut.coarse_clk) if (fine_watch) coarse_pulses++;
   always @(posedge dut.busy_clk) if (fine_watch) busy_pulses++;
 
+  // the direction flop is clocked only where a fine step turns
+  int direction_pulses = 0;
+  int turns = 0;
+  int turn_errors = 0;
+
+  always @(posedge dut.direction_clk) if (fine_watch) direction_pulses++;
+
   int gating_errors = 0;
   int gating_checks = 0;
   int gated_pulses = 0;
@@ -463,19 +470,20 @@ module weirlane_ctrl_tb;
   always @(posedge clk)
     if (fine_watch) begin : step_watch
       int code_before, code_after, fine_before, expected, offset, bits, groups, carries;
-      bit step_edge, rise, at_end;
+      bit step_edge, rise, at_end, turn;
       code_before = combined_code();
       fine_before = fine_code();
       step_edge   = cap_fine;
       rise        = cap_up;
       at_end      = fine_before == 0 || fine_before == 32;
+      turn        = step_edge && rise != dut.direction;
       if (main_en != !step_edge)
         main_rate_errors++;
       #0.1;
 
-      // exactly the top and gap bits on a step, and the half that a carry rewrites at the ends
-      bits    = !step_edge ? 0 : at_end ? 16 : 2;
-      groups  = !step_edge ? 0 : at_end ? 2 : fine_before % 8 == 0 ? 2 : 1;
+      // exactly the bit that changes on a step, and the half that a carry rewrites at the ends
+      bits    = !step_edge ? 0 : at_end ? 16 : 1;
+      groups  = !step_edge ? 0 : at_end ? 2 : 1;
       carries = step_edge && at_end ? 1 : 0;
       if (fine_bit_pulses != bits || fine_group_pulses != groups || coarse_pulses > carries
           || busy_pulses > carries) begin
@@ -487,6 +495,11 @@ module weirlane_ctrl_tb;
       end
       gating_checks++;
       gated_pulses += fine_bit_pulses;
+      if (direction_pulses != (turn ? 1 : 0))
+        turn_errors++;
+      if (turn)
+        turns++;
+      direction_pulses = 0;
       fine_bit_pulses = 0;
       fine_group_pulses = 0;
       coarse_pulses = 0;
@@ -794,8 +807,10 @@ module weirlane_ctrl_tb;
            main_rate_errors == 0);
     $sformat(detail, "%0d of %0d edges clocked otherwise, first: %s", gating_errors,
              gating_checks, gating_detail);
-    report("DR-9 fine steps clock only the two bits at the thermometer edge, coarse only at a carry",
-           gating_errors == 0 && gated_pulses >= 2 * (RISING_STEPS + FALLING_STEPS), detail);
+    report("DR-9 fine steps clock only the bit that changes, coarse only at a carry",
+           gating_errors == 0 && gated_pulses >= RISING_STEPS + FALLING_STEPS, detail);
+    report("DR-9 the direction flop is clocked only on a fine step that turns",
+           turn_errors == 0 && turns >= 1, $sformatf("%0d errors, %0d turns", turn_errors, turns));
 
     // reset clears READY without a clock edge
     @(posedge clk);

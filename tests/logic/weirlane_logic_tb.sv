@@ -341,22 +341,21 @@ module weirlane_logic_tb;
             first_guard = 1'b0;
           end
 
-          // clock gating: the top and gap bits of FINE, or the half that a carry rewrites at its
-          // ends, with their groups and a coarse pulse where a carry could come
+          // clock gating: the bit of FINE that changes, the gap bit while rising and the top bit
+          // while falling, or the half that a carry rewrites at its ends, with its groups and a
+          // coarse pulse where a carry could come
           gated_steps++;
           low_edge  = fine_before == 0 ? 0 : (fine_before - 1) / 8;
           high_edge = fine_before == 32 ? 3 : fine_before / 8;
-          allowed   = (1 << low_edge) | (1 << high_edge);
+          allowed   = 1 << (rise ? high_edge : low_edge);
           if (fine_before == 32)
-            allowed |= 4'b1100;
+            allowed = 4'b1100;
           if (fine_before == 0)
-            allowed |= 4'b0011;
+            allowed = 4'b0011;
           pulses = 0;
           for (int group = 0; group < 4; group++) begin
             pulses += group_pulses[group];
-            if (group_pulses[group] > 0 && !allowed[group])
-              gating_errors++;
-            if (group_pulses[group] > 1)
+            if (group_pulses[group] != (allowed[group] ? 1 : 0))
               gating_errors++;
           end
           group_pulses_total += pulses;
@@ -366,7 +365,7 @@ module weirlane_logic_tb;
             else if (fine_before == 0)
               wanted = index < 16;
             else
-              wanted = index == fine_before - 1 || index == fine_before;
+              wanted = index == (rise ? fine_before : fine_before - 1);
             if (bit_pulses[index] != (wanted ? 1 : 0))
               gating_errors++;
             bit_pulses_total += bit_pulses[index];
@@ -910,9 +909,9 @@ module weirlane_logic_tb;
           prop_errors == 0, $sformatf("%0d errors", prop_errors));
     check("READY: rises when the first guard after EN ends and stays until EN falls",
           ready_errors == 0 && ready_rises >= 3, ready_detail);
-    check("gating: only the top and gap bits of FINE and their groups, coarse only in burst and on carries",
+    check("gating: only the bit of FINE that changes and its group, coarse only in burst and on carries",
           gating_errors == 0 && gated_steps > 150 && group_pulses_total < 2 * gated_steps
-          && bit_pulses_total >= 2 * gated_steps && coarse_carry_pulses > 0,
+          && bit_pulses_total >= gated_steps && coarse_carry_pulses > 0,
           $sformatf("%0d errors in %0d steps, %0d group and %0d bit pulses, %0d carry pulses, %s",
           gating_errors, gated_steps, group_pulses_total, bit_pulses_total, coarse_carry_pulses,
           gating_detail));
