@@ -23,17 +23,26 @@ set_input_delay -clock clk_fast -min 0.15 [get_ports {up high low}]
 
 # CLK_FINE passes a gate of the power-down block that matches the clock's, so it reaches its port
 # within -0.05 to +0.15 ns of the clock's edge there. It changes on that edge and is taken by the
-# latches of the fine and busy gates, which close only after the tree's insertion delay, so the
+# fine gate and the busy gate's latch, which close only after the tree's insertion delay, so the
 # hold repair delays it behind the tree.
 set_input_delay -clock clk_fast -max 0.15 [get_ports clk_fine]
 set_input_delay -clock clk_fast -min -0.05 [get_ports clk_fine]
 
-# The fine gate, the fine group and bit gates and the turn gate hold their clock high while shut, so their enables
-# change while the clock is high and must change only after the rising edge that ends the low
-# phase. OpenSTA pairs the hold check that it infers on such a gate with the rising edge one period
-# before the one that launches the enable, which no path can violate. A hold multiplier of -1 puts
-# the check on the launching edge.
-set_multicycle_path -hold -1 -to [get_pins {fine_gate.gate/B fine_group[*].gate.gate/B turn_gate.gate/B}]
+# The fine gate, the fine group and bit gates and the turn gate hold their clock high while shut, so
+# their enables change while the clock is high and must change only after the rising edge that ends
+# the low phase. OpenSTA pairs the hold check that it infers on such a gate with the rising edge one
+# period before the one that launches the enable, which no path can violate, so a hold multiplier of
+# -1 puts the check on the launching edge. The placer may swap the two inputs of a gate, so both are
+# named, and the one that carries the clock is no endpoint.
+set held [get_pins -of_objects [get_cells {fine_gate.gate fine_group[*].gate.gate turn_gate.gate}] \
+    -filter "direction == input"]
+set_multicycle_path -hold -1 -to $held
+
+# UP reaches the enables of the fine group, bit and turn gates. In guard and fine tuning it changes
+# only after the edges between fine steps, on which the fine clock stays high. In burst the group and
+# bit enables are held by the mode, and an early pulse of the turn gate loads the UP that the edge
+# would load. UP therefore has no hold requirement at these gates.
+set_false_path -hold -from [get_ports up] -to $held
 
 # the codes, READY, BURST and AWAKE reach the array's NAND2 drivers and the power-down block through
 # 0.3 ns of bridge and gate

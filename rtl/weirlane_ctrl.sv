@@ -86,10 +86,9 @@ module weirlane_ctrl #(
 
   // fine-step edges
   // CLK_FINE is high in the cycle before each fine-step edge. No flop
-  // samples it. It reaches only the latches of the fine and busy gates,
-  // which take it in the low phase of CLK_FAST, and MAIN_EN. It changes on
-  // the rising edge, so it must reach those latches after the clock tree
-  // has closed them, which the flow's hold repair provides.
+  // samples it. It reaches only the fine gate, the busy gate's latch and
+  // MAIN_EN. It changes on the rising edge, so it must reach the two gates
+  // after the clock has, which the flow's hold repair provides.
   assign fine_phase = state == GUARD || state == TUNE;
   assign step_due   = fine_phase && clk_fine;
   assign window_out = high || low;
@@ -176,10 +175,12 @@ module weirlane_ctrl #(
   end
 
   // average of 64 array codes, split so FINE sits near mid-range
-  // The sum covers the 64 cycles before the last one, so the last edge
-  // loads from registers and not through the adder. It includes the boost,
-  // so the duty of the dither gives the load between two coarse codes.
-  logic [10:0] array_code, average, average_less;
+  // The sum covers the 64 cycles before the last two. Each cycle's code is
+  // registered first and added on the next edge, so neither the encoder of
+  // the fine code nor the adder stands in one cycle with the other, and the
+  // last edge loads from registers. It includes the boost, so the duty of
+  // the dither gives the load between two coarse codes.
+  logic [10:0] array_code, summed_code, average, average_less;
   logic [6:0]  array_units, average_units, settled_coarse;
   logic [5:0]  average_rest, settled_fine;
 
@@ -479,7 +480,7 @@ module weirlane_ctrl #(
     if (burst_final)
       code_sum_next = '0;
     else if (burst_timer >= 7'(BURST_CYCLES - AVERAGE_CYCLES - 1))
-      code_sum_next = code_sum + 17'(array_code);
+      code_sum_next = code_sum + 17'(summed_code);
   end
 
   // thermometer shift registers
@@ -640,9 +641,11 @@ module weirlane_ctrl #(
     if (!rst_sync_n) begin
       burst_timer <= '0;
       code_sum    <= '0;
+      summed_code <= '0;
     end else begin
       burst_timer <= burst_timer_next;
       code_sum    <= code_sum_next;
+      summed_code <= array_code;
     end
 
   // array view of the coarse code

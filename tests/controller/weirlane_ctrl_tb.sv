@@ -201,7 +201,7 @@ module weirlane_ctrl_tb;
           m_mode   = M_GUARD;
           m_guard  = 0;
         end else begin
-          if (m_timer >= 63)
+          if (m_timer >= 62 && m_timer < 126)
             m_sum += code;
           m_timer++;
           m_up = cap_up;
@@ -358,7 +358,7 @@ module weirlane_ctrl_tb;
         main_en_late++;
     end
 
-  // burst length and the average of the 64 codes before the last, from the
+  // burst length and the average of the 64 codes before the last two, from the
   // outputs alone
   int burst_periods = 0;
   int period_code[128];
@@ -388,7 +388,7 @@ module weirlane_ctrl_tb;
           burst_length_errors++;
         end else begin
           sum = 0;
-          for (int i = 63; i < 127; i++)
+          for (int i = 62; i < 126; i++)
             sum += period_code[i];
           last_average = sum / 64;
           settled_coarse = last_average < 8 ? 0 : clamp((last_average - 8) / 16, 64);
@@ -893,7 +893,7 @@ module weirlane_ctrl_tb;
 
     // whole-run checks
     report("every burst lasts exactly 128 cycles", burst_length_errors == 0 && bursts_checked >= 6);
-    report("every burst ends on the average of the 64 codes before its last cycle",
+    report("every burst ends on the average of the 64 codes before its last two cycles",
            average_errors == 0);
     report("main_en changes only just after a rising edge", main_en_changes > 100 && main_en_late == 0);
     report("thermometer codes have no bubbles", bubbles == 0);

@@ -231,13 +231,13 @@ module weirlane_logic_tb;
     end else if (phase_before == BURST) begin
       burst_codes[burst_period] = array_before;
       if (burst_period == BURST_CYCLES - 1) begin
-        // last cycle: the code settles on the average of the 64 before it
+        // last cycle: the code settles on the average of the 64 before the last two
         if (burst) begin
           burst_length_errors++;
         end else begin
           bursts_ended++;
           sum = 0;
-          for (int period = BURST_CYCLES - 65; period < BURST_CYCLES - 1; period++)
+          for (int period = BURST_CYCLES - 66; period < BURST_CYCLES - 2; period++)
             sum += burst_codes[period];
           average = sum / 64;
           averages++;
@@ -894,7 +894,7 @@ module weirlane_logic_tb;
           $sformatf("%0d errors in %0d", rollback_errors, rollbacks));
     check("burst: the array sees one coarse unit more while the latest UP is high",
           boost_errors == 0 && boosts > 500, $sformatf("%0d errors in %0d cycles", boost_errors, boosts));
-    check("burst: ends on the average of the 64 cycles before its last, FINE mid-range",
+    check("burst: ends on the average of the 64 cycles before its last two, FINE mid-range",
           average_errors == 0 && averages >= 5, average_detail);
     check("guard: 32 CLK_FINE cycles, window exits ignored", tune_exit_errors == 0
           && guard_lengths >= 4 && guard_exits_ignored >= 32,
