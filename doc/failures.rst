@@ -653,3 +653,56 @@ step the direction flop, the two edge flops and their gates and next-state
 logic (43.3 uA). The kit's cell SPICE gives 70.1 uA for the same activity
 (``doc/controller_power.rst``), most of the difference being OpenSTA's
 charge for the flops' clock pins, so the row stays open on either figure.
+
+CLK_FINE on an integrated clock gate
+------------------------------------
+
+The first step of the second pass took the fine-step edges from CLK_FINE
+instead of the marker flop, as the GATE input of an integrated clock gate
+(sg13g2_lgcp_1) on the fine register. The flow's figure fell only from 92.2
+to 83.4 uA. OpenSTA charged the gate 14.9 uW against 4.0 uW for the OR gate
+that it replaced, because GATE now toggled at 125 MHz and its internal
+energy (20 to 28 fJ a transition) is listed twice in the Liberty view, once
+under ``!CLK`` and once without a condition, although CLK_FINE changes while
+CLK is high and the latch is shut. A plain OR from CLK_FINE also kept
+toggling in front of the busy gate's enable. The fine gate is now an OR that
+holds the fine clock high while shut, as the group and bit gates do, which
+takes CLK_FINE for the same reason as the registers (it changes just after a
+rising edge), and CLK_FINE reaches the busy gate through an isolation AND
+that opens only in the guard and at the fine code's ends. The figure fell
+to 71.2 uA.
+
+Hold check of the held-high gates on the wrong edge
+---------------------------------------------------
+
+On a gate that holds its clock high while shut, OpenSTA pairs the hold check
+that it infers with the rising edge one period before the edge that launches
+the enable. In the first flow bench run with CLK_FINE it reported 4.2 ns of
+hold slack for CLK_FINE at the fine gate, where the real margin was 0.19 ns,
+so neither CLK_FINE nor the register enables of the fine group and bit gates
+had been checked for hold. ``flow/controller.sdc`` now sets a hold
+multiplier of -1 on both inputs of these gates (the placer swaps them),
+which puts the check on the launching edge. The first run with it showed
+0.16 ns on the group and bit gate enables.
+
+Proportional term straight from UP
+----------------------------------
+
+Taking the proportional term's direction from UP itself, without the
+direction flop, let it act 3 ns before the fine step. In the model at 1 mA
+the loop then reversed on nearly every decision: UP changed 1,025 times in
+the 2,048 replayed cycles instead of 346, and the flow's figure rose from
+71.2 to 83.9 uA with the fanout of UP. The direction flop was kept, and is
+now clocked only on a fine step that turns.
+
+One fine bit a step and the hold repair on UP
+---------------------------------------------
+
+With the bit and group gate enables chosen by UP, so that a fine step clocks
+only the bit that changes, the figure fell to 67.1 uA. The flow bench then
+missed setup by 0.098 ns. The hold repair had put a 0.67 ns delay cell on UP
+ahead of a group gate enable, whose setup is against the falling edge of the
+fine clock (-0.092 ns), to meet a hold check that cannot fail in use: UP
+changes only after the edges on which the main comparator decides, and in
+guard and fine tuning those are the edges between fine steps, on which the
+fine clock stays high. UP now has no hold requirement at those enables.

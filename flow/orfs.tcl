@@ -51,6 +51,9 @@ detailed_placement
     # library, so it is given half the period to leave room for the slow library and the half-cycle paths.
     # The tree builder inserts no delay buffers, because balancing the ungated registers against
     # the gated subtrees made every falling-edge capture flop and clock gate latch late.
+    # The stage metrics are skipped, because their power report stopped OpenROAD with a segmentation
+    # fault in its activity search after timing-driven placement. The flow bench times the routed
+    # result itself.
     write_file $work/config.mk "export DESIGN_NAME = weirlane_ctrl
 export DESIGN_NICKNAME = weirlane_ctrl
 export PLATFORM = ihp-sg13g2
@@ -76,6 +79,7 @@ export SETUP_SLACK_MARGIN = 0.05
 export HOLD_SLACK_MARGIN = 0.05
 export TNS_END_PERCENT = 100
 export OR_SEED = 7
+export SKIP_REPORT_METRICS = 1
 export NUM_CORES = $cores
 "
 }

@@ -146,9 +146,11 @@ module weirlane_ctrl #(
   // are the edges between fine steps, where the fine clock stays high.
   // A bit is the top or the gap where its two neighbours differ, and a group
   // holds one where the bits beside the group differ. UP reaches only the
-  // groups that hold one.
+  // groups that hold one, through a gate for each half of the group, which
+  // keeps the enables within the high phase of the fine clock after a burst.
   logic [31:0] fine_top, fine_gap, fine_bit_enable;
-  logic [3:0]  fine_group_edge, fine_group_enable, up_group;
+  logic [3:0]  fine_group_edge, fine_group_enable;
+  logic [7:0]  up_half;
   logic [33:0] fine_padded;
 
   assign fine_padded = {1'b0, fine_stored, 1'b1};
@@ -158,20 +160,22 @@ module weirlane_ctrl #(
 
     assign fine_group_edge[group] = fine_padded[8*group] && !fine_padded[8*group + 9];
 
-    weirlane_isolate up_gate (
-      .signal(up), .enable(fine_group_edge[group]), .isolated(up_group[group]));
+    for (genvar half = 0; half < 2; half++) begin : up_side
+      weirlane_isolate up_gate (
+        .signal(up), .enable(fine_group_edge[group]), .isolated(up_half[2*group + half]));
+    end
 
     assign group_gap = fine_padded[8*group] && !fine_padded[8*group + 8];
     assign group_top = fine_padded[8*group + 1] && !fine_padded[8*group + 9];
     assign fine_group_enable[group] = !fine_phase || (group < 2 ? !fine_stored[0] : fine_stored[31])
-                                      || (up_group[group] ? group_gap : group_top);
+                                      || (up_half[2*group] ? group_gap : group_top);
   end
 
   for (genvar i = 0; i < 32; i++) begin : fine_edge_bit
     assign fine_top[i] = fine_padded[i + 1] && !fine_padded[i + 2];
     assign fine_gap[i] = fine_padded[i] && !fine_padded[i + 1];
     assign fine_bit_enable[i] = !fine_phase || (i < 16 ? !fine_stored[0] : fine_stored[31])
-                                || (up_group[i / 8] ? fine_gap[i] : fine_top[i]);
+                                || (up_half[i / 4] ? fine_gap[i] : fine_top[i]);
   end
 
   // average of 64 array codes, split so FINE sits near mid-range
