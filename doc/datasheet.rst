@@ -213,10 +213,13 @@ The controller clocks every register on rising edges of CLK_FAST and takes
 UP, HIGH and LOW without capture flops. Each comparator's SR latch holds a
 decision from about 0.2 to 1.0 ns after a rising edge until the same time
 after the next one, and the registers take it on that next edge. A fine step
-falls on every second edge, marked by a flop that toggles from the release of
-reset, so the controller does not use CLK_FINE. MAIN_EN comes from the marker
-and the mode register, changes just after a rising edge, and lets the main
-comparator decide on the edge before each fine step. AWAKE is the
+falls on the CLK_FAST edge where CLK_FINE falls, which is the edge after a
+cycle in which CLK_FINE is high. No flop samples CLK_FINE. It reaches the
+fine gate, the busy gate's latch and MAIN_EN only, and the power-down block
+gates it with EN beside CLK_FAST, through a gate of matching delay, so that
+it changes just after the clock edge and after the gates have taken it.
+MAIN_EN is low in guard and fine tuning while CLK_FINE is high, so the main
+comparator decides on the edge before each fine step. AWAKE is the
 synchronizer's second flop and rises on the second CLK_FAST edge after RST_N
 is released.
 
@@ -229,6 +232,9 @@ is released.
    * - clk
      - input
      - gated CLK_FAST from the power-down block
+   * - clk_fine
+     - input
+     - gated CLK_FINE from the power-down block, high in the cycle before each fine step
    * - rst_n
      - input
      - asynchronous reset, released through a two-flop synchronizer
@@ -248,20 +254,24 @@ is released.
      - output
      - high once the controller is out of reset
 
-In steady fine tuning the free-running clock reaches four cells only: the
-synchronizer's clock gate, the marker, the busy gate and the fine gate. The
-busy gate opens on a window exit, on a fine step in the guard and on a carry,
-and the gates of the coarse register and of the burst timer and sum hang
-behind it. The fine gate passes the fine-step edge, and behind it each group
-of eight fine bits and each bit has a gate of its own, so a fine step clocks
-the direction register and the two bits at the thermometer edge (the top bit
-and the gap bit). Every fine bit is clocked in burst, and the half that a
-carry rewrites while the fine code sits at an end. The gates behind the fine
-gate hold their clock high while shut, so their enables, which come from the
-fine register and the mode registers, may change only while it is high; no
-comparator output reaches them. A window exit with COARSE at an end moves
-FINE by 16 on the exit edge through a one-cycle view of the code, which the
-first burst edge writes into the register.
+In steady fine tuning the free-running clock reaches three cells only: the
+synchronizer's clock gate, the busy gate and the fine gate. The busy gate
+opens on a window exit, on a fine step in the guard and on a carry, and the
+gates of the coarse register and of the burst timer and sum hang behind it.
+The fine gate passes the fine-step edge, and behind it each group of eight
+fine bits and each bit has a gate of its own, so a fine step clocks only the
+bit that changes: the gap bit above the thermometer edge while UP is high,
+the top bit while it is low. The direction flop of the proportional term has
+a gate of its own and is clocked only on a step that turns. Every fine bit
+is clocked in burst, and the half that a carry rewrites while the fine code
+sits at an end. The fine gate and the gates behind it hold their clock high
+while shut, so their enables may change only while it is high. The fine
+bits, the mode registers and CLK_FINE change just after a rising edge. UP
+changes just after the edges on which the main comparator decides, which in
+guard and fine tuning are the edges between fine steps, where the fine clock
+stays high. A window exit with COARSE at an end moves FINE by 16 on the exit
+edge through a one-cycle view of the code, which the first burst edge writes
+into the register.
 
 .. list-table::
    :header-rows: 1
@@ -274,10 +284,6 @@ first burst edge writes into the register.
      - CLK_FAST
      - integrated clock gate
      - never after AWAKE
-   * - marker flop
-     - CLK_FAST
-     -
-     - every edge
    * - busy_gate
      - CLK_FAST
      - integrated clock gate
@@ -293,14 +299,23 @@ first burst edge writes into the register.
    * - fine group and bit gates
      - fine gate
      - OR, held high while shut
-     - the two bits at the thermometer edge and their groups
+     - the bit that changes and its group
+   * - turn_gate
+     - fine gate
+     - OR, held high while shut
+     - on a fine step that turns
 
 The controller is synthesised, placed and routed by the kit's stock
 OpenROAD flow (``flow/``), with the slow and fast libraries as its corners
 and a 5% derate. The comparator inputs count from the clock edge at the
 port, because the comparators share the controller's clock net, so the
-insertion delay of the tree stays in the hold checks. The flow bench gives
-+0.0075 ns of setup slack at the slow library, +0.065 ns of hold slack at the
+insertion delay of the tree stays in the hold checks. CLK_FINE reaches its
+port within -0.05 to +0.15 ns of the clock's edge there, and the hold repair
+delays it behind the tree. The hold checks of the held-high gates are put on
+the edge that launches their enables (OpenSTA pairs them with the edge one
+period earlier), and UP has no hold requirement at them. The flow bench
+(``tclsh flow/report.tcl build/flow_bench``, run by hand on 2 cores) gives
++0.143 ns of setup slack at the slow library, +0.079 ns of hold slack at the
 fast library and no routing violation.
 
 Its power is taken from the synthesised netlist at the typical library, with
@@ -316,21 +331,24 @@ flow``). By group it draws:
    * - clock gates (synchronizer, fine, coarse and burst gates)
      - 6.7
    * - fine edge group (fine bits, direction, their gates and logic)
-     - 43.3
+     - 41.8
    * - window exit (busy gate and its enable)
-     - 4.5
-   * - marker and MAIN_EN
-     - 25.4
+     - 3.4
+   * - CLK_FINE and MAIN_EN
+     - 4.3
    * - the rest
-     - 12.4
+     - 13.9
    * - total
-     - 92.2
+     - 70.0
 
-A run of the same netlist in the kit's cell SPICE over 64 fine steps of the
-same activity draws less, mostly in the flops (``doc/controller_power.rst``).
-The power-down leakage comes from the same netlist in the kit's cell SPICE
-behind the supply switch, at each corner (``flow/leakage.tcl``, run inside
-the power-down bench).
+The delay cell that the hold repair puts on CLK_FINE (one
+sg13g2_dlygate4sd3_1 in the flow bench run, 0.35 ns at the typical library)
+is not in the synthesised netlist and is not counted. OpenSTA gives it about
+2.6 uA at 125 MHz on the routed netlist. A run of the same netlist in the
+kit's cell SPICE over 64 fine steps of the same activity draws less, mostly
+in the flops (``doc/controller_power.rst``). The power-down leakage comes
+from the same netlist in the kit's cell SPICE behind the supply switch, at
+each corner (``flow/leakage.tcl``, run inside the power-down bench).
 
 Area
 ----

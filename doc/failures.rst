@@ -706,3 +706,56 @@ fine clock (-0.092 ns), to meet a hold check that cannot fail in use: UP
 changes only after the edges on which the main comparator decides, and in
 guard and fine tuning those are the edges between fine steps, on which the
 fine clock stays high. UP now has no hold requirement at those enables.
+
+Burst sum against the fine bits' clock
+--------------------------------------
+
+With the fine bits three gates deep in the clock tree, the path from a fine
+bit through the encoder of the fine code and the adder into ``code_sum``
+missed setup by 0.114 ns in the flow bench, and it had had only 0.0075 ns in
+the first pass. A lower ABC delay target (1.6 against 2.0 ns) gave the same
+netlist. Each burst cycle's array code is now registered first
+(``summed_code``, 11 flops clocked in burst only) and added on the next
+edge, so the sum covers the 64 cycles before the last two instead of before
+the last one. The average moves by at most a quarter of a fine unit at a
+dither of one coarse unit, and both benches check the new window.
+
+Segmentation fault in the stage metrics
+---------------------------------------
+
+With the registered burst code, OpenROAD stopped in the metrics report after
+timing-driven global placement, twice in the same place, with a
+segmentation fault in its power activity search (``sta::Power::findActivity``).
+The flow bench does not use the stage metrics and times the routed result
+itself, so ``SKIP_REPORT_METRICS`` is set in ``flow/orfs.tcl``.
+
+Fine bit gate enables within the high phase
+-------------------------------------------
+
+After a burst the first fine step can fall on the next edge, so the
+enables of the fine bit gates, which change with the fine bits on the last
+burst edge, must settle before the falling edge between the two. With one isolation AND for
+UP per group of eight bits, the routed flow bench missed that by 0.348 ns,
+most of it in two fanout buffers behind the AND and one behind the fine
+bit. UP now reaches each half group through an AND of its own, and the flow
+bench gives +0.143 ns of setup slack at the slow library, +0.079 ns of hold
+slack at the fast library and no routing violation. The flow's figure of
+the same synthesis is 70.04 uA; that of the previous synthesis was 68.09 uA,
+the difference being spread over the logic that ABC mapped differently.
+
+Controller power in fine tuning, second pass
+--------------------------------------------
+
+The flow's figure in fine tuning at 1 mA went from 92.2 uA to 70.0 uA. In
+the order they were tried: CLK_FINE on the fine register's integrated clock
+gate in place of the marker flop (83.4 uA), CLK_FINE in a fine gate that
+holds its clock high and through an isolation AND to the busy gate
+(71.2 uA), and one fine bit clocked a step with the direction flop clocked
+only on a turn (67.1 uA, 70.0 uA after the burst sum and the half group
+gates that setup needed). The power-down block's CLK_FINE gate adds 3.1 uA
+to the clocks at tt (``clocks_ua`` 35.6 against 32.5 uA), and the delay cell
+of the hold repair on CLK_FINE about 2.6 uA, which the flow's figure does not
+count. What is left in steady fine tuning is the free-running clock at three
+gates (about 10 uA), the fine bit and direction flops (about 14 uA), the
+gates and logic around the thermometer edge, and the output view. The row is
+60 uA and stays open.
