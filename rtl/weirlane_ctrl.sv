@@ -2,6 +2,7 @@ module weirlane_ctrl #(
   parameter int PROP = 2
 ) (
   input  logic        clk,
+  input  logic        clk_fine,
   input  logic        rst_n,
   input  logic        up,
   input  logic        high,
@@ -47,18 +48,6 @@ module weirlane_ctrl #(
   assign rst_sync_n = release_sync[1];
   assign awake      = release_sync[1];
 
-  // fine-step marker
-  // The marker is high in the cycle before each fine-step edge. Its phase
-  // is set by the reset release, so the first fine step can fall on the
-  // second active edge.
-  logic marker;
-
-  always_ff @(posedge clk or negedge rst_sync_n)
-    if (!rst_sync_n)
-      marker <= 1'b0;
-    else
-      marker <= !marker;
-
   // registers
   state_t            state;
   logic [2:0]        wake_timer;
@@ -95,8 +84,13 @@ module weirlane_ctrl #(
     else
       fine = fine_stored >> 16;
 
+  // fine-step edges
+  // CLK_FINE is high in the cycle before each fine-step edge. No flop
+  // samples it. It reaches only the fine gate, the busy gate's latch and
+  // MAIN_EN. It changes on the rising edge, so it must reach the two gates
+  // after the clock has, which the flow's hold repair provides.
   assign fine_phase = state == GUARD || state == TUNE;
-  assign step_due   = fine_phase && marker;
+  assign step_due   = fine_phase && clk_fine;
   assign window_out = high || low;
 
   // The main comparator decides on the edge before each fine step and holds
@@ -142,35 +136,55 @@ module weirlane_ctrl #(
   assign fine_at_end  = fine_full || fine_empty;
 
   // fine register clock enables, by bit and by group
-  // On a fine step only the two bits at the thermometer edge are clocked.
-  // Every bit is clocked in burst, and the half that a carry rewrites when
-  // the fine code is at an end. The enables come from the fine bits and the
-  // mode registers, which change only on edges where the fine clock pulses,
-  // so they fall only while it is high. No comparator output reaches them.
+  // On a fine step only the bit that changes is clocked: the gap bit while
+  // UP is high, the top bit while it is low. Every bit is clocked in burst,
+  // and the half that a carry rewrites when the fine code is at an end.
+  // The gates hold their clocks high while shut, so an enable may change
+  // only while the fine clock is high. The fine bits and the mode registers
+  // change on edges where it pulses. UP changes just after the edges on
+  // which the main comparator decides, and in guard and fine tuning those
+  // are the edges between fine steps, where the fine clock stays high.
   // A bit is the top or the gap where its two neighbours differ, and a group
-  // holds one where the bits beside the group differ.
-  logic [31:0] fine_edge, fine_bit_enable;
-  logic [3:0]  fine_group_enable;
+  // holds one where the bits beside the group differ. UP reaches only the
+  // groups that hold one, through a gate for each half of the group, which
+  // keeps the enables within the high phase of the fine clock after a burst.
+  logic [31:0] fine_top, fine_gap, fine_bit_enable;
+  logic [3:0]  fine_group_edge, fine_group_enable;
+  logic [7:0]  up_half;
   logic [33:0] fine_padded;
 
   assign fine_padded = {1'b0, fine_stored, 1'b1};
 
-  for (genvar i = 0; i < 32; i++) begin : fine_edge_bit
-    assign fine_edge[i] = fine_padded[i] && !fine_padded[i + 2];
-    assign fine_bit_enable[i] = !fine_phase || (i < 16 ? !fine_stored[0] : fine_stored[31])
-                                || fine_edge[i];
+  for (genvar group = 0; group < 4; group++) begin : fine_enable_group
+    logic group_gap, group_top;
+
+    assign fine_group_edge[group] = fine_padded[8*group] && !fine_padded[8*group + 9];
+
+    for (genvar half = 0; half < 2; half++) begin : up_side
+      weirlane_isolate up_gate (
+        .signal(up), .enable(fine_group_edge[group]), .isolated(up_half[2*group + half]));
+    end
+
+    assign group_gap = fine_padded[8*group] && !fine_padded[8*group + 8];
+    assign group_top = fine_padded[8*group + 1] && !fine_padded[8*group + 9];
+    assign fine_group_enable[group] = !fine_phase || (group < 2 ? !fine_stored[0] : fine_stored[31])
+                                      || (up_half[2*group] ? group_gap : group_top);
   end
 
-  for (genvar group = 0; group < 4; group++) begin : fine_enable_group
-    assign fine_group_enable[group] = !fine_phase || (group < 2 ? !fine_stored[0] : fine_stored[31])
-                                      || fine_padded[8*group] && !fine_padded[8*group + 9];
+  for (genvar i = 0; i < 32; i++) begin : fine_edge_bit
+    assign fine_top[i] = fine_padded[i + 1] && !fine_padded[i + 2];
+    assign fine_gap[i] = fine_padded[i] && !fine_padded[i + 1];
+    assign fine_bit_enable[i] = !fine_phase || (i < 16 ? !fine_stored[0] : fine_stored[31])
+                                || (up_half[i / 4] ? fine_gap[i] : fine_top[i]);
   end
 
   // average of 64 array codes, split so FINE sits near mid-range
-  // The sum covers the 64 cycles before the last one, so the last edge
-  // loads from registers and not through the adder. It includes the boost,
-  // so the duty of the dither gives the load between two coarse codes.
-  logic [10:0] array_code, average, average_less;
+  // The sum covers the 64 cycles before the last two. Each cycle's code is
+  // registered first and added on the next edge, so neither the encoder of
+  // the fine code nor the adder stands in one cycle with the other, and the
+  // last edge loads from registers. It includes the boost, so the duty of
+  // the dither gives the load between two coarse codes.
+  logic [10:0] array_code, summed_code, average, average_less;
   logic [6:0]  array_units, average_units, settled_coarse;
   logic [5:0]  average_rest, settled_fine;
 
@@ -470,7 +484,7 @@ module weirlane_ctrl #(
     if (burst_final)
       code_sum_next = '0;
     else if (burst_timer >= 7'(BURST_CYCLES - AVERAGE_CYCLES - 1))
-      code_sum_next = code_sum + 17'(array_code);
+      code_sum_next = code_sum + 17'(summed_code);
   end
 
   // thermometer shift registers
@@ -508,17 +522,9 @@ module weirlane_ctrl #(
                            | {7{coarse_take[COARSE_LOWER]}} & (coarse_count - 7'd1)
                            | {7{coarse_take[COARSE_LOAD]}} & coarse_load_count;
 
-  // one fine unit toward UP: the top bit clears or the gap bit sets
-  // UP reaches only the groups that are clocked.
-  logic [3:0] up_group;
-
-  for (genvar group = 0; group < 4; group++) begin : fine_step
-    weirlane_isolate up_gate (
-      .signal(up), .enable(fine_group_enable[group]), .isolated(up_group[group]));
-
-    assign fine_stepped[8*group +: 8] = fine_edge[8*group +: 8] & {8{up_group[group]}}
-                                      | ~fine_edge[8*group +: 8] & fine_stored[8*group +: 8];
-  end
+  // one fine unit toward UP: the gap bit sets or the top bit clears
+  // Only the one that UP selects is clocked, so neither needs UP itself.
+  assign fine_stepped = fine_gap | fine_stored & ~fine_top;
 
   assign fine_next = {32{fine_take[FINE_HOLD]}} & fine
                    | {32{fine_take[FINE_STEP]}} & fine_stepped
@@ -529,20 +535,23 @@ module weirlane_ctrl #(
                    | {32{fine_take[FINE_LOAD]}} & fine_load;
 
   // clock gates on CLK_FAST
-  // Apart from the synchronizer and the marker, only the busy gate and the
-  // fine gate sit on the free-running clock. Each enable covers every edge
-  // on which its registers can change. Window exits reach the busy gate from
-  // the comparator latches directly, which hold them until the next edge.
-  // The fine gate's enable comes from registers alone, so it holds the clock
-  // high while shut, which costs no latch on the free-running clock.
+  // Apart from the synchronizer, only the busy gate and the fine gate sit
+  // on the free-running clock. Each enable covers every edge on which its
+  // registers can change. Window exits reach the busy gate from the
+  // comparator latches directly, which hold them until the next edge.
+  // The fine gate's enable comes from registers and CLK_FINE, which all
+  // change just after a rising edge, so it holds the clock high while shut
+  // and needs no latch.
   logic busy_enable, fine_enable, coarse_enable, burst_enable;
   logic busy_clk, fine_clk, coarse_clk, burst_clk;
-  logic tune_exit;
+  logic tune_exit, busy_step;
 
   assign tune_exit = state == TUNE && window_out;
 
-  assign busy_enable = state == WAKE || state == BURST || tune_exit
-                       || step_due && (state == GUARD || fine_at_end);
+  weirlane_isolate busy_step_gate (
+    .signal(clk_fine), .enable(state == GUARD || state == TUNE && fine_at_end), .isolated(busy_step));
+
+  assign busy_enable = state == WAKE || state == BURST || tune_exit || busy_step;
   assign fine_enable = state == BURST || step_due;
 
   weirlane_clock_gate busy_gate (.clk, .enable(busy_enable), .gated_clk(busy_clk));
@@ -581,7 +590,13 @@ module weirlane_ctrl #(
   end
 
   // direction of the latest fine step, for the proportional term
-  always_ff @(posedge fine_clk or negedge rst_sync_n)
+  // The flop is clocked only when UP differs from it. UP changes while the
+  // fine clock is high, as above, and the flop on an edge where it pulses.
+  logic direction_clk;
+
+  weirlane_clock_hold turn_gate (.clk(fine_clk), .enable(up != direction), .gated_clk(direction_clk));
+
+  always_ff @(posedge direction_clk or negedge rst_sync_n)
     if (!rst_sync_n)
       direction <= 1'b0;
     else
@@ -630,9 +645,11 @@ module weirlane_ctrl #(
     if (!rst_sync_n) begin
       burst_timer <= '0;
       code_sum    <= '0;
+      summed_code <= '0;
     end else begin
       burst_timer <= burst_timer_next;
       code_sum    <= code_sum_next;
+      summed_code <= array_code;
     end
 
   // array view of the coarse code

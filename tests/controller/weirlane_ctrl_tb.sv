@@ -10,6 +10,7 @@ module weirlane_ctrl_tb;
   localparam real RINGING = 20.0;
 
   logic clk = 1'b0;
+  logic clk_fine = 1'b0;
   logic rst_n = 1'b1;
   logic up = 1'b0;
   logic high = 1'b0;
@@ -21,16 +22,19 @@ module weirlane_ctrl_tb;
   logic        ready_weak, burst_weak, main_en_weak, awake_weak;
 
   weirlane_ctrl #(.PROP(PROP)) dut (
-    .clk, .rst_n, .up, .high, .low,
+    .clk, .clk_fine, .rst_n, .up, .high, .low,
     .coarse, .fine_array, .ready, .burst, .main_en, .awake);
 
   // same inputs, proportional term of one unit
   weirlane_ctrl #(.PROP(1)) dut_weak (
-    .clk, .rst_n, .up, .high, .low,
+    .clk, .clk_fine, .rst_n, .up, .high, .low,
     .coarse(coarse_weak), .fine_array(fine_array_weak), .ready(ready_weak),
     .burst(burst_weak), .main_en(main_en_weak), .awake(awake_weak));
 
+  // CLK_FINE is CLK_FAST divided by two with rising edges aligned. It changes
+  // just after the clock edge, as the hold repair delays it behind the tree.
   always #2 clk = !clk;
+  always @(posedge clk) clk_fine <= #0.05 !clk_fine;
 
   // helpers
   function automatic logic [63:0] thermometer(input int count);
@@ -114,7 +118,7 @@ module weirlane_ctrl_tb;
 
   mode_t m_mode;
   int    m_release, m_coarse, m_fine, m_wake, m_timer, m_count, m_sum, m_guard;
-  bit    m_excursion, m_ready, m_dir, m_prop, m_main_en, m_up, m_marker;
+  bit    m_excursion, m_ready, m_dir, m_prop, m_up;
   bit    cap_up, cap_high, cap_low, cap_fine;
 
   task automatic model_reset();
@@ -131,9 +135,7 @@ module weirlane_ctrl_tb;
     m_ready     = 0;
     m_dir       = 0;
     m_prop      = 0;
-    m_main_en   = 1;
     m_up        = 0;
-    m_marker    = 0;
     cap_up      = 0;
     cap_high    = 0;
     cap_low     = 0;
@@ -199,7 +201,7 @@ module weirlane_ctrl_tb;
           m_mode   = M_GUARD;
           m_guard  = 0;
         end else begin
-          if (m_timer >= 63)
+          if (m_timer >= 62 && m_timer < 126)
             m_sum += code;
           m_timer++;
           m_up = cap_up;
@@ -264,28 +266,30 @@ module weirlane_ctrl_tb;
 
   always @(negedge rst_n) model_reset();
 
-  // The comparator bits are taken just before the rising edge that acts on
-  // them, and the marker is high in the cycle before each fine step. Its
-  // phase is set by the reset release.
+  // The comparator bits and CLK_FINE are taken just before the rising edge
+  // that acts on them. A fine step falls on the edge after a cycle in which
+  // CLK_FINE is high, which is the edge where CLK_FINE falls.
   always @(negedge clk)
     if (rst_n && m_release == 2) begin
       #1.9;
       cap_up   = up;
       cap_high = high;
       cap_low  = low;
-      cap_fine = m_marker;
+      cap_fine = clk_fine;
     end
 
   always @(posedge clk)
     if (rst_n) begin
-      if (m_release < 2) begin
+      if (m_release < 2)
         m_release++;
-      end else begin
+      else
         model_step();
-        m_marker  = !m_marker;
-        m_main_en = !((m_mode == M_GUARD || m_mode == M_TUNE) && m_marker);
-      end
     end
+
+  // the main comparator decides on the edge before each fine step
+  function automatic bit model_main_en();
+    return !((m_mode == M_GUARD || m_mode == M_TUNE) && clk_fine);
+  endfunction
 
   // output checks
   bit    checking = 0;
@@ -315,16 +319,16 @@ module weirlane_ctrl_tb;
     fine_expected      = 32'(thermometer(model_view(PROP)));
     fine_weak_expected = 32'(thermometer(model_view(1)));
     same = coarse == coarse_expected && fine_array == fine_expected && ready == m_ready
-           && burst == (m_mode == M_BURST) && main_en == m_main_en && awake == (m_release == 2)
+           && burst == (m_mode == M_BURST) && main_en == model_main_en() && awake == (m_release == 2)
            && coarse_weak == coarse_expected && fine_array_weak == fine_weak_expected
            && ready_weak == m_ready && burst_weak == (m_mode == M_BURST)
-           && main_en_weak == m_main_en;
+           && main_en_weak == model_main_en();
     if (!same) begin
       if (mismatches == 0)
         $sformat(first_mismatch,
                  "%0t ps: coarse %0d/%0d fine %0d/%0d ready %b/%b burst %b/%b main_en %b/%b",
                  $time, $countones(coarse), model_coarse(), $countones(fine_array), model_view(PROP),
-                 ready, m_ready, burst, m_mode == M_BURST, main_en, m_main_en);
+                 ready, m_ready, burst, m_mode == M_BURST, main_en, model_main_en());
       mismatches++;
     end
   endtask
@@ -342,8 +346,8 @@ module weirlane_ctrl_tb;
     end
 
   // main_en timing
-  // main_en comes from registers, so it changes just after a rising edge,
-  // while the main comparator's clock gate holds its latch shut.
+  // main_en comes from registers and CLK_FINE, so it changes just after a
+  // rising edge, while the main comparator's clock gate holds its latch shut.
   int main_en_changes = 0;
   int main_en_late = 0;
 
@@ -354,7 +358,7 @@ module weirlane_ctrl_tb;
         main_en_late++;
     end
 
-  // burst length and the average of the 64 codes before the last, from the
+  // burst length and the average of the 64 codes before the last two, from the
   // outputs alone
   int burst_periods = 0;
   int period_code[128];
@@ -384,7 +388,7 @@ module weirlane_ctrl_tb;
           burst_length_errors++;
         end else begin
           sum = 0;
-          for (int i = 63; i < 127; i++)
+          for (int i = 62; i < 126; i++)
             sum += period_code[i];
           last_average = sum / 64;
           settled_coarse = last_average < 8 ? 0 : clamp((last_average - 8) / 16, 64);
@@ -451,6 +455,13 @@ module weirlane_ctrl_tb;
   always @(posedge dut.coarse_clk) if (fine_watch) coarse_pulses++;
   always @(posedge dut.busy_clk) if (fine_watch) busy_pulses++;
 
+  // the direction flop is clocked only where a fine step turns
+  int direction_pulses = 0;
+  int turns = 0;
+  int turn_errors = 0;
+
+  always @(posedge dut.direction_clk) if (fine_watch) direction_pulses++;
+
   int gating_errors = 0;
   int gating_checks = 0;
   int gated_pulses = 0;
@@ -459,19 +470,20 @@ module weirlane_ctrl_tb;
   always @(posedge clk)
     if (fine_watch) begin : step_watch
       int code_before, code_after, fine_before, expected, offset, bits, groups, carries;
-      bit step_edge, rise, at_end;
+      bit step_edge, rise, at_end, turn;
       code_before = combined_code();
       fine_before = fine_code();
       step_edge   = cap_fine;
       rise        = cap_up;
       at_end      = fine_before == 0 || fine_before == 32;
+      turn        = step_edge && rise != dut.direction;
       if (main_en != !step_edge)
         main_rate_errors++;
       #0.1;
 
-      // exactly the top and gap bits on a step, and the half that a carry rewrites at the ends
-      bits    = !step_edge ? 0 : at_end ? 16 : 2;
-      groups  = !step_edge ? 0 : at_end ? 2 : fine_before % 8 == 0 ? 2 : 1;
+      // exactly the bit that changes on a step, and the half that a carry rewrites at the ends
+      bits    = !step_edge ? 0 : at_end ? 16 : 1;
+      groups  = !step_edge ? 0 : at_end ? 2 : 1;
       carries = step_edge && at_end ? 1 : 0;
       if (fine_bit_pulses != bits || fine_group_pulses != groups || coarse_pulses > carries
           || busy_pulses > carries) begin
@@ -483,6 +495,11 @@ module weirlane_ctrl_tb;
       end
       gating_checks++;
       gated_pulses += fine_bit_pulses;
+      if (direction_pulses != (turn ? 1 : 0))
+        turn_errors++;
+      if (turn)
+        turns++;
+      direction_pulses = 0;
       fine_bit_pulses = 0;
       fine_group_pulses = 0;
       coarse_pulses = 0;
@@ -760,7 +777,7 @@ module weirlane_ctrl_tb;
     tick();
 
     ok &= burst && $countones(coarse) == 0 && $countones(fine_array) == 0;
-    report("DR-2 FINE takes the burst step at an exit on either phase of the marker", ok);
+    report("DR-2 FINE takes the burst step at an exit on either phase of CLK_FINE", ok);
     decide(1, 0, 0);
     tick(2);
     finish_burst(200);
@@ -779,7 +796,7 @@ module weirlane_ctrl_tb;
     report("DR-6 16 COARSE + FINE moves by one per fine step through both carries",
            step_edges == RISING_STEPS + FALLING_STEPS && step_errors == 0 && carries_up >= 2
            && carries_down >= 2, detail);
-    report("fine steps come on every second cycle only",
+    report("fine steps come only on the edges where CLK_FINE falls",
            step_edges == RISING_STEPS + FALLING_STEPS && quiet_changes == 0);
     $sformat(detail, "%0d checks, %0d wrong, %0d top clamps, %0d bottom clamps", prop_checks,
              prop_errors, clamps_top, clamps_bottom);
@@ -790,8 +807,10 @@ module weirlane_ctrl_tb;
            main_rate_errors == 0);
     $sformat(detail, "%0d of %0d edges clocked otherwise, first: %s", gating_errors,
              gating_checks, gating_detail);
-    report("DR-9 fine steps clock only the two bits at the thermometer edge, coarse only at a carry",
-           gating_errors == 0 && gated_pulses >= 2 * (RISING_STEPS + FALLING_STEPS), detail);
+    report("DR-9 fine steps clock only the bit that changes, coarse only at a carry",
+           gating_errors == 0 && gated_pulses >= RISING_STEPS + FALLING_STEPS, detail);
+    report("DR-9 the direction flop is clocked only on a fine step that turns",
+           turn_errors == 0 && turns >= 1, $sformatf("%0d errors, %0d turns", turn_errors, turns));
 
     // reset clears READY without a clock edge
     @(posedge clk);
@@ -874,7 +893,7 @@ module weirlane_ctrl_tb;
 
     // whole-run checks
     report("every burst lasts exactly 128 cycles", burst_length_errors == 0 && bursts_checked >= 6);
-    report("every burst ends on the average of the 64 codes before its last cycle",
+    report("every burst ends on the average of the 64 codes before its last two cycles",
            average_errors == 0);
     report("main_en changes only just after a rising edge", main_en_changes > 100 && main_en_late == 0);
     report("thermometer codes have no bubbles", bubbles == 0);

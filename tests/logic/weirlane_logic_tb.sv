@@ -21,11 +21,13 @@ module weirlane_logic_tb;
   logic        ready, burst, main_en, awake;
 
   weirlane_ctrl #(.PROP(PROP)) dut (
-    .clk, .rst_n(en), .up, .high, .low,
+    .clk, .clk_fine, .rst_n(en), .up, .high, .low,
     .coarse, .fine_array, .ready, .burst, .main_en, .awake);
 
+  // CLK_FINE is CLK_FAST divided by two with rising edges aligned, and
+  // changes just after the clock edge
   always #2 clk = !clk;
-  always @(posedge clk) clk_fine <= !clk_fine;
+  always @(posedge clk) clk_fine <= #0.05 !clk_fine;
 
   // codes
   function automatic int clamp(input int value, input int top);
@@ -91,25 +93,10 @@ module weirlane_logic_tb;
     end
   endtask
 
-  // fine-step marker, from EN alone
-  // The synchronizer takes two edges after EN, and the marker is high after
-  // every second active edge from the first, so the fine steps may fall on
-  // the second, fourth and later active edges.
-  int en_edges = 0;
-  bit marker = 0;
-
-  always @(posedge clk)
-    if (en !== 1'b1) begin
-      en_edges = 0;
-      marker   = 0;
-    end else begin
-      en_edges++;
-      if (en_edges >= 3)
-        marker = !marker;
-    end
-
-  // comparator bits and marker as the controller takes them, just before
+  // comparator bits and CLK_FINE as the controller takes them, just before
   // the rising edge
+  // A fine step falls on the edge after a cycle in which CLK_FINE is high,
+  // which is the edge where CLK_FINE falls.
   bit cap_up, cap_high, cap_low, cap_fine;
 
   // gated clock pulses of one rising edge
@@ -129,7 +116,7 @@ module weirlane_logic_tb;
     cap_up   = up;
     cap_high = high;
     cap_low  = low;
-    cap_fine = marker;
+    cap_fine = clk_fine;
   end
 
   for (genvar group = 0; group < 4; group++) begin : group_watch
@@ -244,13 +231,13 @@ module weirlane_logic_tb;
     end else if (phase_before == BURST) begin
       burst_codes[burst_period] = array_before;
       if (burst_period == BURST_CYCLES - 1) begin
-        // last cycle: the code settles on the average of the 64 before it
+        // last cycle: the code settles on the average of the 64 before the last two
         if (burst) begin
           burst_length_errors++;
         end else begin
           bursts_ended++;
           sum = 0;
-          for (int period = BURST_CYCLES - 65; period < BURST_CYCLES - 1; period++)
+          for (int period = BURST_CYCLES - 66; period < BURST_CYCLES - 2; period++)
             sum += burst_codes[period];
           average = sum / 64;
           averages++;
@@ -354,22 +341,21 @@ module weirlane_logic_tb;
             first_guard = 1'b0;
           end
 
-          // clock gating: the top and gap bits of FINE, or the half that a carry rewrites at its
-          // ends, with their groups and a coarse pulse where a carry could come
+          // clock gating: the bit of FINE that changes, the gap bit while rising and the top bit
+          // while falling, or the half that a carry rewrites at its ends, with its groups and a
+          // coarse pulse where a carry could come
           gated_steps++;
           low_edge  = fine_before == 0 ? 0 : (fine_before - 1) / 8;
           high_edge = fine_before == 32 ? 3 : fine_before / 8;
-          allowed   = (1 << low_edge) | (1 << high_edge);
+          allowed   = 1 << (rise ? high_edge : low_edge);
           if (fine_before == 32)
-            allowed |= 4'b1100;
+            allowed = 4'b1100;
           if (fine_before == 0)
-            allowed |= 4'b0011;
+            allowed = 4'b0011;
           pulses = 0;
           for (int group = 0; group < 4; group++) begin
             pulses += group_pulses[group];
-            if (group_pulses[group] > 0 && !allowed[group])
-              gating_errors++;
-            if (group_pulses[group] > 1)
+            if (group_pulses[group] != (allowed[group] ? 1 : 0))
               gating_errors++;
           end
           group_pulses_total += pulses;
@@ -379,7 +365,7 @@ module weirlane_logic_tb;
             else if (fine_before == 0)
               wanted = index < 16;
             else
-              wanted = index == fine_before - 1 || index == fine_before;
+              wanted = index == (rise ? fine_before : fine_before - 1);
             if (bit_pulses[index] != (wanted ? 1 : 0))
               gating_errors++;
             bit_pulses_total += bit_pulses[index];
@@ -445,13 +431,14 @@ module weirlane_logic_tb;
       end else begin
         // the main comparator decides only on the edge before each fine step
         main_slow_periods++;
-        if (main_en !== !marker)
+        if (main_en !== !clk_fine)
           main_rate_errors++;
       end
     end
   end
 
-  // main_en comes from registers and changes just after a rising edge
+  // main_en comes from registers and CLK_FINE and changes just after a
+  // rising edge
   always @(main_en)
     if (en === 1'b1) begin
       main_en_changes++;
@@ -484,8 +471,6 @@ module weirlane_logic_tb;
   // The codes reach the model's units 0.35 ns after the edge, so they are
   // read 0.5 ns after it.
   bit     model_cap_up, model_cap_low, model_cap_step;
-  int     model_en_edges = 0;
-  bit     model_marker = 0;
   phase_t model_phase = OFF;
   int     model_wake_edges = 0, model_last_rise = 0, model_burst_period = 0, model_guard_steps = 0;
   bit     model_first_guard = 0, model_ready_due = 0;
@@ -494,21 +479,11 @@ module weirlane_logic_tb;
   int     model_ready_errors = 0, model_ready_rises = 0, model_rate_errors = 0;
   int     model_tune_bursts = 0;
 
-  always @(posedge clk)
-    if (model_en !== 1'b1) begin
-      model_en_edges = 0;
-      model_marker   = 0;
-    end else begin
-      model_en_edges++;
-      if (model_en_edges >= 3)
-        model_marker = !model_marker;
-    end
-
   always @(negedge clk) begin
     #1.9;
     model_cap_up   = model_up;
     model_cap_low  = model_low;
-    model_cap_step = model_marker;
+    model_cap_step = clk_fine;
   end
 
   always @(posedge model_en) begin
@@ -593,7 +568,7 @@ module weirlane_logic_tb;
   always @(negedge clk) begin : model_rate
     #0.5;
     if (model_en === 1'b1 && model_phase != OFF)
-      if ((model_phase == FINE ? !model_marker : 1'b1) !== model_main_en)
+      if ((model_phase == FINE ? !clk_fine : 1'b1) !== model_main_en)
         model_rate_errors++;
   end
 
@@ -919,7 +894,7 @@ module weirlane_logic_tb;
           $sformatf("%0d errors in %0d", rollback_errors, rollbacks));
     check("burst: the array sees one coarse unit more while the latest UP is high",
           boost_errors == 0 && boosts > 500, $sformatf("%0d errors in %0d cycles", boost_errors, boosts));
-    check("burst: ends on the average of the 64 cycles before its last, FINE mid-range",
+    check("burst: ends on the average of the 64 cycles before its last two, FINE mid-range",
           average_errors == 0 && averages >= 5, average_detail);
     check("guard: 32 CLK_FINE cycles, window exits ignored", tune_exit_errors == 0
           && guard_lengths >= 4 && guard_exits_ignored >= 32,
@@ -934,9 +909,9 @@ module weirlane_logic_tb;
           prop_errors == 0, $sformatf("%0d errors", prop_errors));
     check("READY: rises when the first guard after EN ends and stays until EN falls",
           ready_errors == 0 && ready_rises >= 3, ready_detail);
-    check("gating: only the top and gap bits of FINE and their groups, coarse only in burst and on carries",
+    check("gating: only the bit of FINE that changes and its group, coarse only in burst and on carries",
           gating_errors == 0 && gated_steps > 150 && group_pulses_total < 2 * gated_steps
-          && bit_pulses_total >= 2 * gated_steps && coarse_carry_pulses > 0,
+          && bit_pulses_total >= gated_steps && coarse_carry_pulses > 0,
           $sformatf("%0d errors in %0d steps, %0d group and %0d bit pulses, %0d carry pulses, %s",
           gating_errors, gated_steps, group_pulses_total, bit_pulses_total, coarse_carry_pulses,
           gating_detail));
