@@ -72,6 +72,7 @@ xcontroller [lmap port $ports {
 op
 let leakage = i(vmeter) * 1e6
 echo controller_leakage_ua = \$&leakage
+rusage time
 .endc
 .end"
 close $deck
