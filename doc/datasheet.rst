@@ -121,14 +121,15 @@ Operation
 
 The controller holds a coarse code of 64 units and a fine code of 32 units in
 thermometer shift registers. A coarse unit is exactly 16 fine units. Three
-StrongARM comparators decide on the rising edge of CLK_FAST: the main
+comparators, each a capacitor-tail preamplifier ahead of a small StrongARM
+latch, decide on the rising edge of CLK_FAST: the main
 comparator compares VOUT with VREF (UP), and the window comparators flag VOUT
 more than about 20 mV above (HIGH) or below (LOW) VREF. Each comparator's SR
 latch holds its decision until the next edge, and the codes move on that next
 rising edge, one CLK_FAST period after the decision.
 
 In fine tuning the fine code moves one unit toward UP on every second CLK_FAST
-edge (125 MHz),
+edge (125 MHz), the edges where CLK_FINE falls,
 and the array sees the fine code plus two fine units in the direction of the
 latest decision. A fine code at its end carries into the coarse code in the
 same clock edge, so the combined code 16 COARSE + FINE moves by exactly one.
@@ -182,8 +183,8 @@ Blocks
        about 5.5 kOhm and 0.2 pF on every comparator input, so that kickback
        is common mode.
    * - powerdown
-     - NAND2 clock gates held by EN, the main comparator's clock gate on
-       MAIN_EN, ENA, RST_N and ladder enable buffers, the VOUT discharge
+     - NAND2 clock gates held by EN on CLK_FAST and CLK_FINE, the main
+       comparator's clock gate on MAIN_EN through a latch, ENA, RST_N and ladder enable buffers, the VOUT discharge
        switch, and a 200 um PMOS header that switches the controller's
        supply, with 33 pF of cap_cmim on the switched supply.
    * - controller
@@ -418,42 +419,86 @@ Measured performance
 --------------------
 
 The figures of the specification's rows, each with its limit, worst corner
-and source, are tabled in the README from the sign-off run of commit
-24388b9, with the drawn and extracted power array, the other blocks from
-their schematics and the controller from its RTL through d_cosim. That run's
-step bench stopped after its transistor runs, on the model's table run, so
-the model's figures come from ``model/tables.tcl`` and ``model/step.tcl``
-run by hand on that run's headers and cells after the fix (commit 41db65d).
-The waveforms below are drawn by ``scripts/plots.tcl`` from the waveform
-files of the same run and of those model runs.
+and source, are tabled in the README from the sign-off run that it names,
+with the drawn and extracted power array, the other blocks from their
+schematics and the controller from its RTL through d_cosim. The waveforms
+below are drawn by ``scripts/plots.tcl`` from the waveform files of the
+same run.
 
 .. figure:: figures/wake.png
 
    Wake-up at 1 mA at tt: the coarse ramp, the 512 ns burst, the guard and
    READY (schematic blocks, extracted array).
 
+.. figure:: figures/wake_zoom.png
+
+   The same wake-up with VOUT from 0.8 to 1.0 V and the 30 mV band about
+   VREF, where the wake-up overshoot and the burst's dither can be read.
+
 .. figure:: figures/step.png
 
-   Load steps from 1 to 6 mA and back in 100 ns at tt, each met by a burst
-   (schematic blocks, extracted array).
+   Load steps from 1 to 6 mA and back in 100 ns at tt, each met by a burst,
+   with VOUT from 0.8 to 1.0 V so that undershoot, overshoot and ringing
+   can be read (schematic blocks, extracted array).
 
 .. figure:: figures/ringing.png
 
-   The burst after the 1 to 6 mA step at ff_hot, where it rings most, on the
-   transistors and on the model.
+   The burst after the 1 to 6 mA step at tt, on the transistors and on the
+   model.
 
 .. figure:: figures/regulation.png
 
    Fine tuning at 0.5, 4 and 8 mA, with a burst after each load change, at
    tt (schematic blocks, extracted array).
 
-Each comparator draws 40 to 59 uA at 250 MHz, against the 11 uA planned, so
-the analog blocks alone draw 175 uA of quiescent current at 1 mA at tt. The
-synthesised controller of that run drew 481 uA more at the typical library.
-With the revised clocking it draws 92.2 uA (``make flow``), against the
-60 uA of its budget, so the quiescent row is still missed (see the design
-failures), and it meets setup and hold at the slow and fast libraries in
-the flow bench run by hand.
+Quiescent current
+-----------------
+
+Every analog block draws its supply through a zero-volt probe of its own
+(``cells/weirlane.spice``), and the wake bench prints each block's current
+over its last window in steady fine tuning at 1 mA
+(``benches/measure/supply_blocks.ctl``). The figures below come from
+``signoff sim signoff/weirlane.toml wake --corner tt`` of commit 029e464
+(schematic blocks, extracted array); the controller's line is the flow's
+power of the synthesised netlist at the typical library (``make flow``), as
+the ``iq`` row defines it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Consumer
+     - Budget, uA
+     - Measured at tt, uA
+   * - main comparator, 125 MHz in fine tuning (``main_ua``)
+     - 7.5
+     - 8.9
+   * - two window comparators, 250 MHz (``window_ua``)
+     - 30
+     - 29.1
+   * - clock gates and buffers of the power-down block, CLK_FAST and
+       CLK_FINE (``clocks_ua``)
+     - 20
+     - 30.4
+   * - VOUT string and array drivers (``string_ua``, ``drivers_ua``)
+     - 8
+     - 4.5 and 0.8
+   * - analog blocks together (``wake.iq_analog_ua``, with the ladder's
+       VREF string and leakage beyond the probes)
+     - 65.5
+     - 73.9
+   * - controller, flow's power at the typical library
+     - 60
+     - 70.0
+   * - total (``wake.iq_ua``, row ``iq``: at most 150 uA)
+     - 125.5
+     - 144.0
+
+The clock line is over its budget: the CLK_FAST gate drives about 50 fF of
+route, controller clock root, window comparator clocks and the main clock
+gate at 250 MHz from VIN, and the CLK_FINE gate adds about 3 uA at 125 MHz.
+The controller's line is over its budget by 10 uA (see the design failures).
+Both stand in ``signoff/pending``. The iq row is met with 6 uA to spare; the
+stretch row (60 uA) is missed.
 
 Not run
 -------
@@ -463,6 +508,5 @@ of anything but the power array, and its area beyond the array is an
 estimate. The controller's power is taken from its synthesised netlist
 without wires or clock tree, and the supply switch's drop and the controller
 cells on the switched supply are not simulated with the analog blocks,
-because the controller runs through d_cosim. Noise was not simulated. The
-window comparators carry no step-control probe. Reference tracking for
+because the controller runs through d_cosim. Noise was not simulated. Reference tracking for
 dynamic voltage scaling is not built.

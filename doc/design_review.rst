@@ -6,7 +6,8 @@ requirements and the plan, working concrete cases by hand. A second reading of
 the plan and the specification added DR-13 to DR-15. The first whole
 circuit was reviewed in the same way against its sign-off run, which added
 R-1 to R-6. R-7 was found by the controller's first leakage run and is kept
-here because its fix changed the architecture. Each finding is kept
+here because its fix changed the architecture. The review of the revised
+clocking and current budget added R2-1 to R2-5. Each finding is kept
 below with the fix that was taken and the test or run that covers it. A run
 marked as waiting is listed in ``signoff/pending`` until it exists.
 
@@ -223,3 +224,71 @@ marked as waiting is listed in ``signoff/pending`` until it exists.
      - Power-down bench at every corner: the controller's leakage through
        the switch, from its synthesised netlist in the kit's cell SPICE,
        added to the analog current (row ``powerdown``).
+   * - R2-1
+     - ff_hot, 4 mA: a fine loop clocked by CLK_FINE with one CLK_FINE
+       period of delay (8 ns) would cycle by 17 to 34 mV against the 25 mV
+       ripple row, and the window margin at 3 sigma would go negative.
+     - serious
+     - Every register stays on CLK_FAST. CLK_FINE only enables the fine
+       gate, so a fine step falls on the CLK_FAST edge where CLK_FINE falls
+       and its decision reaches the units one CLK_FAST period (4 ns) after
+       the main comparator's edge. No flop samples CLK_FINE.
+     - Regulation bench at every corner (rows ``ripple`` and
+       ``limit_cycle``);
+       controller bench cases "fine steps come only on the edges where
+       CLK_FINE falls" and "main_en enables only the decision on the edge
+       before each fine step"; the flow bench's setup and hold at the slow
+       and fast libraries.
+   * - R2-2
+     - tt, 1 mA: the first budget left out clock charge: the CLK_FAST gate
+       drives about 100 fF at 250 MHz, and clock gates on a free-running
+       clock cost their clock pin every cycle.
+     - serious
+     - Every line of the budget measured by block in the wake run through
+       zero-volt probes on each block's supply; the CLK_FAST driver tapered
+       to its load; no capture flops for HIGH and LOW, since each SR latch
+       holds its decision for a cycle; the free-running clock reaches three
+       controller cells in fine tuning. The flow's figure is checked once
+       against the synthesised netlist in the kit's cell SPICE
+       (doc/controller_power.rst).
+     - Wake bench at tt (``wake.iq_ua``, ``wake.iq_analog_ua`` and the
+       block currents ``clocks_ua``, ``window_ua``, ``main_ua``,
+       ``drivers_ua``, ``string_ua``); ``make controller-power-check``,
+       outside CI.
+   * - R2-3
+     - ff_hot, 6 to 1 mA: with FINE clocked only in guard and fine tuning,
+       a burst that takes COARSE to 0 leaves FINE at about 20 units for the
+       rest of the burst.
+     - serious
+     - Every fine bit is clocked in every burst cycle, and on the fine-step
+       edge in guard and fine tuning.
+     - Step bench at every corner (row ``overshoot``); controller bench
+       cases "DR-2 FINE takes the burst step while COARSE is at 0" and
+       "DR-2 FINE takes the burst step at an exit on either phase of
+       CLK_FINE".
+   * - R2-4
+     - CI: one lane run a corner would save only the repeated wake-ups and
+       leave four single-threaded runs of about an hour on eight cores.
+     - serious
+     - The four whole-circuit benches stay apart. Their records are
+       shorter: the step, regulation and power-down benches start with
+       VOUT charged just above VREF, so the first burst starts at once;
+       the whole-circuit decks run at a reltol of 2e-3; each bench ends
+       after its last window.
+     - The bench CPU report that CI prints, with the longest run and the
+       total against 220 CPU minutes and 25 minutes a run.
+   * - R2-5
+     - Any corner, EN rising: RST_N rose about 0.2 ns after EN while the
+       controller's switched supply needs 1 to 1.5 ns, so the synchronizer
+       could come up released with random COARSE while ENA is high.
+     - serious
+     - RST_N is released by a delay that is charged from the switched
+       supply itself, and ENA is EN and AWAKE, so the array stays off until
+       the controller is out of reset.
+     - Reset release bench at every corner, a transistor run of the
+       power-down block with the synthesised reset and synchronizer flops
+       in the kit's cell SPICE (rows ``reset_after_supply``,
+       ``reset_synchronizer_low``, ``reset_synchronizer_first``,
+       ``reset_synchronizer_second``, ``array_held_until_awake``,
+       ``array_off_at_disable`` and ``main_clock_whole_pulses``); controller
+       bench case "R2-5 AWAKE rises on the second edge after the release".

@@ -4,7 +4,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 set runs [expr {$argc > 0 ? [lindex $argv 0] : [file join $root build signoff weirlane spec]}]
 set corner [expr {$argc > 1 ? [lindex $argv 1] : "tt"}]
-set wanted [expr {$argc > 2 ? [lrange $argv 2 end] : {wake step regulation}}]
+set wanted [expr {$argc > 2 ? [lrange $argv 2 end] : {wake wake_zoom step ringing regulation}}]
 set out [file join $root doc figures]
 file mkdir $out
 
@@ -26,8 +26,17 @@ set figures [dict create \
              "" using (\$1*1e6):(\$4*0.1) with lines title "READY (scaled)", \
              "" using (\$1*1e6):(\$5*0.1+0.2) with lines title "BURST (scaled)"
     } \
+    wake_zoom {
+        set title "Wake-up at 1 mA, VOUT from 0.8 to 1.0 V, $corner"
+        set yrange \[0.8:1.0\]
+        plot "[record $runs wake $corner]" using (\$1*1e6):2 with lines title "VOUT", \
+             "" using (\$1*1e6):3 with lines title "VREF", \
+             "" using (\$1*1e6):(\$3+0.03) with lines dashtype 2 title "VREF + 30 mV", \
+             "" using (\$1*1e6):(\$3-0.03) with lines dashtype 2 title "VREF - 30 mV"
+    } \
     step {
-        set title "Load steps 1 to 6 to 1 mA, $corner"
+        set title "Load steps 1 to 6 to 1 mA in 100 ns, $corner"
+        set yrange \[0.8:1.0\]
         set y2label "load (mA)"
         set y2tics
         plot "[record $runs step $corner]" using (\$1*1e6):2 with lines title "VOUT", \
@@ -36,7 +45,7 @@ set figures [dict create \
     } \
     ringing {
         set title "Burst after the 1 to 6 mA step, transistors and model, $corner"
-        set xrange \[1.0:2.0\]
+        set xrange \[0.8:1.75\]
         plot "[record $runs step $corner]" using (\$1*1e6):2 with lines title "VOUT, transistors", \
              "[file join $runs step $corner model_step step.txt]" using (\$1*1e6):2 with lines title "VOUT, model", \
              "" using (\$1*1e6):3 with lines title "VREF", \
