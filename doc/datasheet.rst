@@ -348,8 +348,13 @@ The delay cell that the hold repair puts on CLK_FINE (one
 sg13g2_dlygate4sd3_1 in the flow bench run, 0.35 ns at the typical library)
 is not in the synthesised netlist and is not counted. OpenSTA gives it about
 2.6 uA at 125 MHz on the routed netlist. A run of the same netlist in the
-kit's cell SPICE over 64 fine steps of the same activity draws less, mostly
-in the flops (``doc/controller_power.rst``). The power-down leakage comes
+kit's cell SPICE over 64 fine steps of the same activity (``make
+controller-power-check``, outside CI) draws 63.7 uA where OpenSTA gives
+69.5 uA for the same 128 cycles. Most of the difference is in the fine
+edge group's flops, whose clock pin energy the Liberty view lists once with
+conditions and once without, and OpenSTA adds both
+(``doc/controller_power.rst``). The ``iq`` row keeps the flow's figure, as
+the specification defines it. The power-down leakage comes
 from the same netlist in the kit's cell SPICE behind the supply switch, at
 each corner (``flow/leakage.tcl``, run inside the power-down bench).
 
