@@ -99,10 +99,10 @@ the comparator's supply current at ff_slow_passives (below).
 Every comparator, window and array figure meets its row at every crossing
 but one: the comparator draws 15.9 uA at ff_slow_passives, fast devices at
 1.32 V and -20 C, against the 15 uA of the ``comparator_current`` row, which
-sign-off judges at tt only (14.1 uA there). The preamplifier's capacitor
-tail charges to a higher voltage at high VIN and the latch's short-circuit
-current grows with fast devices; the supply current at 1.32 V is not a
-limit of the specification, which sets the quiescent current at tt. The
+sign-off judges at tt only (14.1 uA there). Charge drawn at a fixed
+capacitance scales with the supply, and 14.1 uA at 1.2 V scaled to 1.32 V
+alone is 15.5 uA; where the other 0.4 uA goes was not traced. The
+specification sets the quiescent current at tt only. The
 decision delay is longest with slow devices at low VIN, as at the sign-off
 corner ss_hot, and the array is weakest there.
 
