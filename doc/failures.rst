@@ -915,3 +915,18 @@ count. What is left in steady fine tuning is the free-running clock at three
 gates (about 10 uA), the fine bit and direction flops (about 14 uA), the
 gates and logic around the thermometer edge, and the output view. The row is
 60 uA and stays open.
+
+Controller leakage below the run's resolution at ss_cold
+--------------------------------------------------------
+
+In the sign-off run of commit d3e41ca the power-down bench at ss_cold
+stopped on the controller's leakage: the operating point of the
+synthesised netlist behind the open supply switch gave -6.4e-7 uA, and
+``flow/leakage.tcl`` refused every current that is not drawn from the
+supply. At -20 C the true leakage through the switch is far below a
+picoampere, and the operating point puts ngspice's gmin of 1e-12 S across
+every device junction, about 1 pA a node at 1.2 V in either sign, so the
+sign of such a figure says nothing. The script now prints a current within
+1 nA of zero as solved, with a note that it is below the run's resolution,
+and still refuses one further below zero (test cases
+``leakage_within_resolution`` and ``leakage_reversed``).

@@ -94,5 +94,10 @@ if {![regexp -line {^controller_leakage_ua = (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$
     puts stderr "no leakage in [file join $folder leakage.log]"
     exit 1
 }
-if {$value <= 0} { puts stderr "supply current $value uA is not drawn from the supply"; exit 1 }
+# The operating point puts ngspice's gmin (1e-12 S) across every device junction, about 1 pA a
+# node at 1.2 V in either sign, so a current within 1 nA of zero is below the run's resolution and
+# is printed as solved. A current further below zero is pushed into the supply: refused.
+set resolution_ua 1e-3
+if {$value < -$resolution_ua} { puts stderr "supply current $value uA is not drawn from the supply"; exit 1 }
+if {$value < $resolution_ua} { puts stderr "note: supply current $value uA is within the run's resolution of $resolution_ua uA" }
 puts "controller_leakage_ua = [format %.4g $value]"

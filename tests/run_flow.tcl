@@ -44,6 +44,8 @@ check leakage_1v32 {![catch {leakage $header_ff $cases/leakage_resistor.spice ff
 check leakage_no_levels {[catch {leakage $header_tt $cases/leakage_no_levels.spice no_levels}]}
 check leakage_garbled_levels {[catch {leakage $header_tt $cases/leakage_garbled_levels.spice garbled_levels}]}
 check leakage_reversed {[catch {leakage $header_tt $cases/leakage_reversed.spice reversed}]}
+check leakage_within_resolution {![catch {leakage $header_tt $cases/leakage_within_resolution.spice within} text]
+    && [regexp -line {^controller_leakage_ua = (\S+)$} $text -> value] && abs($value + 0.0005) < 1e-5}
 check leakage_ngspice_fails {[catch {leakage $header_tt $cases/leakage_no_model.spice no_model}]}
 check leakage_no_header {[catch {leakage $cases/none.spice $cases/leakage_resistor.spice no_header}]}
 
