@@ -49,7 +49,7 @@ if {![regexp -line {^vin = (\S+)$} $output -> vin]} {
 # figures
 if {[catch {
   set rows [measure::record [measure::read_text $record]]
-  set figures [measure::step_figures $rows $vin 1.12e-6 2.02e-6 2.32e-6]
+  set figures [measure::step_figures $rows $vin 0.85e-6 1.75e-6 1.95e-6]
 } message]} {
   puts stderr "error: $message"
   exit 1

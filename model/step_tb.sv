@@ -16,7 +16,8 @@ module step_tb #(
   logic [63:0] coarse;
   logic [31:0] fine;
 
-  weirlane_model #(.TABLES(TABLES)) dut (
+  // benches/step.sp starts with the output charged 15 mV above VREF
+  weirlane_model #(.TABLES(TABLES), .VOUT_START(0.915)) dut (
     .clk_fast, .clk_fine, .en, .range_code(2'b11), .vref, .load_current, .vout, .ready, .burst,
     .offset_main(0.0), .offset_high(0.0), .offset_low(0.0),
     .coarse, .fine, .main_en, .up, .high, .low
@@ -41,14 +42,14 @@ module step_tb #(
     end
   end
 
-  initial #10050 en = 1'b1;
+  initial #1050 en = 1'b1;
 
   // load of benches/step.sp
   function automatic real load_at(input real t);
-    if (t < 1.12e-6) return 1.0e-3;
-    if (t < 1.22e-6) return 1.0e-3 + 5.0e-3 * (t - 1.12e-6) / 100.0e-9;
-    if (t < 2.02e-6) return 6.0e-3;
-    if (t < 2.12e-6) return 6.0e-3 - 5.0e-3 * (t - 2.02e-6) / 100.0e-9;
+    if (t < 0.85e-6) return 1.0e-3;
+    if (t < 0.95e-6) return 1.0e-3 + 5.0e-3 * (t - 0.85e-6) / 100.0e-9;
+    if (t < 1.75e-6) return 6.0e-3;
+    if (t < 1.85e-6) return 6.0e-3 - 5.0e-3 * (t - 1.75e-6) / 100.0e-9;
     return 1.0e-3;
   endfunction
 
@@ -64,7 +65,7 @@ module step_tb #(
       $fatal(1);
     end
     $fwrite(record, "# time vout vref burst ready\n");
-    while ($realtime <= 2.32e6) begin
+    while ($realtime <= 1.95e6) begin
       $fwrite(record, "%.6e %.7e %.7e %.3f %.3f\n", $realtime * 1.0e-12, vout, vref,
               burst ? dut.vin : 0.0, ready ? dut.vin : 0.0);
       #(RECORD_PS);

@@ -2,7 +2,9 @@
 
 module weirlane_model #(
   parameter        TABLES = "model/tables",
-  parameter int    STEP_PS = 20
+  parameter int    STEP_PS = 20,
+  // output voltage at time zero, as a bench's .ic sets it; the filters start settled on it
+  parameter real   VOUT_START = 0.0
 ) (
   input  logic        clk_fast,
   input  logic        clk_fine,
@@ -335,9 +337,9 @@ module weirlane_model #(
   real array_current, lane_current, discharge;
 
   initial begin
-    vout = 0.0;
-    vout_filtered = 0.0;
-    vref_filtered = 0.0;
+    vout = VOUT_START;
+    vout_filtered = VOUT_START;
+    vref_filtered = VOUT_START > 0.0 ? vref : 0.0;
     array_current = 0.0;
     lane_current = 0.0;
     discharge = 0.0;
