@@ -930,3 +930,60 @@ sign of such a figure says nothing. The script now prints a current within
 1 nA of zero as solved, with a note that it is below the run's resolution,
 and still refuses one further below zero (test cases
 ``leakage_within_resolution`` and ``leakage_reversed``).
+
+Model load step left at the old stimulus
+----------------------------------------
+
+When the step bench was shortened (output charged 15 mV above VREF at
+time zero, EN at 1 ns, load edges at 0.85 and 1.75 us), the model's load
+step (``model/step_tb.sv``, ``model/step.tcl``) kept the old stimulus: a
+discharged output, EN at 10 ns and edges at 1.12 and 2.02 us. Its
+undershoot still came from a step in fine tuning, so the gap row held
+(1.7 to 6.4 mV in the sign-off run of commit d3e41ca), but the ringing
+figure on the datasheet showed the two bursts 0.27 us apart. The model now
+takes the bench's stimulus, with a ``VOUT_START`` parameter for the
+charged output. On the tables of that run ``model/step.tcl`` gives an
+undershoot of 35.2, 38.2, 36.9 and 33.8 mV at tt, ss_cold, ss_hot and
+ff_hot against the transistors' 35.1, 44.8, 41.2 and 32.9 mV.
+
+Bench CPU time and CI time
+--------------------------
+
+The sign-off run of commit d3e41ca on 8 cores took 60 minutes of CI, of
+which 54 were the spec check, and its ngspice analysis time was 332 CPU
+minutes against the budget of 220: regulation 99.0, power-down 92.9, step
+66.5 and wake 55.0, and window 17.0 with its 30 mismatch samples. Its
+longest run, regulation at ss_cold, took 25.3 minutes against 25. The
+whole-circuit runs ended 42 minutes after the spec check started, and the
+window's mismatch samples ran after them for another 10 minutes.
+
+Where the time goes: ngspice's ``rusage all`` on the first 0.3 us of the
+wake deck at tt shows 84% of the analysis in the device load (123 of 146
+s), 3.8 Newton iterations a time point and 19% of the time points
+rejected. The circuit holds about 700 PSP103 devices, 480 of them in the
+drawn array (96 NAND2 drivers and 96 unit devices), so the cost is set by
+device evaluations, not by the matrix. The load time per iteration rises
+from 4.5 to 7.1 ms when eight runs share the machine, so a run's CPU
+minutes in CI are about one and a half times those of the same run alone.
+
+Three attempts at the time points and the record lengths, in order:
+
+- A reltol of 2e-3 instead of 1e-3 on the whole-circuit decks: 31% less
+  analysis time, figures at tt within 0.23 uA and 0.02 mV. Taken.
+- Shorter records: the step, regulation and power-down benches start with
+  the output charged 15 mV above VREF so that the first burst starts at
+  once, and their edges and windows follow it (about 0.27 us less a run),
+  and the wake bench ends 0.35 us after READY. Taken.
+- A largest step of 1 ns instead of 200 ps, and a reltol of 3e-3, each on
+  the first 0.3 us of the wake at tt: 3.2% and 8.8% fewer Newton
+  iterations. With the largest step of 1 ns over the whole wake record the
+  figures at tt moved by at most 0.05 uA and 0.002 mV. Not taken: together
+  they would remove about a tenth, not the third that the budget needs, and
+  every whole-circuit run at every corner would have to be shown to
+  complete again.
+
+What would reach the budget is fewer device evaluations a microsecond:
+the array's 384 driver devices are the largest share. Inverter drivers
+fed by code bits that are already gated with ENA would remove 192 of
+them, but change the drawn array, its LVS and its planted layout fault.
+That was not done, and the budget stays open in ``signoff/pending``.
