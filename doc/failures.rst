@@ -973,7 +973,7 @@ Three attempts at the time points and the record lengths, in order:
 - Shorter records: the step, regulation and power-down benches start with
   the output charged 15 mV above VREF so that the first burst starts at
   once, and their edges and windows follow it (about 0.27 us less a run),
-  and the wake bench ends 0.35 us after READY. Taken.
+  and the wake record is 1.65 us. Taken.
 - A largest step of 1 ns instead of 200 ps, and a reltol of 3e-3, each on
   the first 0.3 us of the wake at tt: 3.2% and 8.8% fewer Newton
   iterations. With the largest step of 1 ns over the whole wake record the
