@@ -428,7 +428,7 @@ and source, are tabled in the README from the sign-off run that it names,
 with the drawn and extracted power array, the other blocks from their
 schematics and the controller from its RTL through d_cosim. The waveforms
 below are drawn by ``scripts/plots.tcl`` from the waveform files of the
-same run.
+same run, the sign-off run of commit 71dbf5d, at tt.
 
 .. figure:: figures/wake.png
 

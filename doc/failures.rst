@@ -986,4 +986,8 @@ What would reach the budget is fewer device evaluations a microsecond:
 the array's 384 driver devices are the largest share. Inverter drivers
 fed by code bits that are already gated with ENA would remove 192 of
 them, but change the drawn array, its LVS and its planted layout fault.
-That was not done, and the budget stays open in ``signoff/pending``.
+That was not done, and the budget stays open in ``signoff/pending``. The
+sign-off run of commit 71dbf5d, with the power-down run at ss_cold
+complete, took 55 minutes of CI and 309.4 CPU minutes of analysis, with
+its longest run 22.5 minutes (regulation at ff_hot); the CPU minutes of the
+same decks move by about a tenth from run to run with the machine's load.
