@@ -9,15 +9,17 @@ module step_tb #(
   logic clk_fast = 1'b0;
   logic clk_fine = 1'b0;
   logic en = 1'b0;
-  real  vref = 0.9;
+  // VREF of benches/lane.spice, and the output that benches/step.sp charges 15 mV above it
+  localparam real VREF = 0.9;
+  localparam real VOUT_START = VREF + 0.015;
+  real  vref = VREF;
   real  load_current = 1.0e-3;
   real  vout;
   logic ready, burst, main_en, up, high, low;
   logic [63:0] coarse;
   logic [31:0] fine;
 
-  // benches/step.sp starts with the output charged 15 mV above VREF
-  weirlane_model #(.TABLES(TABLES), .VOUT_START(0.915)) dut (
+  weirlane_model #(.TABLES(TABLES), .VOUT_START(VOUT_START)) dut (
     .clk_fast, .clk_fine, .en, .range_code(2'b11), .vref, .load_current, .vout, .ready, .burst,
     .offset_main(0.0), .offset_high(0.0), .offset_low(0.0),
     .coarse, .fine, .main_en, .up, .high, .low
