@@ -60,16 +60,18 @@ test-measure:
 	tclsh tests/run_bench_scripts.tcl
 	tclsh tests/run_bench_cpu.tcl
 
-# controller synthesis in the stock OpenROAD flow, its leakage netlist with power-down levels, and
-# its power in fine tuning
+# controller synthesis, place and route in the stock OpenROAD flow, the routed netlist's leakage view
+# with power-down levels, and its power in fine tuning
+NUM_CORES ?= $(shell nproc)
+
 flow:
-	tclsh flow/controller.tcl
+	NUM_CORES=$(NUM_CORES) tclsh flow/controller.tcl
 	tclsh flow/spice_netlist.tcl build/flow
 	tclsh flow/power.tcl build/flow
 
-# place and route of the flow bench, by hand
+# timing of the routed controller, as the flow bench takes it
 flow-report: flow
-	tclsh flow/report.tcl build/flow_bench
+	tclsh flow/report.tcl build/flow
 
 # the flow's power in fine tuning against the synthesised netlist in the kit's cell SPICE, outside CI
 # (see doc/controller_power.rst)

@@ -1,4 +1,4 @@
-# quiescent current: the wake run's analog input current less the load, plus the controller's
+# quiescent current: the wake run's analog input current less the load, plus the routed controller's
 # current from the flow's power report at the typical library and the bench clocks
 
 source [file join [file dirname [info script]] lane.tcl]

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
-# Synthesises the controller in the stock flow (build/flow).
-# Place and route belong to the flow bench (flow/report.tcl).
+# Synthesises, places and routes the controller in the stock flow (build/flow). The flow bench
+# (flow/report.tcl) times this routed result, and flow/power.tcl takes its power.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root flow orfs.tcl]
@@ -10,11 +10,11 @@ if {[catch orfs_environment message]} { puts stderr $message; exit 1 }
 
 file delete -force $build
 orfs_configure $build $cores
-set start [clock seconds]
-if {[catch {orfs_make $build synth} message]} {
-    puts stderr $message
-    exit 1
+foreach {stage targets} {synthesis synth place_and_route finish} {
+    set start [clock seconds]
+    if {[catch {orfs_make $build $targets} message]} {
+        puts stderr $message
+        exit 1
+    }
+    puts "${stage}_seconds = [expr {[clock seconds] - $start}]"
 }
-set elapsed [expr {[clock seconds] - $start}]
-
-puts "synthesis_seconds = $elapsed"

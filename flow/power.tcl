@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
-# Power of the synthesised controller at the typical library in fine tuning at 1 mA, written to
+# Power of the routed controller at the typical library in fine tuning at 1 mA, written to
 # build/flow/power.txt, with the current by group. The comparator outputs come from the model of the
-# macro with the RTL in the loop (flow/fine_record_tb.sv), and are replayed on the netlist
-# (flow/activity_tb.sv).
+# macro with the RTL in the loop (flow/fine_record_tb.sv), and are replayed on the routed netlist
+# (flow/activity_tb.sv), which OpenSTA reads with its parasitics and propagated clocks.
 # usage: tclsh flow/power.tcl [RUN_FOLDER], default build/flow
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -19,11 +19,11 @@ proc fail {message} {
 foreach name {FLOW_HOME} {
     if {![info exists env($name)]} { fail "$name is not set" }
 }
-set netlist ""
-foreach name {1_synth.v 1_2_yosys.v} {
-    if {[file isfile [file join $results $name]]} { set netlist [file join $results $name]; break }
+set netlist [file join $results 6_final.v]
+set parasitics [file join $results 6_final.spef]
+foreach path [list $netlist $parasitics] {
+    if {![file isfile $path] || [file size $path] == 0} { fail "missing or empty: $path" }
 }
-if {$netlist eq ""} { fail "no 1_synth.v or 1_2_yosys.v in $results" }
 file delete -force $folder
 file mkdir $folder
 
@@ -52,14 +52,17 @@ if {$replay(mismatches) != 0} { fail "the netlist left the model's codes on $rep
 if {$replay(recorded_cycles) != 2048} { fail "$replay(recorded_cycles) cycles of fine tuning recorded, 2048 needed" }
 
 # power at the typical library
-# The clocks are ideal, because the synthesised netlist has neither a clock tree nor wires.
 set script [file join $folder power_sta.tcl]
 set channel [open $script w]
 puts $channel "read_liberty [file join $env(FLOW_HOME) platforms ihp-sg13g2 lib sg13g2_stdcell_typ_1p20V_25C.lib]
 read_verilog $netlist
 link_design weirlane_ctrl
+read_spef $parasitics
+set ::clock_tree_built 1
 read_sdc [file join $root flow controller.sdc]
+set_propagated_clock \[all_clocks\]
 read_vcd -scope activity_tb/dut [file join $folder activity.vcd]
+report_activity_annotation -report_unannotated
 report_power -digits 6
 report_power -instances \[get_cells *\] -digits 6 > [file join $folder instances.txt]"
 close $channel
@@ -79,7 +82,7 @@ if {[catch {current_lines [group_power [file join $folder instances.txt] \
 }
 
 set channel [open [file join $run power.txt] w]
-puts $channel "# [file tail $netlist], typical library, ideal clocks, $replay(recorded_cycles) cycles of fine tuning at 1 mA from the model"
+puts $channel "# [file tail $netlist] with its parasitics, typical library, propagated clocks, $replay(recorded_cycles) cycles of fine tuning at 1 mA from the model"
 foreach line [concat [power_lines $groups] $table] { puts $channel $line; puts $line }
 close $channel
 puts "ready_cycle = $replay(ready_cycle), recorded_cycles = $replay(recorded_cycles), up_changes = $replay(up_changes)"

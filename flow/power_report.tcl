@@ -9,6 +9,11 @@ proc power_groups {path} {
     if {![regexp -line {^Annotated (\d+) pin activities\.$} $report -> annotated] || $annotated == 0} {
         error "no activity annotated from the VCD in $path"
     }
+    if {![regexp -line {^vcd\s+(\d+)$} $report -> from_vcd] || $from_vcd != $annotated
+            || ![regexp -line {^unannotated\s+(\d+)$} $report -> unannotated]} {
+        error "no annotation report in $path"
+    }
+    if {$unannotated != 0} { error "$unannotated pins of $path have no activity from the VCD" }
     set number {[0-9.]+e[-+][0-9]+}
     set groups [dict create]
     foreach name {Sequential Combinational Clock Total} {
@@ -68,7 +73,7 @@ proc netlist_outputs {text} {
 }
 
 # group of every instance for the current table
-# Registers and clock gates are grouped by name. Logic takes the group of the sinks that it feeds
+# Registers, clock gates and the buffers of the clock tree are grouped by name. Logic takes the group of the sinks that it feeds
 # through logic alone, and logic that feeds more than one group counts with the rest.
 proc current_groups {cells outputs} {
     set sinks {
@@ -80,6 +85,7 @@ proc current_groups {cells outputs} {
         rest          {{^(sync|coarse|burst)_gate\.} {GATE}}
     }
     set named {
+        {^clk(buf|load)} clock_tree
         {^busy_gate\.} window_exit
         {^(sync|fine|coarse|burst)_gate\.} clock_gates
         {^fine_group\[\d+\]\.} fine_edge
@@ -141,7 +147,7 @@ proc group_power {path groups} {
     set channel [open $path]
     set lines [split [read $channel] \n]
     close $channel
-    set sums [dict create clock_gates 0.0 fine_edge 0.0 window_exit 0.0 fine_clock 0.0 rest 0.0]
+    set sums [dict create clock_gates 0.0 fine_edge 0.0 window_exit 0.0 fine_clock 0.0 clock_tree 0.0 rest 0.0]
     set count 0
     foreach line $lines {
         if {[llength $line] != 5 || ![string is double -strict [lindex $line 3]]} continue
@@ -159,7 +165,7 @@ proc group_power {path groups} {
 proc current_lines {sums total} {
     set lines {}
     set sum 0.0
-    foreach group {clock_gates fine_edge window_exit fine_clock rest} {
+    foreach group {clock_gates fine_edge window_exit fine_clock clock_tree rest} {
         set watts [dict get $sums $group]
         set sum [expr {$sum + $watts}]
         lappend lines "controller_${group}_ua = [format %.2f [expr {$watts / 1.2}]]"

@@ -1,15 +1,12 @@
 #!/usr/bin/env tclsh
-# Places and routes the synthesised controller in its own ORFS work folder, then times the routed
-# result at the slow library (setup) and the fast library (hold), one corner to a session, and
-# counts the detailed router's violations.
-# usage: tclsh flow/report.tcl [-routed] [RUN_FOLDER [SYNTHESIS_FOLDER]]
-# RUN_FOLDER defaults to $SIGNOFF_DIR and SYNTHESIS_FOLDER to build/flow (from make flow).
-# With -routed, RUN_FOLDER is an ORFS work folder that is already routed and is only timed.
+# Times the routed controller of make flow at the slow library (setup) and the fast library (hold),
+# one corner to a session, and counts the detailed router's violations.
+# usage: tclsh flow/report.tcl [WORK_FOLDER [RUN_FOLDER]]
+# WORK_FOLDER is the routed ORFS work folder, build/flow by default. The timing scripts and logs go
+# to RUN_FOLDER, which defaults to $SIGNOFF_DIR, or else to WORK_FOLDER/timing.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root flow orfs.tcl]
-set routed [expr {[lindex $argv 0] eq "-routed"}]
-if {$routed} { set argv [lrange $argv 1 end] }
 
 proc fail {message} {
     puts stderr "flow report: $message"
@@ -49,46 +46,26 @@ puts \"worst_slack = \[format %.4f \[sta::time_sta_ui \[sta::worst_slack_cmd $si
     return $value
 }
 
-# run folder and synthesis
-if {[llength $argv] > 2} { fail "usage: tclsh flow/report.tcl \[-routed\] \[RUN_FOLDER \[SYNTHESIS_FOLDER\]\]" }
-if {[llength $argv]} {
-    set run [file normalize [lindex $argv 0]]
+# routed result and run folder
+if {[llength $argv] > 2} { fail "usage: tclsh flow/report.tcl \[WORK_FOLDER \[RUN_FOLDER\]\]" }
+set work [file normalize [expr {[llength $argv] ? [lindex $argv 0] : [file join $root build flow]}]]
+if {[llength $argv] > 1} {
+    set run [file normalize [lindex $argv 1]]
 } elseif {[info exists env(SIGNOFF_DIR)]} {
     set run [file normalize $env(SIGNOFF_DIR)]
 } else {
-    fail "name a run folder or set SIGNOFF_DIR"
+    set run [file join $work timing]
 }
-set synthesis [file normalize [expr {[llength $argv] > 1 ? [lindex $argv 1] : [file join $root build flow]}]]
 if {[catch orfs_environment message]} { fail $message }
-set work [expr {$routed ? $run : [file join $run orfs]}]
 set results [orfs_results $work]
 set reports [file join $work reports ihp-sg13g2 weirlane_ctrl base]
 set logs [file join $work logs ihp-sg13g2 weirlane_ctrl base]
 set libraries [file join $env(FLOW_HOME) platforms ihp-sg13g2 lib]
-
-# place and route from the synthesised netlist of make flow
-# The do- targets skip make's dependency checks, which would otherwise synthesise again in the
-# run folder whenever the copies are older than the sources.
-if {!$routed} {
-    set cores [expr {[info exists env(NUM_CORES)] ? $env(NUM_CORES) : 2}]
-    set synthesised [orfs_results $synthesis]
-    foreach name {1_synth.odb 1_synth.sdc} { readable [file join $synthesised $name] }
-    file delete -force $work
-    orfs_configure $work $cores
-    file mkdir $results $reports $logs
-    foreach name {1_synth.odb 1_synth.sdc} {
-        file copy [file join $synthesised $name] [file join $results $name]
-    }
-    set start [clock seconds]
-    if {[catch {orfs_make $work {do-floorplan do-place do-cts do-route do-finish}} message]} { fail $message }
-    set channel [open [file join $run flow_seconds.txt] w]
-    puts $channel "place_and_route_seconds = [expr {[clock seconds] - $start}]"
-    close $channel
-}
+file mkdir $run
 
 foreach name {6_final.v 6_final.spef} { readable [file join $results $name] }
-set setup [slack $work $results [file join $libraries sg13g2_stdcell_slow_1p08V_125C.lib] max]
-set hold [slack $work $results [file join $libraries sg13g2_stdcell_fast_1p32V_m40C.lib] min]
+set setup [slack $run $results [file join $libraries sg13g2_stdcell_slow_1p08V_125C.lib] max]
+set hold [slack $run $results [file join $libraries sg13g2_stdcell_fast_1p32V_m40C.lib] min]
 if {[catch {route_violations [file join $reports 5_route_drc.rpt] [file join $logs 5_2_route.log]} violations]} {
     fail $violations
 }

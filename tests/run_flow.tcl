@@ -23,12 +23,10 @@ check route_disagrees {[catch {route_violations $cases/route_drc_two.rpt $cases/
 check route_no_report {[catch {route_violations $cases/route_drc_none.rpt $cases/route_log_clean.txt}]}
 check route_no_count {[catch {route_violations $cases/route_drc_clean.rpt $cases/route_drc_two.rpt}]}
 
-# flow bench without its inputs
+# flow bench without a routed result
 set report [file join $root flow report.tcl]
-check report_no_synthesis {[catch {exec tclsh $report $scratch/run $scratch/empty 2>@1}]}
-check report_no_results {[catch {exec tclsh $report -routed $scratch/empty 2>@1}]}
-check report_no_folder {[catch {exec env -u SIGNOFF_DIR tclsh $report 2>@1}]}
-check report_extra_argument {[catch {exec tclsh $report $scratch/run $scratch/empty extra 2>@1}]}
+check report_no_results {[catch {exec tclsh $report $scratch/empty $scratch/run 2>@1}]}
+check report_extra_argument {[catch {exec tclsh $report $scratch/empty $scratch/run extra 2>@1}]}
 
 # leakage, from a resistor of known current at 1.2 V and 1.32 V
 set header_tt $cases/leakage_header_1v2.spice
@@ -67,10 +65,12 @@ check power_known {![catch {power_lines [power_groups $cases/power_report_known.
     && [lindex $lines 4] eq "controller_combinational_uw = 150.00"}
 check power_garbled {[catch {power_groups $cases/power_report_garbled.txt}]}
 check power_no_activity {[catch {power_groups $cases/power_report_no_activity.txt}]}
+check power_unannotated {[catch {power_groups $cases/power_report_unannotated.txt}]}
+check power_no_annotation {[catch {power_groups $cases/power_report_no_annotation.txt}]}
 check power_groups_exceed_total {[catch {power_groups $cases/power_report_groups_exceed_total.txt}]}
 check power_no_report {[catch {power_groups $cases/power_report_none.txt}]}
 
-# current by group, from a hand-written netlist of 48 uW
+# current by group, from a hand-written netlist of 54 uW
 proc known_netlist {} {
     set channel [open [file join $::cases current_groups_known.v]]
     set text [read $channel]
@@ -82,13 +82,14 @@ proc current_table {report total} {
     return [current_lines [group_power [file join $::cases $report] \
         [current_groups [netlist_cells $text] [netlist_outputs $text]]] $total]
 }
-check current_known {![catch {current_table current_groups_known.txt 48.0} lines]
+check current_known {![catch {current_table current_groups_known.txt 54.0} lines]
     && [join $lines |] eq [join {{controller_clock_gates_ua = 2.00} {controller_fine_edge_ua = 16.00}
-        {controller_window_exit_ua = 4.00} {controller_fine_clock_ua = 10.00} {controller_rest_ua = 8.00}} |]}
-check current_total_doubled {[catch {current_table current_groups_known.txt 96.0}]}
-check current_missing_instance {[catch {current_table current_groups_missing_instance.txt 46.8}]}
-check current_unknown_instance {[catch {current_table current_groups_unknown_instance.txt 49.2}]}
-check current_no_report {[catch {current_table current_groups_none.txt 48.0}]}
+        {controller_window_exit_ua = 4.00} {controller_fine_clock_ua = 10.00} {controller_clock_tree_ua = 5.00}
+        {controller_rest_ua = 8.00}} |]}
+check current_total_doubled {[catch {current_table current_groups_known.txt 108.0}]}
+check current_missing_instance {[catch {current_table current_groups_missing_instance.txt 52.8}]}
+check current_unknown_instance {[catch {current_table current_groups_unknown_instance.txt 55.2}]}
+check current_no_report {[catch {current_table current_groups_none.txt 54.0}]}
 check current_no_cells {[catch {netlist_cells "module weirlane_ctrl (clk); input clk; endmodule"}]}
 
 puts "flow_test_failures = $failures"
