@@ -46,11 +46,28 @@ repair_timing_helper
 detailed_placement
 }
 
+    # A clock tree only where the library's fanout limit of 8 needs one. The free-running clock and
+    # the fine gates drive eight pins or fewer, and a buffer there toggles on every fine step.
+    write_file $work/pre_cts.tcl {set roots {}
+foreach net [get_nets *] {
+    set clocked 0
+    foreach pin [get_pins -quiet -of_objects $net -filter "direction == input"] {
+        if {[get_property $pin is_clock]} { incr clocked }
+    }
+    if {$clocked > 8} { lappend roots [get_full_name $net] }
+}
+if {![llength $roots]} { error "no clock net with more than 8 sinks" }
+puts "clock tree roots: $roots"
+lappend ::env(CTS_ARGS) -clk_nets $roots
+}
+
     # Decap cells leak, so the rows are filled with plain fill cells only. The core is kept sparse
     # because the detailed router spent most of the run on congestion at 45%. ABC maps at the typical
     # library, so it is given half the period to leave room for the slow library and the half-cycle paths.
     # The tree builder inserts no delay buffers, because balancing the ungated registers against
-    # the gated subtrees made every falling-edge capture flop and clock gate latch late.
+    # the gated subtrees made every falling-edge capture flop and clock gate latch late, and no dummy
+    # loads. Only the inputs get port buffers, because an output buffer toggles with every code bit
+    # that moves, and each output drives its 10 fF port load well within its 0.3 ns.
     # The stage metrics are skipped, because their power report stopped OpenROAD with a segmentation
     # fault in its activity search after timing-driven placement. The flow bench times the routed
     # result itself.
@@ -70,7 +87,9 @@ export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.65
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export USE_FILL = 0
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 -sink_clustering_size 8 -delay_buffer_derate 0 -no_insertion_delay -root_buf sg13g2_buf_8 -buf_list {sg13g2_buf_4 sg13g2_buf_8}
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 -sink_clustering_size 8 -delay_buffer_derate 0 -no_insertion_delay -root_buf sg13g2_buf_8 -buf_list {sg13g2_buf_4 sg13g2_buf_8} -dont_use_dummy_load
+export PRE_CTS_TCL = $work/pre_cts.tcl
+export BUFFER_PORTS_ARGS = -inputs
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $work/post_cts.tcl
 export MAKE_TRACKS = $work/tracks.tcl
