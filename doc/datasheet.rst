@@ -90,7 +90,9 @@ Operating conditions
      -
      - 8
      - mA
-   * - load step, 1 to 6 mA and back
+   * - load step, 1 to 6 mA and back, after the burst and guard of the
+       previous load change have ended (at least 768 ns after that burst
+       began)
      - 100
      -
      -
@@ -144,7 +146,8 @@ instead of ringing across the window. The burst ends
 on the average combined code of its last 64 cycles, which equals the load
 current within a few fine units. A guard of 32 fine steps (256 ns) follows,
 in which only the fine loop acts. A load step within 256 ns of the end of a burst
-is therefore met by the fine loop alone.
+is therefore met by the fine loop alone, and fails the undershoot and
+overshoot limits of 150 mV.
 
 When EN rises, the controller leaves reset after a two-flop synchronizer and
 adds one coarse unit every 32 ns until LOW is released. It then rolls back

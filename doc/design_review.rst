@@ -6,7 +6,8 @@ requirements and the plan, working concrete cases by hand. A second reading of
 the plan and the specification added DR-13 to DR-15. The first whole
 circuit was reviewed in the same way against its sign-off run, which added
 R-1 to R-6. R-7 was found by the controller's first leakage run and is kept
-here because its fix changed the architecture. The review of the revised
+here because its fix changed the architecture, and R-8 by a whole-circuit
+run of a load step inside a guard. The review of the revised
 clocking and current budget added R2-1 to R2-5. Each finding is kept
 below with the fix that was taken and the test or run that covers it. A run
 marked as waiting is listed in ``signoff/pending`` until it exists.
@@ -224,6 +225,12 @@ marked as waiting is listed in ``signoff/pending`` until it exists.
      - Power-down bench at every corner: the controller's leakage through
        the switch, from its synthesised netlist in the kit's cell SPICE,
        added to the analog current (row ``powerdown``).
+   * - R-8
+     - A load step inside a guard meets only the fine loop and exceeds the
+       150 mV undershoot and overshoot limits.
+     - moderate
+     - The datasheet requires each step after the previous burst and guard.
+     - None; stated as failing.
    * - R2-1
      - ff_hot, 4 mA: a fine loop clocked by CLK_FINE with one CLK_FINE
        period of delay (8 ns) would cycle by 17 to 34 mV against the 25 mV

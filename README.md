@@ -40,8 +40,8 @@ Each value is the worst over the corners that its row names; earlier runs and wh
 | final error at 1 mA, every corner (`regulates`) | at most 30 mV | 5.6 mV | ff_hot | extracted array |
 | wake-up to within 30 mV of VREF at 1 mA (`wake.wakeup_us`) | at most 2 us | 0.31 us | ss_hot | extracted array |
 | wake-up overshoot of VOUT above VREF (`wake.overshoot_mv`) | at most 150 mV | 79.2 mV | ff_hot | extracted array |
-| undershoot, 1 to 6 mA in 100 ns (`step.undershoot_mv`) | at most 150 mV (stretch 80) | 44.8 mV | ss_cold | extracted array |
-| overshoot, 6 to 1 mA in 100 ns (`step.overshoot_mv`) | at most 150 mV | 54.1 mV | ss_hot | extracted array |
+| undershoot, 1 to 6 mA in 100 ns, step into settled fine tuning (`step.undershoot_mv`) | at most 150 mV (stretch 80) | 44.8 mV | ss_cold | extracted array |
+| overshoot, 6 to 1 mA in 100 ns, step into settled fine tuning (`step.overshoot_mv`) | at most 150 mV | 54.1 mV | ss_hot | extracted array |
 | burst ringing, last 32 cycles (`step.ringing_mv`) | at most 40 mV | 15.5 mV | ff_hot | extracted array |
 | model undershoot against the transistors (`step.model_gap_mv`) | at most 20 mV | 6.6 mV | ss_cold | model against extracted array |
 | DC error at 0.5, 4 and 8 mA (`regulation.dc_error_mv`) | within 30 mV | 0.37 mV | ff_hot | extracted array |
