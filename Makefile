@@ -73,7 +73,7 @@ flow:
 flow-report: flow
 	tclsh flow/report.tcl build/flow
 
-# the flow's power in fine tuning against the synthesised netlist in the kit's cell SPICE, outside CI
+# the flow's power in fine tuning against the routed netlist's cells in the kit's cell SPICE, outside CI
 # (see doc/controller_power.rst)
 controller-power-check: flow
 	tclsh flow/spice_power.tcl build/flow

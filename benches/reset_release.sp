@@ -25,10 +25,11 @@ rmain_source main_ideal main_en 50
 xpd en clk_fast main_en awake vout vin 0 clk clk_main ena rst_n ladder_en vctrl clk_fine clk_fine_g
 + powerdown
 
-* loads: the window comparators' clocks, the main comparator's clock, the controller's clk_fine
-* input, the array's nand2 inputs and a parked output; the controller's clock root is among its
-* lifted cells
+* loads: the window comparators' clocks, the controller's clock net beyond the synchronizer's gate
+* (the routed net's 32.9 fF less that gate's 5 fF, which is lifted), the main comparator's clock, the
+* controller's clk_fine input, the array's nand2 inputs and a parked output
 cwindow_clocks clk 0 20f
+ccontroller_clock clk 0 28f
 cfine_input clk_fine_g 0 3f
 cmain_clock clk_main 0 10f
 carray_enable ena 0 0.4p

@@ -35,7 +35,7 @@ proc release::pin_order {path} {
     return $order
 }
 
-# Lifts the reset synchronizer from the synthesised controller: every cell whose instance name
+# Lifts the reset synchronizer from the routed controller: every cell whose instance name
 # holds release_sync or sync_gate, the driver of awake, and what drives their inputs back to the
 # ports clk and rst_n. The rest of the controller loads the lifted outputs with its pin
 # capacitance, up to the driver's max_capacitance, because placement buffers a net beyond that.
@@ -74,8 +74,13 @@ proc release::lift {netlist pins order} {
     if {![dict exists $driver awake]} { error "nothing drives awake in $netlist" }
     if {[dict get $driver awake] ni $lifted} { lappend lifted [dict get $driver awake] }
     set flops {}
+    # The routed netlist names the tie cell of the first flop's input after that flop, so the flops
+    # are the cells with a Q.
     foreach instance $lifted {
-        if {[regexp {release_sync_(\d+)_} $instance -> index]} { dict set flops $index $instance }
+        if {[regexp {release_sync_(\d+)_} $instance -> index]
+                && "Q" in [dict get $order [lindex [dict get $cells $instance] 0]]} {
+            dict set flops $index $instance
+        }
     }
     if {[lsort [dict keys $flops]] ne {0 1}} { error "release_sync in $netlist is not two flops, 0 and 1" }
     if {[lsearch -regexp $lifted sync_gate] < 0} { error "no sync_gate cell in $netlist" }

@@ -12,7 +12,9 @@ vsense_string vout vout_window 0
 * power-down and clock gating
 xpd en clk_fast main_en awake vout vin_clocks vss clk clk_main ena rst_n ladder_en vctrl clk_fine
 + clk_fine_g powerdown
-cclock_root clk vss 5f $ the controller's clock root buffer and its route, which the bridge does not load
+* The controller's clock port drives its three clock gates and their route directly, which the bridge
+* does not load. The wake bench checks this load against the routed controller's clock net.
+cclock_root clk vss 32.9f
 
 * controller cells on the switched supply
 * The cells of the controller are not simulated here (it runs through d_cosim), so their

@@ -3,6 +3,7 @@
 module activity_tb #(
   parameter        RECORD = "fine_record.txt",
   parameter        VCD = "activity.vcd",
+  parameter        SDF = "",
   parameter int    SETTLE_CYCLES = 256,
   parameter int    DUMP_CYCLES = 2048
 );
@@ -41,10 +42,14 @@ module activity_tb #(
   int record, fields, cycle, ready_cycle, dumped, mismatches, up_changes;
   logic last_up;
 
+  // delays of the routed netlist, where the replay runs on them
+  initial if (SDF != "") $sdf_annotate(SDF, dut);
+
   // The record starts at the first falling edge after EN, so the reset is released in a low
   // phase with one rising edge to go, as in the model. After each rising edge CLK_FINE changes at
   // 0.3 ns, as the flow's hold repair delays it behind the clock tree, and the comparator outputs
-  // at 0.6 ns, where their latches take a decision.
+  // at 0.6 ns, where their latches take a decision. The outputs are compared 0.4 ns before the next
+  // rising edge, by which the constraints require them to have settled.
   initial begin
     record = $fopen(RECORD, "r");
     if (record == 0) $fatal(1, "cannot read %s", RECORD);
@@ -68,7 +73,7 @@ module activity_tb #(
       #0.3 if (fields == 10) clk_fine = record_fine;
       #0.3 {up, high, low} = decided;
 
-      @(negedge clk);
+      #3.0;
       if ({coarse, fine_array, ready, burst, main_en, awake} !== expected) begin
         if (mismatches < 5)
           $display("mismatch at cycle %0d: coarse %h fine %h ready %b burst %b main_en %b awake %b",

@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 # Power of the routed controller at the typical library in fine tuning at 1 mA, written to
 # build/flow/power.txt, with the current by group. The comparator outputs come from the model of the
-# macro with the RTL in the loop (flow/fine_record_tb.sv), and are replayed on the routed netlist
-# (flow/activity_tb.sv), which OpenSTA reads with its parasitics and propagated clocks.
+# macro with the RTL in the loop (flow/fine_record_tb.sv), and are replayed on the routed netlist with
+# its delays (flow/activity_tb.sv), which OpenSTA reads with its parasitics and propagated clocks.
 # usage: tclsh flow/power.tcl [RUN_FOLDER], default build/flow
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -36,46 +36,82 @@ if {[catch {exec iverilog -g2012 -s fine_record_tb -P fine_record_tb.TABLES="[fi
 }
 if {[catch {exec sh -c "cd $folder && vvp -n record.vvp" 2>@1} output]} { fail "vvp, model: $output" }
 
-# replay on the netlist
+# delays of the routed netlist at the typical library
+# The replay runs on them, because without delays the reset release and the gated clocks of the
+# routed netlist race one another.
+set liberty [file join $env(FLOW_HOME) platforms ihp-sg13g2 lib sg13g2_stdcell_typ_1p20V_25C.lib]
+set constraints [file join $root flow controller.sdc]
+proc sta_script {path text} {
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    if {[catch {exec sta -no_init -no_splash -exit $path 2>@1} output]} { fail "sta: $output" }
+    if {[regexp -line {^(Error|\[ERROR).*$} $output message]} { fail "sta: $message" }
+    return $output
+}
+set timing "read_liberty $liberty
+read_verilog $netlist
+link_design weirlane_ctrl
+read_spef $parasitics
+set ::clock_tree_built 1
+read_sdc $constraints
+set_propagated_clock \[all_clocks\]"
+sta_script [file join $folder delays_sta.tcl] "$timing
+write_sdf -no_timestamp -include_typ -digits 4 [file join $folder routed.sdf]"
+
+# replay on the routed netlist
+proc slurp {path} {
+    if {![file isfile $path] || [file size $path] == 0} { fail "missing or empty: $path" }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+proc spit {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+if {[catch {
+    lassign [replay_netlist [slurp $netlist]] renamed names
+    spit [file join $folder replay.v] $renamed
+    spit [file join $folder replay.sdf] [replay_sdf [slurp [file join $folder routed.sdf]] $names]
+} message]} { fail "replay netlist: $message" }
+
 # The kit's cell models draw "sorry" notes from iverilog on their specify blocks, so the image
 # itself is checked.
 set cells [file join $env(FLOW_HOME) platforms ihp-sg13g2 verilog sg13g2_stdcell.v]
-catch {exec iverilog -g2012 -o [file join $folder activity.vvp] -s activity_tb \
-    [file join $root flow activity_tb.sv] $netlist $cells 2>@1} message
+catch {exec iverilog -g2012 -gspecify -ginterconnect -o [file join $folder activity.vvp] -s activity_tb \
+    -P activity_tb.SDF=\"replay.sdf\" -P activity_tb.VCD=\"replay.vcd\" \
+    [file join $root flow activity_tb.sv] [file join $folder replay.v] $cells 2>@1} message
 if {![file isfile [file join $folder activity.vvp]]} { fail "iverilog, netlist: $message" }
 if {[catch {exec sh -c "cd $folder && vvp -n activity.vvp" 2>@1} output]} { fail "vvp, netlist: $output" }
+if {[regexp -line {^.*SDF (ERROR|WARNING).*$} $output message]} { fail "delays of the replay: $message" }
 foreach name {recorded_cycles ready_cycle up_changes mismatches} {
     if {![regexp -line "^$name = (\\d+)\$" $output -> value]} { fail "no $name in the replay: $output" }
     set replay($name) $value
 }
 if {$replay(mismatches) != 0} { fail "the netlist left the model's codes on $replay(mismatches) cycles: $output" }
 if {$replay(recorded_cycles) != 2048} { fail "$replay(recorded_cycles) cycles of fine tuning recorded, 2048 needed" }
+if {[catch {spit [file join $folder activity.vcd] [replay_vcd [slurp [file join $folder replay.vcd]] $names]} message]} {
+    fail "replay activity: $message"
+}
 
 # power at the typical library
-set script [file join $folder power_sta.tcl]
-set channel [open $script w]
-puts $channel "read_liberty [file join $env(FLOW_HOME) platforms ihp-sg13g2 lib sg13g2_stdcell_typ_1p20V_25C.lib]
-read_verilog $netlist
-link_design weirlane_ctrl
-read_spef $parasitics
-set ::clock_tree_built 1
-read_sdc [file join $root flow controller.sdc]
-set_propagated_clock \[all_clocks\]
+set report [sta_script [file join $folder power_sta.tcl] "$timing
 read_vcd -scope activity_tb/dut [file join $folder activity.vcd]
 report_activity_annotation -report_unannotated
 report_power -digits 6
-report_power -instances \[get_cells *\] -digits 6 > [file join $folder instances.txt]"
-close $channel
-if {[catch {exec sta -no_init -no_splash -exit $script 2>@1} report]} { fail "sta: $report" }
+report_power -instances \[get_cells *\] -digits 6 > [file join $folder instances.txt]
+report_net -digits 4 clk"]
 set channel [open [file join $folder power.log] w]
 puts $channel $report
 close $channel
 if {[catch {power_groups [file join $folder power.log]} groups]} { fail $groups }
+if {[catch {clock_net_load $report} clock_load]} { fail $clock_load }
 
 # current by group
-set channel [open $netlist]
-set text [read $channel]
-close $channel
+set text [slurp $netlist]
 if {[catch {current_lines [group_power [file join $folder instances.txt] \
         [current_groups [netlist_cells $text] [netlist_outputs $text]]] [dict get $groups Total]} table]} {
     fail $table
@@ -83,6 +119,9 @@ if {[catch {current_lines [group_power [file join $folder instances.txt] \
 
 set channel [open [file join $run power.txt] w]
 puts $channel "# [file tail $netlist] with its parasitics, typical library, propagated clocks, $replay(recorded_cycles) cycles of fine tuning at 1 mA from the model"
-foreach line [concat [power_lines $groups] $table] { puts $channel $line; puts $line }
+foreach line [concat [power_lines $groups] $table [list "controller_clock_net_ff = $clock_load"]] {
+    puts $channel $line
+    puts $line
+}
 close $channel
 puts "ready_cycle = $replay(ready_cycle), recorded_cycles = $replay(recorded_cycles), up_changes = $replay(up_changes)"

@@ -33,6 +33,17 @@ proc power_groups {path} {
     return $groups
 }
 
+# capacitance of the clock port's net in fF, wire and pins, from OpenSTA's report_net
+# The power-down block's clock gate drives this net, so the whole-circuit decks load the gate with it.
+proc clock_net_load {report} {
+    if {![regexp -line {^Net clk$} $report]
+            || ![regexp -line {^ Total capacitance: ([0-9.]+)-([0-9.]+)$} $report -> low high]} {
+        error "no load of the clock net in the report"
+    }
+    if {$high <= 0 || $low > $high} { error "garbled load of the clock net: $low-$high pF" }
+    return [format %.1f [expr {$high * 1000}]]
+}
+
 # lines of the power file, current at the 1.2 V of the typical library
 proc power_lines {groups} {
     set total [dict get $groups Total]
@@ -172,4 +183,82 @@ proc current_lines {sums total} {
     }
     if {$total <= 0 || abs($sum - $total) > 1e-3 * $total} { error "the groups add up to $sum uW against $total uW" }
     return $lines
+}
+
+# replay of the routed netlist on its own delays
+# Icarus cannot look up escaped instance names in an SDF file, so the replay runs on a copy of the
+# netlist whose cells are named cell_0, cell_1 and so on, the SDF names them the same way, and the
+# VCD gets the netlist's names back for OpenSTA. Nets keep their names throughout.
+
+# netlist text with its cells renamed: list of the text and a dict from new name to old name
+proc replay_netlist {text} {
+    set names [dict create]
+    set out ""
+    set start 0
+    foreach {match cell instance} [regexp -all -inline -indices {(?:^|\n)\s*(sg13g2_\w+)\s+(\\\S+|\S+)\s*\(} $text] {
+        lassign $instance first last
+        set old [string trimleft [string range $text $first $last] \\]
+        set new cell_[dict size $names]
+        dict set names $new $old
+        append out [string range $text $start [expr {$first - 1}]] $new
+        set start [expr {$last + 1}]
+    }
+    if {![dict size $names]} { error "no cells in the netlist" }
+    append out [string range $text $start end]
+    return [list $out $names]
+}
+
+# SDF name of an instance, escaped as OpenSTA writes it
+proc sdf_name {name} {
+    return [regsub -all {[^A-Za-z0-9_]} $name {\\&}]
+}
+
+# SDF text for the renamed netlist
+# Conditional delays and timing checks are left out: each conditional delay has an unconditioned
+# one beside it, and the timing checks are the flow's own.
+proc replay_sdf {text names} {
+    if {![regexp {^\s*\(DELAYFILE} $text]} { error "not an SDF file" }
+    set lookup [dict create]
+    dict for {new old} $names { dict set lookup [sdf_name $old] $new }
+    regsub -all {\n\s*\(COND [^\n]*(?:\n\s*)?\(IOPATH [^\n]*\)\)\)} $text {} text
+    if {[string first (COND $text] >= 0} { error "a conditional delay that the replay cannot drop" }
+    regsub -all {\n\s*\(TIMINGCHECK(?:\n\s*\((?:SETUP|HOLD|SETUPHOLD|RECOVERY|REMOVAL|RECREM|WIDTH|PERIOD) [^\n]*)*\n\s*\)} $text {} text
+    if {[string first TIMINGCHECK $text] >= 0} { error "a timing check that the replay cannot drop" }
+    regsub -all {\((VOLTAGE|PROCESS|TEMPERATURE) ("?)([-0-9.]+)::([-0-9.]+)("?)\)} $text {(\1 \2\3:\3:\4\5)} text
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^(\s*\(INSTANCE )(\S+)(\).*)$} $line -> head name tail]} {
+            if {![dict exists $lookup $name]} { error "instance $name of the SDF is no cell of the netlist" }
+            set line $head[dict get $lookup $name]$tail
+        } elseif {[regexp {^(\s*\(INTERCONNECT )(\S+) (\S+)( .*)$} $line -> head from to tail]} {
+            set pins {}
+            foreach pin [list $from $to] {
+                if {[regexp {^(.*)/(\w+)$} $pin -> name port]} {
+                    if {![dict exists $lookup $name]} { error "instance $name of the SDF is no cell of the netlist" }
+                    set pin [dict get $lookup $name]/$port
+                }
+                lappend pins $pin
+            }
+            set line "$head[join $pins { }]$tail"
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
+# VCD text with the netlist's cell names in its scopes
+proc replay_vcd {text names} {
+    set end [string first {$enddefinitions} $text]
+    if {$end < 0} { error "no end of definitions in the VCD" }
+    set header [string range $text 0 [expr {$end - 1}]]
+    set out ""
+    set start 0
+    foreach {match name} [regexp -all -inline -indices {\$scope module (cell_\d+) \$end} $header] {
+        lassign $name first last
+        set new [string range $header $first $last]
+        if {![dict exists $names $new]} { error "scope $new of the VCD is no cell of the netlist" }
+        append out [string range $header $start [expr {$first - 1}]] [dict get $names $new]
+        set start [expr {$last + 1}]
+    }
+    return "$out[string range $header $start end][string range $text $end end]"
 }

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
-# Supply current of the synthesised controller in the kit's cell SPICE at tt, over 128 CLK_FAST
-# cycles (64 fine steps) of the activity that flow/power.tcl replays, against OpenSTA's figure for
-# the same cycles. Cells with a pin that toggles in the window are simulated on transistors, the
+# Supply current of the routed controller's cells in the kit's cell SPICE at tt, without their wires,
+# over 128 CLK_FAST cycles (64 fine steps) of the activity that flow/power.tcl replays, against
+# OpenSTA's figure for the same cycles without parasitics. Cells with a pin that toggles in the window are simulated on transistors, the
 # nets that stay still are held at their levels, and the still cells add their leakage from an
 # operating point of the whole netlist.
 # usage: tclsh flow/spice_power.tcl [RUN_FOLDER], default build/flow, after make flow
@@ -44,7 +44,7 @@ proc node {name} {
 foreach name {FLOW_HOME PDK_ROOT} {
     if {![info exists env($name)]} { fail "$name is not set" }
 }
-set netlist [file join $results 1_2_yosys.v]
+set netlist [file join $results 6_final.v]
 set subcircuit [file join $run weirlane_ctrl.spice]
 set record [file join $run power fine_record.txt]
 foreach path [list $netlist $subcircuit $record] { slurp $path }

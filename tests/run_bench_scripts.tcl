@@ -111,15 +111,26 @@ lappend results [run_case powerdown_leakage_failed powerdown.tcl powerdown_figur
     [list flow/leakage.tcl [stub {"controller_leakage_ua = 0.5"} 1]] 1 {ipd_ua none}]
 
 # quiescent current with the controller's current from the power report
-lappend results [run_case wake_sum wake_current.tcl wake_run.txt \
-    [list build/flow/power.txt "controller_power_uw = 48\ncontroller_current_ua = 40\n"] 0 {controller_ua 40 iq_ua 190}]
-lappend results [run_case wake_no_report wake_current.tcl wake_run.txt {} 1 {iq_ua none}]
-lappend results [run_case wake_no_analog_current wake_current.tcl wake_run_without_iq.txt \
-    [list build/flow/power.txt "controller_current_ua = 40\n"] 1 {iq_ua none}]
-lappend results [run_case wake_garbled_report wake_current.tcl wake_run.txt \
-    [list build/flow/power.txt "controller_current_ua = n/a\n"] 1 {iq_ua none}]
+set deck_load [list cells/weirlane.spice "cclock_root clk vss 30f \$ the controller's clock net\n"]
+lappend results [run_case wake_sum wake_current.tcl wake_run.txt [concat $deck_load \
+    [list build/flow/power.txt "controller_power_uw = 48\ncontroller_current_ua = 40\ncontroller_clock_net_ff = 31.5\n"]] \
+    0 {controller_ua 40 controller_clock_net_ff 31.5 iq_ua 190}]
+lappend results [run_case wake_no_report wake_current.tcl wake_run.txt $deck_load 1 {iq_ua none}]
+lappend results [run_case wake_no_analog_current wake_current.tcl wake_run_without_iq.txt [concat $deck_load \
+    [list build/flow/power.txt "controller_current_ua = 40\ncontroller_clock_net_ff = 30\n"]] 1 {iq_ua none}]
+lappend results [run_case wake_garbled_report wake_current.tcl wake_run.txt [concat $deck_load \
+    [list build/flow/power.txt "controller_current_ua = n/a\ncontroller_clock_net_ff = 30\n"]] 1 {iq_ua none}]
+lappend results [run_case wake_no_clock_load wake_current.tcl wake_run.txt [concat $deck_load \
+    [list build/flow/power.txt "controller_current_ua = 40\n"]] 1 {iq_ua none}]
+lappend results [run_case wake_clock_load_doubled wake_current.tcl wake_run.txt [concat $deck_load \
+    [list build/flow/power.txt "controller_current_ua = 40\ncontroller_clock_net_ff = 60\n"]] 1 {iq_ua none}]
+lappend results [run_case wake_clock_load_halved wake_current.tcl wake_run.txt [concat $deck_load \
+    [list build/flow/power.txt "controller_current_ua = 40\ncontroller_clock_net_ff = 15\n"]] 1 {iq_ua none}]
+lappend results [run_case wake_deck_without_clock_load wake_current.tcl wake_run.txt \
+    [list cells/weirlane.spice "* no clock load\n" build/flow/power.txt "controller_current_ua = 40\ncontroller_clock_net_ff = 30\n"] \
+    1 {iq_ua none}]
 
-# reset synchronizer lifted by name from a synthesised netlist, with the kit's cells
+# reset synchronizer lifted by name from a controller netlist, with the kit's cells
 source [file join $root benches reset_release.tcl]
 set kit $release::kit
 set pins [release::liberty [file join $kit lib sg13g2_stdcell_typ_1p20V_25C.lib]]
@@ -170,6 +181,13 @@ for {set i 2} {$i < 70} {incr i} {
 }
 lappend results [lift_case lift_clamped [string map [list ".ends" "$readers.ends"] $fixture] 0 \
     [concat $synchronizer {"cload_awake awake 0 0.3p"}]]
+
+# the routed netlist's tie cell, named after the first flop
+set routed_tie [string map {"X_4_ _9_ VDD VSS sg13g2_tiehi\n" ""
+    "sg13g2_dllrq_1\nXrelease_sync_0___DFF_PN0_ release_sync_0_ sync_clk _9_ rst_n VDD VSS sg13g2_dfrbpq_1\n"
+    "sg13g2_dllrq_1\nXrelease_sync_0___DFF_PN0_ release_sync_0_ sync_clk _9_ rst_n VDD VSS sg13g2_dfrbpq_1\nXrelease_sync_0___DFF_PN0__1 _9_ VDD VSS sg13g2_tiehi\n"} $fixture]
+lappend results [lift_case lift_tie_named_after_flop $routed_tie 0 \
+    [concat [string map {"X_4_ ctrl__9_" "Xrelease_sync_0___DFF_PN0__1 ctrl__9_"} $synchronizer] {"cload_awake awake 0 0.01017p"}]]
 
 # a missing flop, a missing port, a lifted cell on another port, an undriven input
 lappend results [lift_case lift_one_flop [regsub -line {^Xrelease_sync_1_.*$} $fixture \

@@ -92,5 +92,39 @@ check current_unknown_instance {[catch {current_table current_groups_unknown_ins
 check current_no_report {[catch {current_table current_groups_none.txt 54.0}]}
 check current_no_cells {[catch {netlist_cells "module weirlane_ctrl (clk); input clk; endmodule"}]}
 
+proc case_text {name} {
+    set channel [open [file join $::cases $name]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# clock net load from report_net, 32.9 fF
+check clock_net_known {![catch {clock_net_load [case_text clock_net_known.txt]} load] && $load == 32.9}
+check clock_net_other_net {[catch {clock_net_load [case_text clock_net_other_net.txt]}]}
+check clock_net_garbled {[catch {clock_net_load [case_text clock_net_garbled.txt]}]}
+
+# replay on the routed netlist's delays: cells renamed, the SDF and the VCD named to match
+lassign [replay_netlist [case_text replay_known.v]] renamed names
+check replay_names {[dict get $names cell_0] eq "_01_" && [dict get $names cell_1] eq "fine_gate.gate"
+    && [dict get $names cell_2] eq "fine_view\[1\].direction_gate.gate"
+    && [regexp {sg13g2_or2_1 cell_1\s+\(\.A\(clk\)} $renamed]
+    && [string first "\\fine_view\[1\].direction_gate.isolated " $renamed] > 0}
+check replay_no_cells {[catch {replay_netlist "module weirlane_ctrl (clk); input clk; endmodule"}]}
+check replay_sdf {![catch {replay_sdf [case_text replay_known.sdf] $names} sdf]
+    && [regexp {\(INSTANCE cell_1\)} $sdf] && [regexp {\(INSTANCE cell_2\)} $sdf] && [regexp {\(INSTANCE _01_\)} $sdf] == 0
+    && [regexp {\(INSTANCE cell_0\)} $sdf]
+    && [regexp {INTERCONNECT clk cell_1/A } $sdf] && [regexp {INTERCONNECT cell_1/X cell_2/A } $sdf]
+    && [string first COND $sdf] < 0 && [string first TIMINGCHECK $sdf] < 0
+    && [regexp {IOPATH A X \(0.1702} $sdf] && [regexp {IOPATH B X \(0.1100} $sdf]
+    && [regexp {\(VOLTAGE 1.200:1.200:1.200\)} $sdf] && [regexp {\(PROCESS "1.000:1.000:1.000"\)} $sdf]}
+check replay_sdf_unknown_instance {[catch {replay_sdf [case_text replay_unknown_instance.sdf] $names}]}
+check replay_sdf_garbled {[catch {replay_sdf [case_text replay_garbled.sdf] $names}]}
+check replay_vcd {![catch {replay_vcd [case_text replay_known.vcd] $names} vcd]
+    && [regexp {\$scope module _01_ \$end} $vcd] && [regexp {\$scope module fine_view\[1\].direction_gate.gate \$end} $vcd]
+    && [string first cell_ $vcd] < 0 && [string match "*#2000\n1!\n0\"\n" $vcd]}
+check replay_vcd_unknown_scope {[catch {replay_vcd [case_text replay_unknown_scope.vcd] $names}]}
+check replay_vcd_no_definitions {[catch {replay_vcd [case_text replay_no_definitions.vcd] $names}]}
+
 puts "flow_test_failures = $failures"
 exit [expr {$failures > 0}]

@@ -78,16 +78,16 @@ its 60 uA budget, and the bench CPU and CI time.
 ## Commands
 
 On a fresh machine with the tools below, the first command builds the
-controller library, synthesises the controller and runs the wake-up bench at
-the typical corner, printing its figures. The second is the test command: it
-builds everything, draws and extracts the power array, synthesises the
-controller in the stock OpenROAD flow (its netlist gives the controller's
-power and leakage), runs the controller testbenches, the model's and the
-scripts' tests, then both sign-offs (`signoff/power_array.toml` on the drawn
-array alone and `signoff/weirlane.toml` on the macro, where the `flow` bench
-places and routes the controller and the `controller` bench runs the logic
-bench and reset test), and prints the open items and the CPU time of each
-bench. `make crossings` runs the block benches at the crossings of the
+controller library, synthesises, places and routes the controller and runs
+the wake-up bench at the typical corner, printing its figures. The second is
+the test command: it builds everything, draws and extracts the power array,
+synthesises, places and routes the controller in the stock OpenROAD flow (its
+routed netlist gives the controller's power and leakage), runs the controller
+testbenches, the model's and the scripts' tests, then both sign-offs
+(`signoff/power_array.toml` on the drawn array alone and
+`signoff/weirlane.toml` on the macro, where the `flow` bench times the routed
+controller and the `controller` bench runs the logic bench and reset test),
+and prints the open items and the CPU time of each bench. `make crossings` runs the block benches at the crossings of the
 specification's ranges, outside sign-off (see `doc/crossings.rst`), and
 `make model-records` runs the model's long records (see
 `doc/model_records.rst`).
