@@ -17,9 +17,8 @@ module weirlane_ctrl #(
 
   typedef enum logic [1:0] {WAKE, BURST, GUARD, TUNE} state_t;
   typedef enum logic [1:0] {COARSE_HOLD, COARSE_RAISE, COARSE_LOWER, COARSE_LOAD} coarse_move_t;
-  typedef enum logic [3:0] {
-    FINE_HOLD, FINE_STEP, FINE_FROM_EMPTY, FINE_FROM_FULL, FINE_JUMP_UP, FINE_JUMP_DOWN,
-    FINE_CARRY_UP, FINE_CARRY_DOWN, FINE_LOAD
+  typedef enum logic [2:0] {
+    FINE_HOLD, FINE_STEP, FINE_JUMP_UP, FINE_JUMP_DOWN, FINE_CARRY_UP, FINE_CARRY_DOWN, FINE_LOAD
   } fine_move_t;
 
   localparam int BURST_CYCLES = 128;
@@ -59,7 +58,7 @@ module weirlane_ctrl #(
   logic [63:0]       coarse_bits;
   logic [6:0]        coarse_count;
   logic [31:0]       fine_stored;
-  logic [31:0]       fine;
+  (* keep *) logic [31:0] fine;
   logic              jump_pending;
   logic [6:0]        burst_timer;
   logic signed [8:0] step_count;
@@ -70,31 +69,20 @@ module weirlane_ctrl #(
 
   logic fine_phase, step_due, window_out;
 
-  // fine code of the burst
+  // fine code
   // A window exit in fine tuning with COARSE at an end moves FINE by 16 on
   // that edge. The fine register is not clocked on an exit, so the move is
   // held in jump_pending for one cycle, toward the UP taken on the exit, and
-  // the first burst edge writes it into the register. Only the burst reads
-  // this view, through an isolation gate on each bit, so that none of its
-  // logic moves with the fine steps. The logic of the fine steps and of the
-  // proportional term reads the register itself.
-  logic [31:0] summed_fine, fine_held;
-
-  for (genvar i = 0; i < 32; i++) begin : burst_bit
-    weirlane_isolate summed_gate (
-      .signal(fine_stored[i]), .enable(state == BURST), .isolated(summed_fine[i]));
-  end
-
+  // the first burst edge writes it into the register. The logic of the fine
+  // steps and of the proportional term reads the register itself, which is
+  // the same in guard and fine tuning.
   always_comb
     if (!jump_pending)
-      fine = summed_fine;
+      fine = fine_stored;
     else if (burst_up)
-      fine = (summed_fine << 16) | 32'h0000_ffff;
+      fine = (fine_stored << 16) | 32'h0000_ffff;
     else
-      fine = summed_fine >> 16;
-
-  // jump_pending is high only in burst, so elsewhere the register holds the code
-  assign fine_held = jump_pending ? fine : fine_stored;
+      fine = fine_stored >> 16;
 
   // fine-step edges
   // CLK_FINE is high in the cycle before each fine-step edge. No flop
@@ -111,9 +99,18 @@ module weirlane_ctrl #(
 
   // fine code in binary, from its thermometer edge
   // The sum covers the second half of a burst, where jump_pending is low, so
-  // it reads the register.
+  // it reads the register. The rollback and the loads read the fine code.
+  // Both read it only in burst, so that their logic stays still through the
+  // fine steps.
   logic [3:0]  fine_low;
   logic [5:0]  fine_count;
+  logic [31:0] summed_fine, burst_fine;
+
+  for (genvar i = 0; i < 32; i++) begin : burst_bit
+    weirlane_isolate summed_gate (
+      .signal(fine_stored[i]), .enable(state == BURST), .isolated(summed_fine[i]));
+    weirlane_isolate burst_gate (.signal(fine[i]), .enable(state == BURST), .isolated(burst_fine[i]));
+  end
 
   always_comb begin
     fine_low = '0;
@@ -132,8 +129,8 @@ module weirlane_ctrl #(
 
   assign coarse_full  = coarse_bits[63];
   assign coarse_empty = !coarse_bits[0];
-  assign fine_full    = fine_held[31];
-  assign fine_empty   = !fine_held[0];
+  assign fine_full    = fine[31];
+  assign fine_empty   = !fine[0];
   assign can_rise     = !(coarse_full && fine_full);
   assign can_fall     = !(coarse_empty && fine_empty);
   assign fine_at_end  = fine_full || fine_empty;
@@ -221,16 +218,14 @@ module weirlane_ctrl #(
 
   // The rolled codes are taken from parallel compares on the coarse sum.
   // FINE spills only where the coarse sum is clamped, and there it moves by
-  // half its range, so it is the present thermometer shifted by 16. The sum
-  // is registered beside the coarse code from the next count and rollback,
-  // so that a re-entry waits for no adder. The rollback moves only on edges
-  // that clock the coarse register too.
-  logic signed [9:0] coarse_sum, coarse_sum_next;
+  // half its range, so it is the present thermometer shifted by 16.
+  logic signed [9:0] coarse_sum;
   logic [6:0]        rolled_coarse;
   logic [63:0]       rolled_coarse_bits;
   logic [31:0]       rolled_fine_bits;
 
   always_comb begin
+    coarse_sum = $signed({3'b0, coarse_count}) + 10'(rollback_units);
     if (coarse_sum < 0)
       rolled_coarse = '0;
     else if (coarse_sum > 10'sd64)
@@ -244,13 +239,13 @@ module weirlane_ctrl #(
     if (coarse_sum > 10'sd65)
       rolled_fine_bits = '1;
     else if (coarse_sum == 10'sd65)
-      rolled_fine_bits = (fine << 16) | 32'h0000_ffff;
+      rolled_fine_bits = (burst_fine << 16) | 32'h0000_ffff;
     else if (coarse_sum < -10'sd1)
       rolled_fine_bits = '0;
     else if (coarse_sum == -10'sd1)
-      rolled_fine_bits = fine >> 16;
+      rolled_fine_bits = burst_fine >> 16;
     else
-      rolled_fine_bits = fine;
+      rolled_fine_bits = burst_fine;
   end
 
   // parallel load values
@@ -373,14 +368,9 @@ module weirlane_ctrl #(
             entry.prop_on = 1'b1;
 
             // fine step, carrying into coarse at either end
-            // Away from the ends both rows take the same step move, which
-            // clocks the one bit that changes, so it inverts that bit. A step
-            // off an end, where half the register is clocked, loads its code.
+            // Away from the ends both rows take the same step move, whose
+            // value follows UP at the thermometer edge only.
             entry.fine = FINE_STEP;
-            if (rise && fine_empty)
-              entry.fine = FINE_FROM_EMPTY;
-            if (!rise && fine_full)
-              entry.fine = FINE_FROM_FULL;
             if (rise && fine_full) begin
               entry.fine = FINE_HOLD;
               if (!coarse_full) begin
@@ -504,9 +494,9 @@ module weirlane_ctrl #(
   // bits are kept through synthesis, because ABC does not see the late
   // arrival and otherwise folds the mux deep into the row logic.
   (* keep *) logic [3:0] coarse_rows [4];
-  (* keep *) logic [8:0] fine_rows [4];
+  (* keep *) logic [6:0] fine_rows [4];
   (* keep *) logic [3:0] coarse_take;
-  (* keep *) logic [8:0] fine_take;
+  (* keep *) logic [6:0] fine_take;
   logic [63:0] coarse_next;
   logic [6:0]  coarse_count_next;
   logic [31:0] fine_stepped, fine_next;
@@ -516,7 +506,7 @@ module weirlane_ctrl #(
 
     assign option           = plans[row];
     assign coarse_rows[row] = 4'b1 << option.coarse;
-    assign fine_rows[row]   = 9'b1 << option.fine;
+    assign fine_rows[row]   = 7'b1 << option.fine;
   end
 
   assign coarse_take = coarse_rows[late_row];
@@ -533,25 +523,20 @@ module weirlane_ctrl #(
                            | {7{coarse_take[COARSE_LOAD]}} & coarse_load_count;
 
   // one fine unit toward UP: the gap bit sets or the top bit clears
-  // Only the one that UP selects is clocked, so it inverts, and its input
-  // moves only with its own output.
-  assign fine_stepped = ~fine_stored;
+  // Only the one that UP selects is clocked, so neither needs UP itself.
+  assign fine_stepped = fine_gap | fine_stored & ~fine_top;
 
-  assign coarse_sum_next = $signed({3'b0, coarse_count_next}) + 10'(rollback_next);
-
-  assign fine_next = {32{fine_take[FINE_HOLD]}} & fine_held
+  assign fine_next = {32{fine_take[FINE_HOLD]}} & fine
                    | {32{fine_take[FINE_STEP]}} & fine_stepped
-                   | {32{fine_take[FINE_FROM_EMPTY]}} & 32'h0000_0001
-                   | {32{fine_take[FINE_FROM_FULL]}} & 32'h7fff_ffff
-                   | {32{fine_take[FINE_JUMP_UP]}} & ((fine << 16) | 32'h0000_ffff)
-                   | {32{fine_take[FINE_JUMP_DOWN]}} & (fine >> 16)
+                   | {32{fine_take[FINE_JUMP_UP]}} & ((burst_fine << 16) | 32'h0000_ffff)
+                   | {32{fine_take[FINE_JUMP_DOWN]}} & (burst_fine >> 16)
                    | {32{fine_take[FINE_CARRY_UP]}} & 32'h0001_ffff
                    | {32{fine_take[FINE_CARRY_DOWN]}} & 32'h0000_7fff
                    | {32{fine_take[FINE_LOAD]}} & fine_load;
 
   // clock gates on CLK_FAST
-  // Apart from the synchronizer's gate, only the busy gate and the fine gate
-  // sit on the free-running clock. Each enable covers every edge on which its
+  // Apart from the synchronizer, only the busy gate and the fine gate sit
+  // on the free-running clock. Each enable covers every edge on which its
   // registers can change. Window exits reach the busy gate from the
   // comparator latches directly, which hold them until the next edge.
   // The fine gate's enable comes from registers and CLK_FINE, which all
@@ -605,9 +590,8 @@ module weirlane_ctrl #(
   end
 
   // direction of the latest fine step, for the proportional term
-  // The flop is clocked only when UP differs from it, so it toggles, and UP
-  // reaches its gate alone. UP changes while the fine clock is high, as
-  // above, and the flop on an edge where it pulses.
+  // The flop is clocked only when UP differs from it. UP changes while the
+  // fine clock is high, as above, and the flop on an edge where it pulses.
   logic direction_clk;
 
   weirlane_clock_hold turn_gate (.clk(fine_clk), .enable(up != direction), .gated_clk(direction_clk));
@@ -616,7 +600,7 @@ module weirlane_ctrl #(
     if (!rst_sync_n)
       direction <= 1'b0;
     else
-      direction <= !direction;
+      direction <= up;
 
   // mode and rollback count
   always_ff @(posedge busy_clk or negedge rst_sync_n)
@@ -643,7 +627,7 @@ module weirlane_ctrl #(
       excursion      <= excursion_next;
       prop_on        <= prop_on_next;
       jump_pending   <= jump_next;
-      burst_up       <= up_row;
+      burst_up       <= up;
     end
 
   // coarse
@@ -651,11 +635,9 @@ module weirlane_ctrl #(
     if (!rst_sync_n) begin
       coarse_bits  <= '0;
       coarse_count <= '0;
-      coarse_sum   <= '0;
     end else begin
       coarse_bits  <= coarse_next;
       coarse_count <= coarse_count_next;
-      coarse_sum   <= coarse_sum_next;
     end
 
   // burst timer and sum
@@ -692,7 +674,7 @@ module weirlane_ctrl #(
     weirlane_isolate direction_gate (
       .signal(direction), .enable(|fine_around[8*group +: 8]), .isolated(direction_group[group]));
 
-    assign fine_array[8*group +: 8] = !prop_on || burst ? fine_held[8*group +: 8]
+    assign fine_array[8*group +: 8] = !prop_on || burst ? fine[8*group +: 8]
                                     : fine_less[8*group +: 8]
                                       | {8{direction_group[group]}} & fine_more[8*group +: 8];
   end
