@@ -2,12 +2,16 @@ Controller power against the cell SPICE
 =======================================
 
 The quiescent row takes the controller's current from the flow's power
-report: OpenSTA at the typical library on the synthesised netlist, with
-ideal clocks and no wires, and the switching activity of 2,048 cycles of
-fine tuning at 1 mA replayed from the model (``flow/power.tcl``). That
-figure was checked once against the same netlist in the kit's cell SPICE
-(PSP models, tt, 1.2 V, 27 C) by ``make controller-power-check``
-(``flow/spice_power.tcl``), which is not part of CI.
+report: OpenSTA at the typical library on the routed netlist with its
+parasitics and propagated clocks, and the switching activity of 2,048 cycles
+of fine tuning at 1 mA replayed from the model (``flow/power.tcl``). When
+that report still read the synthesised netlist, with ideal clocks and no
+wires, its figure was checked once against the same netlist in the kit's
+cell SPICE (PSP models, tt, 1.2 V, 27 C) by ``make controller-power-check``
+(``flow/spice_power.tcl``), which is not part of CI. The results below are
+from that run, on the synthesised netlist of commit 029e464. The target now
+reads the routed netlist's cells without their wires, and it has not been
+run on them.
 
 Method
 ------
@@ -68,5 +72,5 @@ conditioned ones, so a flop is charged about 53 fJ a clock where the
 conditioned entries alone give about 21 fJ. A fine step clocks one fine bit,
 and the direction flop only where the step turns, so the difference is
 smaller than with the marker flop of the first pass (70.1 against 92.0 uA
-then). The flow's figure for the 2,048 cycles is 70.0 uA and stays the one
-that the quiescent row uses. Both are above the 60 uA of the budget.
+then). The flow's figure for the 2,048 cycles of that netlist was 70.0 uA.
+Both were above the 60 uA of the budget.

@@ -312,22 +312,29 @@ into the register.
      - on a fine step that turns
 
 The controller is synthesised, placed and routed by the kit's stock
-OpenROAD flow (``flow/``), with the slow and fast libraries as its corners
-and a 5% derate. The comparator inputs count from the clock edge at the
-port, because the comparators share the controller's clock net, so the
-insertion delay of the tree stays in the hold checks. CLK_FINE reaches its
-port within -0.05 to +0.15 ns of the clock's edge there, and the hold repair
-delays it behind the tree. The hold checks of the held-high gates are put on
-the edge that launches their enables (OpenSTA pairs them with the edge one
-period earlier), and UP has no hold requirement at them. The flow bench
-(``tclsh flow/report.tcl build/flow_bench``, run by hand on 2 cores) gives
-+0.143 ns of setup slack at the slow library, +0.079 ns of hold slack at the
-fast library and no routing violation.
+OpenROAD flow (``make flow``), with the slow and fast libraries as its
+corners and a 5% derate. The tree builder builds a tree only on the clock
+nets with more than eight clock pins, the busy, coarse and burst clocks,
+which are still in steady fine tuning. The free-running clock, the fine gate
+and the fine group gates drive their few pins directly, and the outputs
+drive their ports without buffers. The clock port therefore drives the
+synchronizer's gate, the busy gate and the fine gate over their route,
+32.9 fF in all, and the power-down block's clock gate is loaded with that
+net in the whole-circuit runs. The comparator inputs count from the clock
+edge at the port, because the comparators share the controller's clock
+net. CLK_FINE reaches its port within -0.05 to +0.15 ns of the clock's edge
+there. The hold checks of the held-high gates are put on the edge that
+launches their enables (OpenSTA pairs them with the edge one period
+earlier), and UP has no hold requirement at them. The flow bench times the
+routed result of ``make flow``: +0.295 ns of setup slack at the slow
+library, +0.035 ns of hold slack at the fast library and no routing
+violation.
 
-Its power is taken from the synthesised netlist at the typical library, with
-ideal clocks and no wires, and with the switching activity of 2,048 cycles of
-fine tuning at 1 mA replayed from the model (``flow/power.tcl``, ``make
-flow``). By group it draws:
+Its power is taken from the routed netlist with its parasitics and
+propagated clocks at the typical library, with the switching activity of
+2,048 cycles of fine tuning at 1 mA from the model replayed on the routed
+netlist with its own delays (``flow/power.tcl``, ``make flow``). By group
+it draws:
 
 .. list-table::
    :header-rows: 1
@@ -335,31 +342,31 @@ flow``). By group it draws:
    * - Group
      - Current at 1.2 V, uA
    * - clock gates (synchronizer, fine, coarse and burst gates)
-     - 6.7
+     - 9.5
    * - fine edge group (fine bits, direction, their gates and logic)
-     - 41.8
+     - 53.7
    * - window exit (busy gate and its enable)
-     - 3.4
+     - 3.3
    * - CLK_FINE and MAIN_EN
-     - 4.3
-   * - the rest
-     - 13.9
+     - 5.1
+   * - clock tree
+     - 0.0
+   * - the rest, with the input buffers
+     - 25.1
    * - total
-     - 70.0
+     - 96.7
 
-The delay cell that the hold repair puts on CLK_FINE (one
-sg13g2_dlygate4sd3_1 in the flow bench run, 0.35 ns at the typical library)
-is not in the synthesised netlist and is not counted. OpenSTA gives it about
-2.6 uA at 125 MHz on the routed netlist. A run of the same netlist in the
-kit's cell SPICE over 64 fine steps of the same activity (``make
-controller-power-check``, outside CI) draws 63.7 uA where OpenSTA gives
-69.5 uA for the same 128 cycles. Most of the difference is in the fine
-edge group's flops, whose clock pin energy the Liberty view lists once with
+The figures come from ``make flow`` of commit af8bba7. The ``iq`` row
+uses this figure, as the specification defines it. A run of the synthesised
+netlist of commit 029e464, without wires, in the kit's cell SPICE over 64
+fine steps (``make controller-power-check``, outside CI) drew 63.7 uA where
+OpenSTA gave 69.5 uA for the same 128 cycles, most of the difference being
+the clock pin energy of the flops, which the Liberty view lists once with
 conditions and once without, and OpenSTA adds both
-(``doc/controller_power.rst``). The ``iq`` row keeps the flow's figure, as
-the specification defines it. The power-down leakage comes
-from the same netlist in the kit's cell SPICE behind the supply switch, at
-each corner (``flow/leakage.tcl``, run inside the power-down bench).
+(``doc/controller_power.rst``). That check was not repeated on the routed
+netlist. The power-down leakage comes from the routed netlist in the kit's
+cell SPICE behind the supply switch, at each corner (``flow/leakage.tcl``,
+run inside the power-down bench).
 
 Area
 ----
@@ -382,9 +389,9 @@ and its area is an estimate from the schematics and the flow:
    * - controller supply decoupling, 33 pF (4 squares)
      - 22 200
      - schematic
-   * - controller, routed core (2,810 cells, 36 965 um2 of cells)
-     - 87 200
-     - flow bench, signoff sim of commit 7b12186
+   * - controller, routed core (2,852 cells, 34 802 um2 of cells)
+     - 94 800
+     - ``make flow`` of commit af8bba7
    * - power array
      - 8 803
      - drawn
@@ -466,10 +473,10 @@ Every analog block draws its supply through a zero-volt probe of its own
 (``cells/weirlane.spice``), and the wake bench prints each block's current
 over its last window in steady fine tuning at 1 mA
 (``benches/measure/supply_blocks.ctl``). The figures below come from
-``signoff sim signoff/weirlane.toml wake --corner tt`` of commit 029e464
+``signoff sim signoff/weirlane.toml wake --corner tt`` of commit af8bba7
 (schematic blocks, extracted array); the controller's line is the flow's
-power of the synthesised netlist at the typical library (``make flow``), as
-the ``iq`` row defines it.
+power of the routed netlist at the typical library (``make flow`` of the
+same tree), as the ``iq`` row defines it.
 
 .. list-table::
    :header-rows: 1
@@ -482,39 +489,40 @@ the ``iq`` row defines it.
      - 8.9
    * - two window comparators, 250 MHz (``window_ua``)
      - 30
-     - 29.1
+     - 28.7
    * - clock gates and buffers of the power-down block, CLK_FAST and
-       CLK_FINE (``clocks_ua``)
+       CLK_FINE, with the controller's clock net (``clocks_ua``)
      - 20
-     - 30.4
+     - 39.3
    * - VOUT string and array drivers (``string_ua``, ``drivers_ua``)
      - 8
-     - 4.5 and 0.8
+     - 4.5 and 0.9
    * - analog blocks together (``wake.iq_analog_ua``, with the ladder's
        VREF string and leakage beyond the probes)
      - 65.5
-     - 73.9
-   * - controller, flow's power at the typical library
+     - 82.4
+   * - controller, flow's power of the routed netlist at the typical library
+       (``wake.controller_ua``)
      - 60
-     - 70.0
+     - 96.7
    * - total (``wake.iq_ua``, row ``iq``: at most 150 uA)
      - 125.5
-     - 144.0
+     - 179.1
 
-The clock line is over its budget: the CLK_FAST gate drives about 50 fF of
-route, controller clock root, window comparator clocks and the main clock
-gate at 250 MHz from VIN, and the CLK_FINE gate adds about 3 uA at 125 MHz.
-The controller's line is over its budget by 10 uA (see the design failures).
-Both stand in ``signoff/pending``. The iq row is met with 6 uA to spare; the
-stretch row (60 uA) is missed.
+The quiescent row is missed by 29 uA and stands open in ``signoff/pending``,
+as do the controller's and the clock line's budgets. The CLK_FAST gate
+drives the route, the window comparator clocks, the main clock gate and the
+controller's clock net of 32.9 fF (its three clock gates and their route) at
+250 MHz from VIN, about 8.9 uA of it for the controller's net, and the
+CLK_FINE gate adds about 3 uA at 125 MHz. The controller's current is taken
+apart in the Controller section above. The stretch row (60 uA) is missed.
 
 Not run
 -------
 
 The whole macro is not drawn, so no figure comes from an extracted layout
 of anything but the power array, and its area beyond the array is an
-estimate. The controller's power is taken from its synthesised netlist
-without wires or clock tree, and the supply switch's drop and the controller
-cells on the switched supply are not simulated with the analog blocks,
+estimate. The supply switch's drop and the controller cells on the switched
+supply are not simulated with the analog blocks,
 because the controller runs through d_cosim. Noise was not simulated. Reference tracking for
 dynamic voltage scaling is not built.

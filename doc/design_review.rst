@@ -8,7 +8,8 @@ circuit was reviewed in the same way against its sign-off run, which added
 R-1 to R-6. R-7 was found by the controller's first leakage run and is kept
 here because its fix changed the architecture, and R-8 by a whole-circuit
 run of a load step inside a guard. The review of the revised
-clocking and current budget added R2-1 to R2-5. Each finding is kept
+clocking and current budget added R2-1 to R2-5, and a third review the
+finding R3-3 on the routed controller's power. Each finding is kept
 below with the fix that was taken and the test or run that covers it. A run
 marked as waiting is listed in ``signoff/pending`` until it exists.
 
@@ -299,3 +300,9 @@ marked as waiting is listed in ``signoff/pending`` until it exists.
        ``reset_synchronizer_second``, ``array_held_until_awake``,
        ``array_off_at_disable`` and ``main_clock_whole_pulses``); controller
        bench case "R2-5 AWAKE rises on the second edge after the release".
+   * - R3-3
+     - tt, 1 mA: the routed controller drew 231.1 uA, 129.5 of it in buf_8
+       trees on the free-running and fine clocks, against 70.0 synthesised.
+     - serious
+     - Trees only where fanout needs one, power from the routed netlist.
+     - Rows ``iq`` and ``controller_current``.

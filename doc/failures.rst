@@ -991,3 +991,70 @@ sign-off run of commit 71dbf5d, with the power-down run at ss_cold
 complete, took 55 minutes of CI and 309.4 CPU minutes of analysis, with
 its longest run 22.5 minutes (regulation at ff_hot); the CPU minutes of the
 same decks move by about a tenth from run to run with the machine's load.
+
+Controller power on the routed netlist
+--------------------------------------
+
+The quiescent row took the controller's power from its synthesised netlist
+with ideal clocks and no wires. Replayed on the routed netlist of the same
+flow settings, with its SPEF and propagated clocks, the controller drew
+231.1 uA against the 70.0 uA of the synthesised figure, so the quiescent
+current was about 305 uA against 150 uA. Of that, 129.5 uA was the clock
+tree: the tree builder put a two-level tree of sg13g2_buf_8 on the
+free-running clock (three sinks), on the fine gate (five) and on each fine
+group gate (eight), each buffer toggling on every fine step. The flow's
+power script now reads the routed netlist, and the flow bench times the
+same routed result. Three designs aimed at the switched capacitance of a
+fine step, each placed and routed by ``make flow`` on its own sources:
+
+- The tree only on the clock nets with more than eight clock pins (the busy,
+  coarse and burst clocks, which are still in steady fine tuning), no dummy
+  loads, and no output port buffers: 96.7 uA, setup +0.295 ns, hold
+  +0.035 ns. Taken. The clock port then drove its three gates over 20.5 fF
+  of route, 32.9 fF in all, which the whole-circuit decks had loaded with
+  5 fF, so the decks now carry the routed load and the wake bench checks
+  it against the routed net.
+- Fewer nets moving in a fine step: the burst's view of the fine code behind
+  its isolation gates, a stepped bit that inverts itself (with the steps off
+  either end as loads), a direction flop that toggles, the boost direction
+  from the isolated UP, the rolled sum registered, and a clock root buffer
+  so that the controller carries its own clock net. The fine edge group fell
+  from 53.7 to 45.8 uA, but the root buffer drew 13.4 uA and the delay cell
+  that hold repair then put on CLK_FINE 5.6 uA, so the controller drew
+  109.6 uA, and setup missed by 0.438 ns. With the synchronizer's gate held
+  high as well, OpenSTA charged the two synchronizer flops the free-running
+  clock's activity (16 uW each) although the VCD holds their clock still, so
+  that gate stayed an integrated clock gate. Not taken.
+- The same logic with the clock port unbuffered and its load in the decks:
+  90.5 uA, but setup missed by 0.084 ns on the half-cycle path from a fine
+  bit to a fine group gate's enable, which must settle before the falling
+  edge after the last burst edge. A setup margin of 0.2 ns in the flow left
+  -0.046 ns at 102.7 uA, and another placement seed gave the same result.
+  Not taken.
+
+The first stays. With the routed clock net in the decks the analog part
+draws 82.4 uA (``clocks_ua`` 39.3 against 30.4 uA with the 5 fF), so the
+quiescent current is 179.1 uA at tt (``signoff sim signoff/weirlane.toml
+wake --corner tt`` of commit af8bba7), and the row stands open in
+``signoff/pending``. What a fine step costs in the routed controller is
+spread over the fine bit and direction flops (15.5 uA), the fine, group,
+bit and turn gates with their clock nets (15.2 uA), CLK_FINE and MAIN_EN
+with CLK_FINE's input buffer (7.9 uA), the two integrated clock gates on the
+free-running clock (6.7 uA), and the logic, buffers and wires around the
+thermometer edge and UP (51.5 uA).
+
+Zero-delay replay of the routed netlist
+---------------------------------------
+
+The power replay ran the routed netlist on the kit's cell models, whose
+delays are all zero. On the netlist of the second design above it left the
+model's codes on 51 cycles: the release of the synchronizer reached the
+coarse flops before their gated clock, which it never does in the timed
+netlist (the removal checks hold), so they left reset one edge early. The
+replay now runs on the routed netlist's own delays at the typical library
+(an SDF from OpenSTA with its SPEF, on a copy of the netlist whose cells are
+renamed, because Icarus cannot look up escaped instance names), compares the
+outputs 0.4 ns before each rising edge, where the constraints require them
+to have settled, and gives OpenSTA a VCD with the netlist's names. On the
+routed netlist of the first design the figure moved from 96.55 to 96.73 uA
+with the glitches that the delays add.
