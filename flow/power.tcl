@@ -60,18 +60,6 @@ sta_script [file join $folder delays_sta.tcl] "$timing
 write_sdf -no_timestamp -include_typ -digits 4 [file join $folder routed.sdf]"
 
 # replay on the routed netlist
-proc slurp {path} {
-    if {![file isfile $path] || [file size $path] == 0} { fail "missing or empty: $path" }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-proc spit {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
 if {[catch {
     lassign [replay_netlist [slurp $netlist]] renamed names
     spit [file join $folder replay.v] $renamed
@@ -111,7 +99,7 @@ if {[catch {power_groups [file join $folder power.log]} groups]} { fail $groups 
 if {[catch {clock_net_load $report} clock_load]} { fail $clock_load }
 
 # current by group
-set text [slurp $netlist]
+if {[catch {slurp $netlist} text]} { fail $text }
 if {[catch {current_lines [group_power [file join $folder instances.txt] \
         [current_groups [netlist_cells $text] [netlist_outputs $text]]] [dict get $groups Total]} table]} {
     fail $table

@@ -1,4 +1,18 @@
-# figures from OpenSTA's report_power, shared by flow/power.tcl and its tests
+# figures from OpenSTA's report_power, shared by flow/power.tcl, flow/spice_power.tcl and their tests
+
+proc slurp {path} {
+    if {![file isfile $path] || [file size $path] == 0} { error "missing or empty: $path" }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc spit {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
 
 # total and groups in microwatts, from the group table of report_power
 proc power_groups {path} {

@@ -22,20 +22,6 @@ proc fail {message} {
     exit 1
 }
 
-proc slurp {path} {
-    if {![file isfile $path] || [file size $path] == 0} { fail "missing or empty: $path" }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc spit {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # node names as flow/spice_netlist.tcl writes them
 proc node {name} {
     return [regsub -all {[^A-Za-z0-9_]} [string trim [string trimleft [string trim $name] \\]] _]
