@@ -92,9 +92,7 @@ report_activity_annotation -report_unannotated
 report_power -digits 6
 report_power -instances \[get_cells *\] -digits 6 > [file join $folder instances.txt]
 report_net -digits 4 clk"]
-set channel [open [file join $folder power.log] w]
-puts $channel $report
-close $channel
+spit [file join $folder power.log] $report\n
 if {[catch {power_groups [file join $folder power.log]} groups]} { fail $groups }
 if {[catch {clock_net_load $report} clock_load]} { fail $clock_load }
 
