@@ -1,5 +1,5 @@
 # power-down on the transistors, plus the controller's leakage through its supply switch, from its
-# synthesised netlist in the kit's cell netlists at the same corner
+# routed netlist in the kit's cell netlists at the same corner
 
 source [file join [file dirname [info script]] lane.tcl]
 

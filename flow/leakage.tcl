@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Leakage of the synthesised controller in power-down: clocks stopped, RST_N low, comparator outputs low.
+# Leakage of the routed controller in power-down: clocks stopped, RST_N low, comparator outputs low.
 # usage: tclsh flow/leakage.tcl HEADER RUN_FOLDER [NETLIST [CELLS]], NETLIST default build/flow/weirlane_ctrl.spice,
 # with the power-down level of every net in the file of the same name ending in .powerdown. With CELLS,
 # the macro's cell netlist, the controller is fed through the power-down block's supply switch and the

@@ -69,7 +69,7 @@ proc power_lines {groups} {
         "controller_combinational_uw = [format %.2f [dict get $groups Combinational]]"]
 }
 
-# cells of a synthesised netlist: dict instance -> {cell {pin net ...}}, names without escapes
+# cells of a controller netlist: dict instance -> {cell {pin net ...}}, names without escapes
 proc netlist_cells {text} {
     set text [regsub -all {\(\*.*?\*\)} $text {}]
     set cells [dict create]
@@ -85,7 +85,7 @@ proc netlist_cells {text} {
     return $cells
 }
 
-# output bits of a synthesised netlist
+# output bits of a controller netlist
 proc netlist_outputs {text} {
     set bits {}
     foreach {-> high low names} [regexp -all -inline {\moutput\s+(?:\[(\d+):(\d+)\]\s*)?([^;]+);} $text] {

@@ -159,7 +159,7 @@ foreach line [split $text \n] {
         continue
     }
     dict incr counts active
-    if {![dict exists $group_of $instance]} { fail "$instance is not in the synthesised netlist" }
+    if {![dict exists $group_of $instance]} { fail "$instance is not in the netlist" }
     lappend active [list $instance $cell $pins $nets [dict get $group_of $instance]]
     foreach pin $pins net $nets {
         if {$pin in {X Y Q Q_N GCLK}} { dict set driven $net 1 } elseif {$pin ni {VDD VSS}} { dict set still_nets $net 1 }
