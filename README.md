@@ -30,7 +30,7 @@ controller runs inside ngspice through d_cosim with Verilator.
 
 ## Results
 
-Sign-off run of commit 71dbf5d (55 minutes; `signoff/power_array.toml` and `signoff/weirlane.toml` both SIGNOFF PASS) by `.ci/run` in a clean clone on 8 cores: the power array drawn and extracted, the other blocks from their schematics, the controller from its RTL through d_cosim.
+Sign-off run of commit a0bb1dd (60 minutes; `signoff/power_array.toml` SIGNOFF PASS, `signoff/weirlane.toml` SIGNOFF OPEN with the rows `iq` and `controller_current` in `signoff/pending`) by `.ci/run` in a clean clone on 8 cores: the power array drawn and extracted, the other blocks from their schematics, the controller from its RTL through d_cosim and its power, leakage and reset flops from its routed netlist.
 Each value is the worst over the corners that its row names; earlier runs and what they missed are in `doc/failures.rst`.
 
 | Figure | Limit | Value | Corner | Source |
@@ -45,35 +45,37 @@ Each value is the worst over the corners that its row names; earlier runs and wh
 | burst ringing, last 32 cycles (`step.ringing_mv`) | at most 40 mV | 15.5 mV | ff_hot | extracted array |
 | model undershoot against the transistors (`step.model_gap_mv`) | at most 20 mV | 6.6 mV | ss_cold | model against extracted array |
 | DC error at 0.5, 4 and 8 mA (`regulation.dc_error_mv`) | within 30 mV | 0.37 mV | ff_hot | extracted array |
-| DC error at tt with the comparator's 3-sigma offset added | within 30 mV | 7.9 mV | tt | extracted array and schematic |
+| DC error at tt with the comparator's 3-sigma offset added, above and below the mean | within 30 mV | 8.0 and 9.7 mV | tt | extracted array and schematic |
 | ripple at 4 mA (`regulation.ripple_mv`) | at most 25 mV | 11.1 mV | ff_hot | extracted array |
 | bursts in fine tuning (`regulation.bursts`) | 0 | 0 | every corner | extracted array |
 | VREF disturbance at the pin (`regulation.vref_pp_mv`) | at most 2 mV | 0.31 mV | ff_hot | extracted array |
-| quiescent current at 1 mA with the controller (`wake.iq_ua`) | at most 150 uA (stretch 60) | 144.0 uA | tt | extracted array and the controller's power from the flow |
-| analog quiescent current at 1 mA (`wake.iq_analog_ua`) | at most 100 uA | 73.9 uA | tt | extracted array |
+| quiescent current at 1 mA with the controller (`wake.iq_ua`) | at most 150 uA (stretch 60) | 179.1 uA, not met | tt | extracted array and the routed controller's power from the flow |
+| controller current from the flow at 1 mA (`wake.controller_ua`) | at most 60 uA | 96.7 uA, not met | tt | routed controller with its parasitics |
+| analog quiescent current at 1 mA, with the controller's clock net (`wake.iq_analog_ua`) | at most 100 uA | 82.4 uA | tt | extracted array |
 | comparator supply at 250 MHz (`comparator.supply_ua`) | at most 15 uA | 14.1 uA | tt | schematic |
-| power-down current with the controller (`powerdown.ipd_ua`) | at most 10 uA | 2.83 uA | ff_hot | extracted array and the controller's synthesised netlist |
+| power-down current with the controller (`powerdown.ipd_ua`) | at most 10 uA | 2.85 uA | ff_hot | extracted array and the routed controller's netlist |
 | analog power-down current (`powerdown.ipd_analog_ua`) | at most 7.5 uA | 2.46 uA | ff_hot | extracted array |
 | VOUT 1.1 us after EN falls (`powerdown.vout_parked_mv`) | at most 10 mV | 2.9 mV | ss_hot | extracted array |
 | second wake-up (`powerdown.rewake_us`) | at most 2 us | 0.31 us | ss_hot | extracted array |
 | array drive in the macro's configuration (`array.imax_ma`) | at least 24 mA | 31.4 mA | ss_hot | extracted array |
 | off array leakage at VOUT 0 V (`array.leak_ua`) | at most 4 uA | 1.94 uA | ff_hot | extracted array |
 | comparator offset sigma, 30 samples (`comparator.offset_mv`) | at most 4 mV | 2.84 mV | tt | schematic |
-| comparator offset at 3 sigma | at most 12 mV | 7.6 mV | tt | schematic |
+| comparator offset at 3 sigma above and below the mean | at most 12 mV, at least -12 mV | 7.6 and -9.4 mV | tt | schematic |
 | comparator decision at 1 mV overdrive (`comparator.delay_ns`) | at most 1.0 ns | 0.95 ns | ss_hot | schematic |
 | window thresholds at VREF 0.9 V (`window.thr_hi_mv`, `thr_lo_mv`) | 19.5 to 24 mV | 21.4 to 22.2 mV | ss_hot, ff_hot | schematic |
 | window thresholds at VREF 0.7 V (`window.thr_hi_07_mv`, `thr_lo_07_mv`) | 19.5 to 24 mV | 20.2 to 20.9 mV | ff_hot | schematic |
 | window margins and LOW threshold under mismatch, 30 samples | margins at least 5 mV, LOW at most 32 mV at 3 sigma | margins 9.1 mV (0.9 V) and 6.8 mV (0.7 V), LOW 28.7 mV | tt | schematic |
-| reset released after the switched supply is up (`reset_release.release_margin_ns`) | at least 1.0 ns | 1.41 ns | ff_hot | schematic and the synthesised reset flops |
-| array held off until AWAKE, off after EN falls (`ena_early_mv`, `ena_off_ns`) | at most 100 mV, at most 1.0 ns | 0.31 mV, 0.86 ns | ss_cold, ss_hot | schematic and the synthesised reset flops |
+| reset released after the switched supply is up (`reset_release.release_margin_ns`) | at least 1.0 ns | 1.39 ns | ff_hot | schematic and the routed reset flops |
+| array held off until AWAKE, off after EN falls (`ena_early_mv`, `ena_off_ns`) | at most 100 mV, at most 1.0 ns | 0.32 mV, 0.86 ns | ss_cold, ss_hot | schematic and the routed reset flops |
 | controller logic bench and reset test (`controller.failures`, `unknown_outputs`) | 0 | 0 and 0 | no corner | RTL with the model |
-| controller setup slack, slow library, 5% derate (`flow.setup_slack_ns`) | at least 0 | +0.143 ns | slow library | routed controller |
-| controller hold slack, fast library (`flow.hold_slack_ns`) | at least 0 | +0.079 ns | fast library | routed controller |
+| controller setup slack, slow library, 5% derate (`flow.setup_slack_ns`) | at least 0 | +0.295 ns | slow library | routed controller |
+| controller hold slack, fast library (`flow.hold_slack_ns`) | at least 0 | +0.035 ns | fast library | routed controller |
 | route violations (`flow.route_violations`) | 0 | 0 | | routed controller |
 
-What is not met stands in `signoff/pending`, which CI prints: the analog
-quiescent current against its 65 uA budget, the controller's power against
-its 60 uA budget, and the bench CPU and CI time.
+What is not met stands in `signoff/pending`, which CI prints: the quiescent
+current with the routed controller against the 150 uA row, the controller's
+current against its 60 uA row, the analog quiescent current against its
+65 uA budget, and the bench CPU and CI time.
 
 ## Commands
 
