@@ -98,8 +98,9 @@ proc netlist_outputs {text} {
 }
 
 # group of every instance for the current table
-# Registers, clock gates and the buffers of the clock tree are grouped by name. Logic takes the group of the sinks that it feeds
-# through logic alone, and logic that feeds more than one group counts with the rest.
+# Registers, clock gates and the buffers of the clock tree are grouped by name. Logic takes the
+# group of the sinks that it feeds through logic alone, and logic that feeds more than one group
+# counts with the rest.
 proc current_groups {cells outputs} {
     set sinks {
         fine_clock    {{^fine_gate\.} {B GATE}}

@@ -1,9 +1,9 @@
 #!/usr/bin/env tclsh
 # Supply current of the routed controller's cells in the kit's cell SPICE at tt, without their wires,
 # over 128 CLK_FAST cycles (64 fine steps) of the activity that flow/power.tcl replays, against
-# OpenSTA's figure for the same cycles without parasitics. Cells with a pin that toggles in the window are simulated on transistors, the
-# nets that stay still are held at their levels, and the still cells add their leakage from an
-# operating point of the whole netlist.
+# OpenSTA's figure for the same cycles without parasitics. Cells with a pin that toggles in the
+# window are simulated on transistors, the nets that stay still are held at their levels, and the
+# still cells add their leakage from an operating point of the whole netlist.
 # usage: tclsh flow/spice_power.tcl [RUN_FOLDER], default build/flow, after make flow
 
 set root [file normalize [file join [file dirname [info script]] ..]]
